@@ -42,7 +42,7 @@ def centroid_gds(case, path):
 
 
 def rings_gds(case, path):
-    """Guard rings drawn by the generator, cut where the case says; returns (path, facts)."""
+    """Guard rings drawn by the generator, cut and added to where the case says; returns (path, facts)."""
     from havsampler import cells
     from havsampler.primitives import capacitor_array, guard_ring
 
@@ -73,10 +73,13 @@ def rings_gds(case, path):
         for polygon in kept:
             cell.remove(polygon)
         cell.add(*gdstk.boolean(kept, gdstk.rectangle((x0, y0), (x1, y1)), "not", layer=layer, datatype=datatype))
+    shapes = case.get("add", [])
     if "mim" in case:
-        x0, y0, x1, y1 = case["mim"]
-        mim = pdk.layer("MIM")
-        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=mim[0], datatype=mim[1]))
+        shapes = [{"layer": "MIM", "box": case["mim"]}, *shapes]
+    for shape in shapes:
+        layer, datatype = pdk.layer(shape["layer"])
+        x0, y0, x1, y1 = shape["box"]
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
     library.write_gds(str(path))

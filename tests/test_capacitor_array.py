@@ -29,6 +29,10 @@ def changed(**fields):
     (changed(groups=(("a", 12), ("a", 12))), "must differ"),
     (changed(groups=(("vss", 12), ("a", 12))), "must differ"),
     (changed(groups=(("a", 0), ("b", 24))), "at least one"),
+    (changed(groups=("ca", "cb")), r"group 'ca' is not a \(name, units\) pair"),
+    (changed(groups=(("ca", 12, 1), ("cb", 12))), "not a .name, units. pair"),
+    (changed(groups=((4, "ca"), ("cb", 20))), "not a .name, units. pair"),
+    (changed(groups=(("ca", True), ("cb", 23))), "whole number"),
     (changed(groups=(("a", 4), ("b", 4))), "hold 8 units"),
     (changed(kit="nokit"), "nokit"),
 ])

@@ -2,6 +2,8 @@
 # test_group_capacitance.py    group capacitance by ngspice against hand values
 # ------------------------------------------------------------------------------
 
+import math
+
 import pytest
 
 from havsampler.measure import group_capacitance as measure
@@ -38,10 +40,21 @@ def test_bad_inputs(tmp_path):
     garbled.write_text(".subckt g a vss\nCw0 a vss lots\n.ends g\n")
     with pytest.raises(measure.MeasureError, match="cannot read"):
         measure.hand_values(garbled, "g")
-    with pytest.raises(measure.MeasureError, match="positive"):
-        measure.spread({"a": -1.0, "b": -1.0})
-    with pytest.raises(measure.MeasureError):
-        measure.spread({})
+
+@pytest.mark.parametrize("values, message", [
+    ({"a": -1.0, "b": -1.0}, "above zero"),
+    ({"a": 1e-12, "b": 0.0}, "capacitance of b"),
+    ({"a": 1e-12, "b": -0.5e-12}, "capacitance of b"),
+    ({"a": -0.5e-12, "b": 1e-12}, "capacitance of a"),
+    ({"a": 1e-12, "b": math.nan}, "capacitance of b"),
+    ({"a": math.inf, "b": 1e-12}, "capacitance of a"),
+    ({"a": 1e-12, "b": None}, "capacitance of b"),
+    ({"a": 1e-12}, "at least two groups"),
+    ({}, "at least two groups"),
+])
+def test_spread_refusals(values, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.spread(values)
 
 
 def test_built_filter_array(built, tmp_path):

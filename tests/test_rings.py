@@ -45,7 +45,7 @@ def test_missing_and_garbled_inputs(tmp_path):
     garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"garbage" * 40)
     with pytest.raises(rings.CheckError):
         rings.check(garbled, facts)
-    with pytest.raises(rings.CheckError, match="no such facts"):
+    with pytest.raises(rings.CheckError, match="no such facts file; havsampler.cells.build writes"):
         rings.read_facts(tmp_path / "absent.json")
     broken = tmp_path / "broken.json"
     broken.write_text("{\"rings\": [")
@@ -65,7 +65,9 @@ def test_command_line(built, capsys):
     assert rings.main(["cap_array_filter", "cap_array_pair", "guard_ring_ptap", "--build", str(built)]) == 0
     assert capsys.readouterr().out.splitlines()[-1] == "RINGS PASS"
     assert rings.main(["no_such_cell", "--build", str(built)]) == 1
-    assert capsys.readouterr().out.splitlines()[-1] == "RINGS FAIL"
+    lines = capsys.readouterr().out.splitlines()
+    assert "havsampler.cells.build" in lines[0]
+    assert lines[-1] == "RINGS FAIL"
 
 
 def test_built_facts_name_rings(built):

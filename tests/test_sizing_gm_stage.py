@@ -227,10 +227,36 @@ def test_wrong_kit(tmp_path):
 # Reading the stage check
 # ------------------------------------------------------------------------------
 
+CHECK_LOG = casebuild.CASES / "gm_stage" / "check_tt_27.out"
+
+
 def test_read_values():
     values = gm_stage.read_values("free_cm = 6.012e-01\nx1.fa = 2.5e-01\nnoise = lots\n"
-                                  "@n.x1.xm0.nsg13_lv_pmos[vdss] = 1.2e-01\n")
+                                  "@n.x1.xm0.nsg13_lv_pmos[vdss] = 1.2e-01\n",
+                                  ["free_cm", "x1.fa", "@n.x1.xm0.nsg13_lv_pmos[vdss]"])
     assert values == {"free_cm": 0.6012, "x1.fa": 0.25, "@n.x1.xm0.nsg13_lv_pmos[vdss]": 0.12}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("free_cm = 6.0e-01\nfree_cm = 6.1e-01\n", "2 times"),
+    ("free_cm = 1e999\n", "not finite"),
+    ("free_cm = nan\n", "not a number"),
+    ("free_supply = 3e-04\n", "printed no free_cm"),
+])
+def test_read_values_refusals(text, message):
+    with pytest.raises(gm_stage.SizingError, match=message):
+        gm_stage.read_values(text, ["free_cm"])
+
+
+def test_stage_check_log_holds_every_name(stage):
+    # ngspice output of the stage check at tt, 27 C, from make sizing
+    names = gm_stage.printed_names(stage)
+    assert len(names) == len(set(names))
+    assert sum(name.endswith("[vdss]") for name in names) == len(stage.devices)
+    values = gm_stage.read_values(CHECK_LOG.read_text(), names)
+    assert values["free_cm"] == pytest.approx(0.6015446)
+    assert values["held_rout"] == pytest.approx(1.654832e6)
+    assert values["x1.fa"] == pytest.approx(0.2252999)
 
 
 def test_saturation_leaves_out_bias_and_takes_the_swing(stage):

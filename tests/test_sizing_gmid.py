@@ -198,14 +198,69 @@ def test_unknown_corner():
         gmid.device_deck("nokit_27")
 
 
-def test_generator_matches_the_fixture(tmp_path):
-    """One short ngspice run: a single length at one corner, against the committed fixture."""
-    paths = gmid.device_tables("tt_27", tmp_path, lengths=(0.5,), step=0.02)
-    fresh = gmid.DeviceTable(paths[1], "pmos", "tt_27")._part(0.5)
-    fixture = table("pmos")._part(0.5)
-    assert np.allclose(fresh["vgs"], fixture["vgs"])
+@pytest.fixture(scope="module")
+def fresh(tmp_path_factory):
+    """One short ngspice run: a single length at one corner, read back as written."""
+    folder = tmp_path_factory.mktemp("gmid")
+    paths = gmid.device_tables("tt_27", folder, lengths=(0.5,), step=0.02)
+    assert (folder / "runs" / "devices_tt_27" / ".spiceinit").is_file()
+    return {kind: gmid.read_csv(path, gmid.COLUMNS) for kind, path in zip(gmid.DEVICES, paths)}
+
+
+@pytest.mark.parametrize("kind", list(gmid.DEVICES))
+def test_generator_matches_the_fixture(fresh, kind):
+    fixture = table(kind)._part(0.5)
 
     # the fixture deck solves all eight devices together, so the two agree to ngspice's reltol
-    assert np.allclose(fresh["id"], fixture["id"], rtol=1e-3, atol=1e-15)
-    assert np.allclose(fresh["gm_id"][fresh["id"] > 1e-9], fixture["gm_id"][fixture["id"] > 1e-9], rtol=1e-3)
-    assert (tmp_path / "runs" / "devices_tt_27" / ".spiceinit").is_file()
+    for column in gmid.COLUMNS:
+        assert np.allclose(fresh[kind][column], fixture[column], rtol=1e-3, atol=0), column
+
+
+def test_generator_density_by_hand(fresh):
+    # the deck draws w = 4 um in two fingers
+    for kind in gmid.DEVICES:
+        assert np.allclose(fresh[kind]["id_w"], fresh[kind]["id"] / 4.0, rtol=1e-5)
+
+
+# ------------------------------------------------------------------------------
+# Noise factor against hand values
+# ------------------------------------------------------------------------------
+
+THERMAL_VOLTAGE = 1.380649e-23 / 1.602176634e-19     # V/K
+
+
+def weak_and_strong(columns, corner):
+    """Shot-noise ratio at the gm/Id peak and gamma where gm/Id falls to 5 on the high side."""
+    peak = int(np.argmax(columns["gm_id"]))
+    ut = THERMAL_VOLTAGE * gmid.kelvin(corner)
+    shot = 2 * ut * columns["gm_id"][peak] * columns["gamma"][peak]
+    strong = peak + int(np.argmin(np.abs(columns["gm_id"][peak:] - 5.0)))
+    assert columns["gm_id"][strong] == pytest.approx(5.0, abs=0.3)
+    return shot, columns["gamma"][strong]
+
+
+def check_nmos_gamma(columns, corner):
+    shot, gamma = weak_and_strong(columns, corner)
+
+    # weak inversion: sid = 2 q id, so gamma = 1 / (2 Ut gm/Id)
+    assert 0.75 <= shot <= 1.25
+    # strong inversion in saturation: 2/3 for a long channel, raised by short-channel effects
+    assert 2 / 3 <= gamma <= 4 / 3
+
+
+def test_generator_gamma_by_hand(fresh):
+    check_nmos_gamma(fresh["nmos"], "tt_27")
+
+
+@pytest.mark.parametrize("corner", list(gmid.CORNERS))
+def test_fixture_gamma_by_hand(corner):
+    device = table("nmos", corner)
+    for length in device.lengths:
+        check_nmos_gamma(device._part(length), corner)
+
+
+def test_gamma_bound_refuses_a_factor_of_four():
+    columns = table()._part(0.5)
+    for scale in (4.0, 0.25, 2.0, 0.5):
+        with pytest.raises(AssertionError):
+            check_nmos_gamma(dict(columns, gamma=columns["gamma"] * scale), "tt_27")

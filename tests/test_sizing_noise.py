@@ -116,6 +116,26 @@ def test_leak_sets_the_units():
     assert noise.choose_units(1e-9, rout, 0.15) == 4
 
 
+# the leak limit, 0.7 % of the charge over the 4 ns that Cs1 integrates
+LEAK_LIMIT = 0.007
+LEAK_TIME = 4e-9
+
+
+def rout_for_leak(units, fraction):
+    return LEAK_TIME / (fraction * units * noise.unit_capacitance(corner="bcs"))
+
+
+def test_leak_just_inside_and_just_past_the_limit():
+    assert noise.choose_units(1e-9, rout_for_leak(2, LEAK_LIMIT * 0.999), 0.15) == 2
+    assert noise.choose_units(1e-9, rout_for_leak(2, LEAK_LIMIT * 1.001), 0.15) == 4
+
+
+def test_leak_past_the_limit_at_six_units():
+    assert noise.choose_units(1e-9, rout_for_leak(6, LEAK_LIMIT * 0.999), 0.15) == 6
+    with pytest.raises(noise.NoiseError, match="leak 0.70 %"):
+        noise.choose_units(1e-9, rout_for_leak(6, LEAK_LIMIT * 1.001), 0.15)
+
+
 def test_seven_units_refused():
     bcs = noise.unit_capacitance(corner="bcs")
     peak = noise.SWING_USE * 0.15 * 6 * bcs / (1.5 * noise.WINDOW) * 1.001

@@ -201,7 +201,8 @@ def check(path, facts):
 def read_facts(path):
     path = Path(path)
     if not path.is_file():
-        raise CheckError(f"{path}: no such facts file")
+        raise CheckError(f"{path}: no such facts file; havsampler.cells.build writes one for each cell it "
+                         f"builds (python -m havsampler.cells --out <build folder>)")
     try:
         facts = json.loads(path.read_text())
     except json.JSONDecodeError as error:

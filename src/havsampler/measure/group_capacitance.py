@@ -125,13 +125,15 @@ def simulate(netlist, name, bottom="vss", corner="cap_typ", folder="build/measur
 
 
 def spread(values):
-    """(largest - smallest) / mean, in percent."""
-    if not values:
-        raise MeasureError("no values")
+    """(largest - smallest) / mean of two or more groups, in percent."""
+    if len(values) < 2:
+        raise MeasureError(f"a spread needs at least two groups, not {len(values)}")
+    for group, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= 0:
+            raise MeasureError(f"capacitance of {group} is {value!r}; every group must be finite and above zero")
     numbers = list(values.values())
     mean = sum(numbers) / len(numbers)
-    if mean <= 0 or any(math.isnan(value) for value in numbers):
-        raise MeasureError("capacitances must be positive")
     return 100 * (max(numbers) - min(numbers)) / mean
 
 

@@ -49,11 +49,16 @@ class CapacitorArrayParams:
             raise ParameterError(f"{self.name}: unit area exceeds {pdk.MIM_MAX_AREA} um2")
         if not self.groups:
             raise ParameterError(f"{self.name}: no groups given")
+        for group in self.groups:
+            if not isinstance(group, (tuple, list)) or len(group) != 2 or not isinstance(group[0], str) \
+                    or not group[0]:
+                raise ParameterError(f"{self.name}: group {group!r} is not a (name, units) pair, "
+                                     f"such as ('cs1p', 4)")
         names = [net for net, _ in self.groups]
         if len(set(names)) != len(names) or self.bottom in names:
             raise ParameterError(f"{self.name}: group names must differ from each other and from {self.bottom}")
         for net, units in self.groups:
-            if not isinstance(units, int) or units < 1:
+            if isinstance(units, bool) or not isinstance(units, int) or units < 1:
                 raise ParameterError(f"{self.name}: group {net} needs a whole number of units, at least one")
         total = sum(units for _, units in self.groups)
         if total != self.rows * self.columns:

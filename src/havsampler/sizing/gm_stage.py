@@ -3,13 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import math
-import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from .. import pdk
+from .. import pdk, spice
 from ..primitives import differential_pair
 from . import gmid
 
@@ -616,25 +615,34 @@ def check_deck(stage, corner):
     return "\n".join(lines) + "\n"
 
 
-VALUE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+SCALARS = ("free_cm", "free_supply", "held_cmfb", "held_noise", "held_rout")
+NODES = ("tail", "fa", "pa", "xn", "ga", "ibias")
 
 
-def read_values(text):
-    values = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if match:
-            try:
-                values[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                continue
-    return values
+def _voltage_key(net):
+    return net if net in PORTS else f"x1.{net}"
+
+
+def _vdsat_key(device):
+    return f"@n.x1.x{device.name.lower()}.n{device.model}[vdss]"
+
+
+def printed_names(stage):
+    """Every value the stage check must print once: scalars, node voltages and vdsat of each device."""
+    nets = {net for device in stage.devices for net in (device.nets[0], device.nets[2])} | set(NODES)
+    return [*SCALARS, *sorted(_voltage_key(net) for net in nets if net != "vss"),
+            *(_vdsat_key(device) for device in stage.devices)]
+
+
+def read_values(text, names):
+    """NAMES as printed by the stage check, each exactly once and finite."""
+    return spice.parse(text, names, error=SizingError)
 
 
 def _voltage(values, net):
-    key = net if net in PORTS else f"x1.{net}"
     if net == "vss":
         return 0.0
+    key = _voltage_key(net)
     if key not in values:
         raise SizingError(f"the stage check printed no voltage for {net}")
     return values[key]
@@ -643,21 +651,17 @@ def _voltage(values, net):
 def simulate(stage, corner, folder):
     """Operating point, held-output figures and transfer of the sized stage at one corner."""
     run = gmid.run_deck(check_deck(stage, corner), folder)
-    values = read_values((run / "ngspice.log").read_text())
-    needed = ("free_cm", "free_supply", "held_cmfb", "held_noise", "held_rout")
-    absent = [name for name in needed if name not in values]
-    if absent:
-        raise SizingError(f"{corner}: the stage check printed no {', '.join(absent)}")
+    try:
+        values = read_values((run / "ngspice.log").read_text(), printed_names(stage))
+    except SizingError as error:
+        raise SizingError(f"{corner}: {error}") from None
     margins = {}
     for device in stage.devices:
         drain, _, source, _ = device.nets
         vds = _voltage(values, drain) - _voltage(values, source)
         if device.kind == "pmos":
             vds = -vds
-        vdsat = values.get(f"@n.x1.x{device.name.lower()}.n{device.model}[vdss]")
-        if vdsat is None:
-            raise SizingError(f"{corner}: no vdsat for {device.name}")
-        margins[device.name] = vds - abs(vdsat)
+        margins[device.name] = vds - abs(values[_vdsat_key(device)])
     data = gmid.read_wrdata(run / "transfer.txt")
     vid, iout = data["v-sweep"], data["iout"]
     gm = gmid.slope(vid, iout)
@@ -673,7 +677,7 @@ def simulate(stage, corner, folder):
         "cmfb_ua": abs(values["held_cmfb"]) * 1e6,
         "hd3_pct": 100 * gmid.hd3(vid, iout, stage.targets.amplitude),
         "margins_mv": {name: round(value * 1e3, 1) for name, value in margins.items()},
-        "nodes_v": {net: round(_voltage(values, net), 4) for net in ("tail", "fa", "pa", "xn", "ga", "ibias")},
+        "nodes_v": {net: round(_voltage(values, net), 4) for net in NODES},
     }
 
 
