@@ -36,7 +36,7 @@ GOOD = transmission_gate.TransmissionGateParams("switch", nmos_width=8.0, pmos_w
     ({"fingers": 2.0}, "whole number"),
     ({"nmos_width": 10.0, "fingers": 3}, "off the"),
     ({"nmos_width": 3.98}, "below the 1.0 um finger"),
-    ({"pmos_width": 40.02}, "above 10.0 um"),
+    ({"pmos_width": 80.02}, "above 20.0 um"),
     ({"kit": "nokit"}, "nokit"),
 ])
 def test_refusals(fields, message):
@@ -47,7 +47,7 @@ def test_refusals(fields, message):
 @pytest.mark.parametrize("fields", [
     {"length": 0.13},
     {"nmos_width": 4.0},
-    {"pmos_width": 40.0},
+    {"pmos_width": 80.0},
     {"nmos_width": 3.0, "pmos_width": 3.0, "fingers": 3},
 ])
 def test_limits_accepted(fields):

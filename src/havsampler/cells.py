@@ -52,6 +52,7 @@ CELLS = {
     "cascode_mirror_sink":     (cascode_mirror.generate, SINK_MIRROR),
     "cascode_mirror_source":   (cascode_mirror.generate, SOURCE_MIRROR),
     "switch_pair_reset":       (transmission_gate.generate, switch_ron.RESET),
+    "switch_pair_share":       (transmission_gate.generate, switch_ron.SHARE),
     "switch_pair_integrate":   (transmission_gate.generate, switch_ron.INTEGRATE),
 }
 

@@ -21,13 +21,18 @@ FOLDER = Path("build/switch/runs")
 # Chosen sizes
 # ------------------------------------------------------------------------------
 
-# The NMOS carries most of the current at vcm, and its resistance falls from
-# 0.13 um to 0.25 um (reverse short-channel effect), so both gates use 0.25 um.
+# The NMOS carries most of the current near vcm, and its resistance falls from
+# 0.13 um to 0.25 um (reverse short-channel effect), so every gate uses 0.25 um.
+# Fingers are the widest the generator draws, because the extraction writes
+# each finger as a device of its own.
 RESET = transmission_gate.TransmissionGateParams(
-    name="switch_pair_reset", nmos_width=40.0, pmos_width=40.0, length=0.25, fingers=10)
+    name="switch_pair_reset", nmos_width=60.0, pmos_width=60.0, length=0.25, fingers=3)
+
+SHARE = transmission_gate.TransmissionGateParams(
+    name="switch_pair_share", nmos_width=60.0, pmos_width=60.0, length=0.25, fingers=3)
 
 INTEGRATE = transmission_gate.TransmissionGateParams(
-    name="switch_pair_integrate", nmos_width=10.0, pmos_width=10.0, length=0.25, fingers=5)
+    name="switch_pair_integrate", nmos_width=10.0, pmos_width=10.0, length=0.25, fingers=1)
 
 # ------------------------------------------------------------------------------
 # Conditions

@@ -14,7 +14,7 @@ PORTS = ["ap", "bp", "an", "bn", "on", "off", "vdd", "vss"]
 
 MIN_LENGTH = 0.13          # thin-oxide gate length
 MIN_FINGER_WIDTH = 1.0     # room for both source-drain buses on one finger
-MAX_FINGER_WIDTH = 10.0
+MAX_FINGER_WIDTH = 20.0
 
 GATE_EXTENSION = 0.18      # PCell poly past Activ
 GATE_BAR = 0.30            # poly bar height, contact plus enclosure on both sides
