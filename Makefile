@@ -51,7 +51,8 @@ figures: $(STAMP)
 	$(foreach cell,$(ARRAYS),$(PY) -m havsampler.measure.group_capacitance \
 		$(BUILD)/signoff/sampler/netlists/$(cell).spice $(cell) --json $(BUILD)/figures/$(cell).json &&) true
 	$(PY) -m havsampler.measure.switch_ron --folder $(BUILD)/measure/switch_ron \
-		--extracted $(BUILD)/signoff/sampler/netlists/switch_pair_reset.spice --json $(BUILD)/figures/switch_ron.json
+		--extracted $(BUILD)/signoff/sampler/netlists/switch_pair_reset.spice \
+		--extracted-share $(BUILD)/signoff/sampler/netlists/switch_pair_share.spice --json $(BUILD)/figures/switch_ron.json
 
 # ------------------------------------------------------------------------------
 # Gm-stage sizing

@@ -8,11 +8,12 @@ Switch sizing
 
 The sampler switches its output capacitors with pairs of matched CMOS
 transmission gates, one gate for the P side and one for the N side of the
-differential signal. The reset switch returns each 1.2 pF output capacitor to
-vcm = 0.6 V after the share phase, and the integration switch connects the
-gm-stage output to the capacitor that integrates. Both are drawn by the
-``transmission_gate`` generator from one parameter object, which also writes
-the SPICE subcircuit.
+differential signal. The integration switch connects the gm-stage output to
+the capacitor that integrates, the share switch joins a capacitor to the
+readout node, and the reset switch returns a capacitor of 1.2 pF (or the
+readout node) to vcm = 0.6 V in the low half of clk. All three are drawn by
+the ``transmission_gate`` generator from one parameter object, which also
+writes the SPICE subcircuit.
 
 
 1  Switch pair cell
@@ -50,29 +51,35 @@ The parameters are the cell name, the NMOS and PMOS widths (total over the
 fingers of one gate), the gate length, the finger count and the kit. The
 generator refuses a width or length of zero or below, a size off the 5 nm
 grid, a length below 0.13 µm, fewer than one finger, a finger narrower than
-1 µm (the two buses need that much) or wider than 10 µm, and any kit other
-than ihp-sg13g2.
+1 µm (the two buses need that much) or wider than 20 µm, and any kit other
+than ihp-sg13g2. A 20 µm finger at 0.25 µm holds 80 squares of silicided gate
+poly contacted at one end, whose far end lags by about 20 ps, a fifth of the
+100 ps edge of the switch drivers.
 
 
 2  Sizes
 --------
 
-The two cells are given in the following table. Areas are the bounding boxes
-reported by signoff.
+The three cells are given in the following table. Areas are the bounding
+boxes reported by signoff. Every finger is as wide as the generator draws
+(20 µm, limited by the gate poly RC) or the whole device, because signoff's
+extraction writes each finger as a device of its own and the extracted
+sampler may hold at most 500 device instances. The last column counts the
+devices of one cell after extraction.
 
-=====================  =====  =====  ======  =======  ======  ========
-Cell                   NMOS   PMOS   Length  Fingers  Finger  Area
+=====================  =====  =====  ======  =======  ======  ========  =======
+Cell                   NMOS   PMOS   Length  Fingers  Finger  Area      Devices
                        (µm)   (µm)   (µm)             (µm)    (µm²)
-=====================  =====  =====  ======  =======  ======  ========
-switch_pair_reset      40     40     0.25    10       4       411.0
-switch_pair_integrate  10     10     0.25    5        2       231.3
-=====================  =====  =====  ======  =======  ======  ========
+=====================  =====  =====  ======  =======  ======  ========  =======
+switch_pair_reset      60     60     0.25    3        20      692.4     12
+switch_pair_share      160    160    0.25    8        20      1008.4    32
+switch_pair_integrate  10     10     0.25    1        10      340.3     4
+=====================  =====  =====  ======  =======  ======  ========  =======
 
-Both cells pass DRC, LVS and parasitic extraction in signoff. The NMOS and
-PMOS of a gate have equal widths, so their gate overlap capacitances are
+All three cells pass DRC, LVS and parasitic extraction in signoff. The NMOS
+and PMOS of a gate have equal widths, so their gate overlap capacitances are
 equal and the feedthrough of the complementary phase edges cancels to first
-order. The PMOS adds little conduction near vcm, and a wider one would add
-area and terminal capacitance for a small gain.
+order.
 
 
 3  On-resistance
@@ -85,8 +92,9 @@ The results are given in the following table, in Ω.
 =====================  ========  =========  =========  =========
 Cell                   tt 27 °C  ss 125 °C  ff −40 °C  ss −40 °C
 =====================  ========  =========  =========  =========
-switch_pair_reset      99.9      135.6      71.5       166.6
-switch_pair_integrate  434.6     586.5      308.7      779.9
+switch_pair_reset      54.1      75.9       39.0       76.3
+switch_pair_share      20.3      28.5       14.6       28.6
+switch_pair_integrate  346.2     476.8      249.3      521.1
 =====================  ========  =========  =========  =========
 
 The slow corner at −40 °C is the worst one, because the threshold voltages
@@ -96,121 +104,179 @@ rise in the cold and both devices have only 0.6 V of gate drive at vcm.
 4  Reset residue
 ----------------
 
-The residue is r = (v(t_end) − vcm) / (v(0) − vcm) on the 1.2 pF output
-capacitor. The reset phase lasts 1.3 ns, which is the 2 ns slot less the
-0.5 ns share phase and two break-before-make gaps of at most 100 ps. The
-testbench uses the switch pair's own subcircuit, starts the P side at
-0.75 V and the N side at 0.45 V with the switch open, drives the phases
-with 50 ps edges from t = 0 and reads both capacitors at 1.3 ns, before the
-falling edge. The residue must not exceed 0.02 at ss, −40 °C. To leave
-margin, the sizing target is 0.01.
+The residue is r = (v(t_end) − vcm) / (v(0) − vcm) on the capacitor of one
+group, 4 units at the wcs capacitor corner (1319.3 fF), which signoff pairs
+with ss. The reset phase lasts 0.7 ns, the low half of clk at 55 % duty
+(0.9 ns) less two break-before-make gaps of at most 100 ps. The testbench
+uses the switch pair's own subcircuit, starts the P side at 0.75 V and the N
+side at 0.45 V with the switch open, drives the phases with 50 ps edges from
+t = 0 and reads both capacitors at 0.7 ns. The residue must not exceed 0.02
+at ss, −40 °C, a time constant of at most 0.179 ns. To leave margin, the
+sizing target is 0.01.
 
-The residue of the widths swept at ss, −40 °C (length 0.25 µm, 4 µm
+The residue of the widths swept at ss, −40 °C (length 0.25 µm, 20 µm
 fingers, NMOS and PMOS alike) is given in the following table. The P side is
 the worse in every row, because its NMOS source stays at vcm while the
 capacitor discharges, so its gate drive never exceeds 0.6 V.
 
-=========  ===============
-Width      Worst residue
+=========  =======  ===============
+Width      Fingers  Worst residue
 (µm)
-=========  ===============
-24         0.0533
-28         0.0304
-32         0.0175
-36         0.0101
-40         0.0059
-44         0.0034
-48         0.0020
-=========  ===============
+=========  =======  ===============
+20         1        0.2375
+40         2        0.0390
+60         3        0.0062
+80         4        0.0011
+=========  =======  ===============
 
-The smallest width within the target is 40 µm. The results of the chosen
+The smallest width within the target is 60 µm. The results of the chosen
 reset switch at ss, −40 °C are given in the following table.
 
 ========================================  =======  =======
 Netlist                                   P side   N side
 ========================================  =======  =======
-Schematic subcircuit                      0.0059   0.0018
-Magic extraction of the layout (C only)   0.0064   0.0018
+Schematic subcircuit                      0.0062   0.0017
+Magic extraction of the layout (C only)   0.0067   0.0017
 ========================================  =======  =======
 
-The measured 166.6 Ω with the load gives exp(−1.275 ns / RC) = 0.0017, where
+The measured 76.3 Ω with the load gives exp(−0.675 ns / RC) = 0.0012, where
 the time runs from the middle of the rising edge. The time constant implied
-by the simulated worst residue is 1.24 times RC. The test requires this ratio
+by the simulated worst residue is 1.32 times RC. The test requires this ratio
 to lie between 1/1.4 and 1.4, which a resistance wrong by a factor of two
-would leave. The N side, at 0.0018, agrees with the estimate, and the P side
-is slower for the reason given above.
+would leave. The P side is slower than RC because it starts at 0.75 V, where
+the switch has more resistance than at vcm.
 
 
-5  Gate length
+5  Share time constant
+----------------------
+
+During a share, Cs1 and Cov (or Cs2 and Cov) are joined through S4 and S6
+(or S5 and S6) to the readout node. The sum of their charges passes to the
+readout node at once, while their difference decays with (R_S4 + R_S6)·Cs/2.
+Until it has decayed, a mismatch between the two switches or an early
+opening of one of them moves the filter weights. The share switch is sized
+so that this time constant is at most a fifth of the shortest share, the high
+half of clk at 45 % duty (0.9 ns) less one gap, which gives 160 ps at
+ss, −40 °C with Cs at the wcs corner.
+
+The resistance of a transmission gate changes across the signal range, and a
+capacitor of a share may lie anywhere within vcm ± 0.15 V. The resistance of
+the chosen share switch at ss, −40 °C is given in the following table.
+
+=====  =====  =====  =====  =====  =====  =====
+0.45   0.50   0.55   0.60   0.65   0.70   0.75 V
+=====  =====  =====  =====  =====  =====  =====
+11.8   15.0   20.0   28.6   43.4   67.5   89.7 Ω
+=====  =====  =====  =====  =====  =====  =====
+
+The PMOS carries the current at the top of the range, where its gate drive
+is still 0.75 V, but at ss, −40 °C it conducts far less than the NMOS near
+vcm, so the worst point is 0.75 V. The formula is checked by a second
+simulation: two capacitors of Cs, 10 mV apart around the worst level, share
+through two switch pairs into the readout node with 570 fF (the 0.5 pF
+receiver load and the readout node's own 70 fF), and the difference is timed
+from 80 % of its start to 80 %/e. The simulation runs 1.12 to 1.22 times slower
+than the formula, because the switches' own junctions add to Cs, so sizing
+holds the simulated figure to the 160 ps as well. The swept widths are given
+in the following table.
+
+=====  =======  ============  =========  =========
+Width  Fingers  R at 0.75 V   Formula    Simulated
+(µm)            (Ω)           (ps)       (ps)
+=====  =======  ============  =========  =========
+80     4        179.3         236.6      265.3
+100    5        143.4         189.2      216.2
+120    6        119.5         157.7      184.7
+140    7        102.5         135.2      161.1
+160    8        89.7          118.3      144.4
+=====  =======  ============  =========  =========
+
+The smallest width within 160 ps is 160 µm. On signoff's extraction of the
+cell the simulated share time constant is 153.7 ps. The gm-stage sizing keeps
+the integrated swing of each capacitor within 0.12 V, where the resistance is
+lower, so the end of the range is a conservative point.
+
+
+6  Gate length
 --------------
 
 The NMOS carries most of the current near vcm, and its threshold falls with
 length above the minimum (reverse short-channel effect). The on-resistance of
-the 40 µm switch at ss, −40 °C is given in the following table for several
-lengths.
+the 60 µm reset switch at ss, −40 °C is given in the following table for
+several lengths.
 
 ======  =========
 Length  R (Ω)
 (µm)
 ======  =========
-0.13    489.0
-0.18    240.2
-0.25    166.6
-0.30    153.8
-0.40    151.6
+0.13    181.6
+0.18    100.8
+0.25    76.3
+0.30    72.8
+0.40    74.4
 ======  =========
 
-A length of 0.25 µm was chosen. A longer gate gains less than 10 % in
+A length of 0.25 µm was chosen. A longer gate gains less than 5 % in
 resistance and adds gate area, and with it charge injection and load on the
-clock drivers.
+switch drivers.
 
 
-6  Integration switch
+7  Integration switch
 ---------------------
 
-The integration switch is a quarter of the reset switch, with 4.3 to 4.7
-times its resistance over the corners. It is in series with the high output
-impedance of the gm-stage, so its resistance does not change the integrated
-charge and costs only an I·R drop of headroom (0.78 mV per µA at
-ss, −40 °C).
+The integration switch is one 10 µm finger on each device, with 6.3 to
+6.8 times the resistance of the reset switch over the corners. It is in
+series with the high output impedance of the gm-stage, so its resistance
+does not change the integrated charge and costs only an I·R drop of headroom
+(0.52 mV per µA at ss, −40 °C).
 
 
-7  Terminal capacitance
+8  Terminal capacitance
 -----------------------
 
-With the reset switch open, each P-side terminal carries the capacitance in
-the following table to the other nodes held at AC ground. The device figure
-is simulated at tt and 27 °C with the terminals at vcm, from the models of
-the schematic subcircuit (junctions and gate overlap together). The wiring
-figure is the sum of the capacitors on the terminal in the Magic extraction.
+With a switch open, each P-side terminal carries the capacitance in the
+following table to the other nodes held at AC ground. The device figure is
+simulated at tt and 27 °C with the terminals at vcm, from the models of the
+schematic subcircuit (junctions and gate overlap together). The wiring figure
+is the sum of the capacitors on the terminal in the Magic extraction of the
+reset switch.
 
-========  ===========  ===========  ==========================
-Terminal  Device (fF)  Wiring (fF)  Diffusion
-========  ===========  ===========  ==========================
-a         45.1         15.4         outer strips of 10 fingers
-b         42.8         16.1         inner strips
-========  ===========  ===========  ==========================
+=================  ========  ===========  ===========
+Cell               Terminal  Device (fF)  Wiring (fF)
+=================  ========  ===========  ===========
+switch_pair_reset  a         73.8         18.9
+switch_pair_reset  b         73.8         21.3
+switch_pair_share  a         183.1
+switch_pair_share  b         171.9
+=================  ========  ===========  ===========
 
-The reset switch adds about 5 % to the 1.2 pF capacitor, whichever terminal
-faces it.
+Every capacitor carries one switch of each kind, so each of Cs1, Cs2 and Cov
+gains about 260 fF from its reset and share switches, equally. The readout
+node carries three share switches and one reset switch, about 600 fF, which
+lowers the share gain 2Cs/(2Cs + Cro + C_L) below the 0.8 that the noise
+budget assumes with 70 fF.
 
 
-8  Reproduction
+9  Reproduction
 ---------------
 
-The figures in sections 3 to 7 come from the following command, run from the
-project root with ``PDK_ROOT`` set. Each ngspice run has its own folder under
-build/switch/runs with a copy of the kit's .spiceinit, and the figures are
-also written to build/switch/switch_ron.json.
+The figures in sections 3 to 8 come from the following command, which
+``make figures`` runs in CI after signoff, with the sweeps of sections 4 to 6
+added by ``--sweep``. Each ngspice run has its own folder under the run
+folder, with a copy of the kit's .spiceinit, and the figures are also written
+to the JSON file.
 
 ::
 
     build/venv/bin/python -m havsampler.measure.switch_ron --sweep \
-        --extracted build/signoff/switch/netlists/switch_pair_reset.spice
+        --extracted build/signoff/sampler/netlists/switch_pair_reset.spice \
+        --extracted-share build/signoff/sampler/netlists/switch_pair_share.spice
 
-The extracted netlist is the one that signoff writes for switch_pair_reset
+The extracted netlists are the ones that signoff writes
 (build/signoff/NAME/netlists, where NAME is the configuration's name). The
-command exits with an error when a residue passes 0.02, when the
-time constant disagrees with RC beyond the factor 1.4, or when a run gives
-no value. The testbenches are benches/switch_ron.cir, benches/switch_reset.cir
-and benches/switch_cap.cir, and the runner fills in their fields.
+command exits with an error when a residue passes 0.02, when a share time
+constant (formula, simulation or extraction) passes 160 ps, when a simulated
+time constant disagrees with its RC estimate beyond the factor 1.4, or when a
+run gives no value. The testbenches are benches/switch_ron.cir,
+benches/switch_reset.cir, benches/switch_share.cir and benches/switch_cap.cir,
+and the runner fills in their fields.

@@ -67,7 +67,7 @@ def test_netlist_refuses_bad_parameters():
 def layouts(tmp_path_factory):
     folder = tmp_path_factory.mktemp("switch")
     built = {}
-    for params in (switch_ron.RESET, switch_ron.INTEGRATE):
+    for params in (switch_ron.RESET, switch_ron.SHARE, switch_ron.INTEGRATE):
         primitive = transmission_gate.generate(params, device_folder=folder / "devices")
         path = folder / f"{params.name}.gds"
         primitive.write_gds(path)
@@ -95,7 +95,7 @@ def _labels(layout, metal):
     return found
 
 
-@pytest.mark.parametrize("name", ["switch_pair_reset", "switch_pair_integrate"])
+@pytest.mark.parametrize("name", ["switch_pair_reset", "switch_pair_share", "switch_pair_integrate"])
 def test_sides_are_mirrored(layouts, name):
     primitive, layout, _ = layouts[name]
     centre = round(primitive.facts["centre_x_um"] / layout.dbu)
@@ -114,7 +114,7 @@ def test_sides_are_mirrored(layouts, name):
         assert labels[phase].x == pytest.approx(primitive.facts["centre_x_um"])
 
 
-@pytest.mark.parametrize("name", ["switch_pair_reset", "switch_pair_integrate"])
+@pytest.mark.parametrize("name", ["switch_pair_reset", "switch_pair_share", "switch_pair_integrate"])
 def test_netlist_matches_layout(layouts, name):
     primitive, layout, _ = layouts[name]
     params = primitive.params
@@ -155,7 +155,7 @@ def test_netlist_matches_layout(layouts, name):
     assert sorted(labels) == sorted(transmission_gate.PORTS)
 
 
-@pytest.mark.parametrize("name", ["switch_pair_reset", "switch_pair_integrate"])
+@pytest.mark.parametrize("name", ["switch_pair_reset", "switch_pair_share", "switch_pair_integrate"])
 def test_rings_are_whole(layouts, name):
     primitive, _, path = layouts[name]
     assert [ring["kind"] for ring in primitive.facts["rings"]] == ["ptap", "ntap"]
@@ -183,10 +183,21 @@ def test_parse_reads_values():
     ("reset_missing.out", ["r_p", "r_n"], "printed no r_n"),
     ("reset_twice.out", ["r_p", "r_n"], "r_p 2 times"),
     ("ron_good.out", ["r_p"], "printed no r_p"),
+    ("share_missing.out", ["tau"], "printed no tau"),
 ])
 def test_parse_refuses(case, names, message):
     with pytest.raises(switch_ron.MeasureError, match=message):
         switch_ron.parse(_case(case), names)
+
+
+def test_parse_reads_the_share():
+    assert switch_ron.parse(_case("share_good.out"), ["tau"]) == {"tau": pytest.approx(1.444058e-10)}
+
+
+def test_simulated_share_refuses_a_negative_time(tmp_path, monkeypatch):
+    monkeypatch.setattr(switch_ron, "run", lambda deck, params, folder: _case("share_negative.out"))
+    with pytest.raises(switch_ron.MeasureError, match="not positive"):
+        switch_ron.simulated_share(switch_ron.SHARE, 0.75, folder=tmp_path)
 
 
 def test_parse_refuses_empty_output():
@@ -237,11 +248,50 @@ def test_estimate_and_time_constant():
         switch_ron.estimate(0.0)
 
 
-def _figures(residue, ratio, extracted=None):
+def test_highest_level_in_both_orders():
+    assert switch_ron.highest({0.6: 30.0, 0.75: 90.0}) == (0.75, 90.0)
+    assert switch_ron.highest({0.75: 90.0, 0.6: 30.0}) == (0.75, 90.0)
+    assert switch_ron.highest({0.45: 95.0, 0.75: 90.0}) == (0.45, 95.0)
+    assert switch_ron.highest({0.75: 90.0, 0.45: 95.0}) == (0.45, 95.0)
+    with pytest.raises(switch_ron.MeasureError, match="no resistances"):
+        switch_ron.highest({})
+
+
+def test_share_time_constant_by_hand():
+    # (100 + 120) ohms x 1.2 pF / 2 = 132 ps
+    assert switch_ron.share_time_constant(100.0, 120.0, 1.2e-12) == pytest.approx(132e-12)
+    assert switch_ron.share_time_constant(100.0, 100.0) == pytest.approx(100.0 * switch_ron.LOAD)
+    with pytest.raises(switch_ron.MeasureError, match="above zero"):
+        switch_ron.share_time_constant(0.0, 100.0)
+
+
+def _share_row(width, simulated):
+    return {"nmos_width": width, "pmos_width": width, "fingers": 1, "simulated": simulated}
+
+
+def test_smallest_share_in_both_orders():
+    limit = switch_ron.SHARE_LIMIT
+    rows = [_share_row(120.0, 1.15 * limit), _share_row(140.0, 1.01 * limit), _share_row(160.0, 0.9 * limit)]
+    assert switch_ron.smallest(rows, limit, "simulated")["nmos_width"] == 160.0
+    assert switch_ron.smallest(list(reversed(rows)), limit, "simulated")["nmos_width"] == 160.0
+    with pytest.raises(switch_ron.MeasureError, match="no swept size leaves a simulated"):
+        switch_ron.smallest(rows[:2], limit, "simulated")
+
+
+def test_sweep_refuses_a_width_between_fingers():
+    with pytest.raises(switch_ron.MeasureError, match="whole number"):
+        switch_ron._swept("switch_sweep", 50.0, 0.25)
+
+
+def _figures(residue, ratio, extracted=None, share=None, share_ratio=1.2, share_extracted=None):
     reset = {"residue": {"worst": residue, "time_constant_ratio": ratio}}
     if extracted is not None:
         reset["extracted_residue"] = {"worst": extracted}
-    return {"cells": {switch_ron.RESET.name: reset}}
+    share = 0.5 * switch_ron.SHARE_LIMIT if share is None else share
+    figures = {"time_constant": share / share_ratio, "simulated": share, "ratio": share_ratio}
+    if share_extracted is not None:
+        figures["extracted"] = {"simulated": share_extracted}
+    return {"cells": {switch_ron.RESET.name: reset, switch_ron.SHARE.name: {"share": figures}}}
 
 
 def test_failures_at_and_past_limits():
@@ -253,6 +303,20 @@ def test_failures_at_and_past_limits():
     assert "extracted residue" in switch_ron.failures(_figures(0.005, 1.0, extracted=limit + 1e-4))[0]
     assert "RC estimate" in switch_ron.failures(_figures(0.005, agreement + 0.01))[0]
     assert "RC estimate" in switch_ron.failures(_figures(0.005, 1 / agreement - 0.01))[0]
+
+
+def test_share_failures_at_and_past_limits():
+    limit, agreement = switch_ron.SHARE_LIMIT, switch_ron.AGREEMENT
+    assert switch_ron.failures(_figures(0.005, 1.0, share=limit, share_extracted=limit)) == []
+    assert switch_ron.failures(_figures(0.005, 1.0, share=limit * 1.001)) == [
+        f"simulated share time constant {limit * 1.001e12:.1f} ps is over the limit {limit * 1e12:.1f} ps"]
+    assert "extracted share" in switch_ron.failures(_figures(0.005, 1.0, share_extracted=limit * 1.001))[0]
+    assert "(R_S4 + R_S6) Cs / 2" in switch_ron.failures(_figures(0.005, 1.0, share_ratio=agreement + 0.01))[0]
+    assert "(R_S4 + R_S6) Cs / 2" in switch_ron.failures(_figures(0.005, 1.0, share_ratio=1 / agreement - 0.01))[0]
+
+    # the formula alone past the limit
+    found = switch_ron.failures(_figures(0.005, 1.0, share=limit, share_ratio=0.99))
+    assert found == [f"share time constant {limit / 0.99 * 1e12:.1f} ps is over the limit {limit * 1e12:.1f} ps"]
 
 
 # ------------------------------------------------------------------------------
@@ -307,3 +371,19 @@ def test_reset_residue_agrees_with_rc(tmp_path):
     assert 1 / switch_ron.AGREEMENT < ratio < switch_ron.AGREEMENT
     assert not 1 / switch_ron.AGREEMENT < switch_ron.time_constant_ratio(residue, 2 * ron) < switch_ron.AGREEMENT
     assert not 1 / switch_ron.AGREEMENT < switch_ron.time_constant_ratio(residue, ron / 2) < switch_ron.AGREEMENT
+
+
+def test_share_agrees_with_the_formula(tmp_path):
+    corner, level = switch_ron.SIZING_CORNER, max(switch_ron.LEVELS)
+    ron = switch_ron.on_resistance(switch_ron.SHARE, corner, tmp_path, level)
+    simulated = switch_ron.simulated_share(switch_ron.SHARE, level, corner, tmp_path)
+
+    # the switches' own junctions add to Cs, so the simulation runs slower than the formula
+    ratio = simulated / switch_ron.share_time_constant(ron, ron)
+    assert 1.0 < ratio < switch_ron.AGREEMENT
+
+    # a resistance off by two would fall outside the band
+    for wrong in (2 * ron, ron / 2):
+        ratio = simulated / switch_ron.share_time_constant(wrong, wrong)
+        assert not 1 / switch_ron.AGREEMENT <= ratio <= switch_ron.AGREEMENT
+    assert simulated <= switch_ron.SHARE_LIMIT

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from .. import pdk, spice
 from ..primitives import transmission_gate
-from ..sizing import gmid
+from ..sizing import gmid, noise
 
 BENCHES = Path(__file__).resolve().parents[3] / "benches"
 FOLDER = Path("build/switch/runs")
@@ -29,7 +29,7 @@ RESET = transmission_gate.TransmissionGateParams(
     name="switch_pair_reset", nmos_width=60.0, pmos_width=60.0, length=0.25, fingers=3)
 
 SHARE = transmission_gate.TransmissionGateParams(
-    name="switch_pair_share", nmos_width=60.0, pmos_width=60.0, length=0.25, fingers=3)
+    name="switch_pair_share", nmos_width=160.0, pmos_width=160.0, length=0.25, fingers=8)
 
 INTEGRATE = transmission_gate.TransmissionGateParams(
     name="switch_pair_integrate", nmos_width=10.0, pmos_width=10.0, length=0.25, fingers=1)
@@ -54,21 +54,39 @@ TYPICAL = CORNERS[0]
 
 VDD = 1.2
 VCM = 0.6
-SWING = 0.15            # reset starts from vcm +/- SWING
+SWING = 0.15            # each capacitor lies within vcm +/- SWING
 STEP = 0.01             # on-resistance test step across the switch
-LOAD = 1.2e-12          # output capacitor per side
-WINDOW = 1.3e-9         # reset phase, 2 ns slot less share and two gaps
 EDGE = 50e-12
 TIME_STEP = 1e-12
 FREQUENCY = 1e6
+AGREEMENT = 1.4         # simulated against RC time constant, either way
+
+# Cs of one group, 4 units of cap_array_filter at the capacitor corner that
+# signoff pairs with ss (wcs)
+UNITS = 4
+LOAD = UNITS * noise.unit_capacitance(corner="wcs")
+
+# Reset: the low half of clk at 55 % duty is 0.9 ns, less two gaps of 100 ps.
+WINDOW = 0.7e-9
 RESIDUE_LIMIT = 0.02
 RESIDUE_TARGET = 0.01   # sizing target, half the limit
 
-# widths tried in the reset sweep, NMOS and PMOS alike, 4 um fingers
-SWEEP_WIDTHS = (24.0, 28.0, 32.0, 36.0, 40.0, 44.0, 48.0)
-SWEEP_FINGER = 4.0
+# Share: the shortest is the high half at 45 % duty less one gap. The difference
+# between the two capacitors of a share decays with (R_S4 + R_S6) Cs / 2, which
+# must be at most a fifth of it. The switches' own junctions slow the simulated
+# decay by a further 12 to 22 %, so sizing holds the simulated figure to the
+# limit as well.
+SHARE_TIME = 0.8e-9
+SHARE_LIMIT = SHARE_TIME / 5
+LEVELS = tuple(round(VCM + SWING * step / 3, 4) for step in range(-3, 4))
+SHARE_STEP = 0.01       # starting difference of the simulated share
+READOUT = 0.5e-12 + noise.READOUT   # readout node with the largest receiver load
+
+# sweeps, NMOS and PMOS alike, in the widest fingers the generator draws
+SWEEP_FINGER = transmission_gate.MAX_FINGER_WIDTH
+RESET_SWEEP = (20.0, 40.0, 60.0, 80.0)
+SHARE_SWEEP = (80.0, 100.0, 120.0, 140.0, 160.0)
 SWEEP_LENGTHS = (0.13, 0.18, 0.25, 0.3, 0.4)
-AGREEMENT = 1.4         # simulated against RC time constant, either way
 
 
 class MeasureError(RuntimeError):
@@ -172,14 +190,14 @@ def _fields(params, corner, folder, extracted=None):
             "netlist": netlist.name, "vdd": f"{VDD:g}", "vcm": f"{VCM:g}"}
 
 
-def on_resistance(params, corner, folder=FOLDER):
-    """P-side resistance in ohms for a small step centred on vcm."""
-    folder = Path(folder) / f"{params.name}_ron_{corner.name}"
+def on_resistance(params, corner, folder=FOLDER, level=VCM):
+    """P-side resistance in ohms for a small step centred on LEVEL."""
+    folder = Path(folder) / f"{params.name}_ron_{corner.name}_{level * 1000:.0f}mv"
     fields = _fields(params, corner, folder)
-    deck = render("switch_ron.cir", **fields, high=f"{VCM + STEP / 2:g}", low=f"{VCM - STEP / 2:g}")
+    deck = render("switch_ron.cir", **fields, high=f"{level + STEP / 2:g}", low=f"{level - STEP / 2:g}")
     value = parse(run(deck, params, folder), ["ron"])["ron"]
     if value <= 0:
-        raise MeasureError(f"{params.name} at {corner.name}: on-resistance {value} is not positive")
+        raise MeasureError(f"{params.name} at {corner.name}, {level} V: on-resistance {value} is not positive")
     return value
 
 
@@ -207,17 +225,78 @@ def capacitance(params, corner=TYPICAL, folder=FOLDER):
     return values
 
 
-def sweep(widths=SWEEP_WIDTHS, folder=FOLDER):
+# ------------------------------------------------------------------------------
+# Share
+# ------------------------------------------------------------------------------
+
+def highest(resistances):
+    """The level of the largest resistance, as (level, ohms)."""
+    if not resistances:
+        raise MeasureError("no resistances to compare")
+    level = max(sorted(resistances), key=lambda key: resistances[key])
+    return level, resistances[level]
+
+
+def share_time_constant(r4, r6, load=LOAD):
+    """(R_S4 + R_S6) Cs / 2, the decay of the difference between the two capacitors of a share."""
+    if r4 <= 0 or r6 <= 0 or load <= 0:
+        raise MeasureError(f"resistances {r4}, {r6} and load {load} must be above zero")
+    return (r4 + r6) * load / 2
+
+
+def share_resistance(params, corner=SIZING_CORNER, folder=FOLDER, levels=LEVELS):
+    """On-resistance at every level the capacitors of a share can hold."""
+    return {level: on_resistance(params, corner, folder, level) for level in levels}
+
+
+def simulated_share(params, level, corner=SIZING_CORNER, folder=FOLDER, extracted=None):
+    """Time constant of the difference between two capacitors sharing through two switches at LEVEL."""
+    view = "share_extracted" if extracted else "share"
+    folder = Path(folder) / f"{params.name}_{view}_{corner.name}"
+    fields = _fields(params, corner, folder, extracted)
+    first, second = 0.8 * SHARE_STEP, 0.8 * SHARE_STEP / math.e
+    deck = render("switch_share.cir", **fields, level=f"{level:g}", high=f"{level + SHARE_STEP / 2:g}",
+                  low=f"{level - SHARE_STEP / 2:g}", load=f"{LOAD:g}", readout=f"{READOUT:g}",
+                  edge=f"{EDGE:g}", width=f"{2 * SHARE_TIME:g}", period=f"{4 * SHARE_TIME:g}",
+                  step=f"{TIME_STEP:g}", stop=f"{SHARE_TIME:g}", first=f"{first:.6g}", second=f"{second:.6g}")
+    value = parse(run(deck, params, folder), ["tau"])["tau"]
+    if value <= 0:
+        raise MeasureError(f"{params.name} at {level} V: share time constant {value} is not positive")
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Sweeps
+# ------------------------------------------------------------------------------
+
+def _swept(prefix, width, length):
+    fingers = int(round(width / SWEEP_FINGER))
+    if fingers < 1 or abs(fingers * SWEEP_FINGER - width) > 1e-9:
+        raise MeasureError(f"swept width {width} um is not a whole number of {SWEEP_FINGER:g} um fingers")
+    return transmission_gate.TransmissionGateParams(f"{prefix}_{width:g}".replace(".", "p"), nmos_width=width,
+                                                    pmos_width=width, length=length, fingers=fingers)
+
+
+def sweep(widths=RESET_SWEEP, folder=FOLDER):
     """Worst residue at the sizing corner for each width, at the reset switch's length."""
     rows = []
     for width in widths:
-        fingers = max(1, int(round(width / SWEEP_FINGER)))
-        params = transmission_gate.TransmissionGateParams(
-            f"switch_sweep_{width:g}".replace(".", "p"), nmos_width=width, pmos_width=width,
-            length=RESET.length, fingers=fingers)
+        params = _swept("switch_sweep", width, RESET.length)
         side, value = worst(residue(params, SIZING_CORNER, folder))
-        rows.append({"nmos_width": width, "pmos_width": width, "fingers": fingers, "side": side,
+        rows.append({"nmos_width": width, "pmos_width": width, "fingers": params.fingers, "side": side,
                      "residue": value})
+    return rows
+
+
+def share_sweep(widths=SHARE_SWEEP, folder=FOLDER):
+    """Largest resistance over the levels and the share time constant for each width."""
+    rows = []
+    for width in widths:
+        params = _swept("switch_share_sweep", width, SHARE.length)
+        level, ron = highest(share_resistance(params, SIZING_CORNER, folder))
+        rows.append({"nmos_width": width, "pmos_width": width, "fingers": params.fingers, "level": level,
+                     "ron": ron, "time_constant": share_time_constant(ron, ron),
+                     "simulated": simulated_share(params, level, SIZING_CORNER, folder)})
     return rows
 
 
@@ -230,11 +309,11 @@ def length_sweep(lengths=SWEEP_LENGTHS, folder=FOLDER):
     return rows
 
 
-def smallest(rows, target=RESIDUE_TARGET):
-    """The narrowest swept size whose residue magnitude meets the target."""
-    passing = [row for row in rows if abs(row["residue"]) <= target]
+def smallest(rows, target=RESIDUE_TARGET, key="residue"):
+    """The narrowest swept size whose figure (its magnitude) meets the target."""
+    passing = [row for row in rows if abs(row[key]) <= target]
     if not passing:
-        raise MeasureError(f"no swept size leaves a residue within {target}")
+        raise MeasureError(f"no swept size leaves a {key.replace('_', ' ')} within {target:g}")
     return min(passing, key=lambda row: row["nmos_width"])
 
 
@@ -242,9 +321,22 @@ def smallest(rows, target=RESIDUE_TARGET):
 # Report
 # ------------------------------------------------------------------------------
 
-def measure(folder=FOLDER, extracted=None):
+def _share(params, folder, extracted=None):
+    resistances = share_resistance(params, SIZING_CORNER, folder)
+    level, ron = highest(resistances)
+    formula = share_time_constant(ron, ron)
+    simulated = simulated_share(params, level, SIZING_CORNER, folder)
+    figures = {"levels": resistances, "level": level, "ron": ron, "time_constant": formula,
+               "simulated": simulated, "ratio": simulated / formula}
+    if extracted:
+        figures["extracted"] = {"netlist": str(extracted),
+                                "simulated": simulated_share(params, level, SIZING_CORNER, folder, extracted)}
+    return figures
+
+
+def measure(folder=FOLDER, extracted=None, extracted_share=None):
     figures = {"corners": [corner.name for corner in CORNERS], "cells": {}}
-    for params in (RESET, INTEGRATE):
+    for params in (RESET, SHARE, INTEGRATE):
         figures["cells"][params.name] = {
             "nmos_width": params.nmos_width, "pmos_width": params.pmos_width,
             "length": params.length, "fingers": params.fingers,
@@ -263,11 +355,14 @@ def measure(folder=FOLDER, extracted=None):
         reset["extracted_residue"] = {"netlist": str(extracted), "sides": residues, "worst_side": side,
                                       "worst": value}
         reset["wiring"] = wiring(extracted, RESET.name)
+    share = figures["cells"][SHARE.name]
+    share["share"] = _share(SHARE, folder, extracted_share)
+    share["capacitance"] = capacitance(SHARE, TYPICAL, folder)
     return figures
 
 
 def failures(figures):
-    """Reasons the reset switch misses its residue limit or disagrees with its RC estimate."""
+    """Reasons a switch misses its limit or a simulation disagrees with its RC estimate."""
     found = []
     reset = figures["cells"][RESET.name]
     for key in ("residue", "extracted_residue"):
@@ -275,56 +370,87 @@ def failures(figures):
             found.append(f"{key.replace('_', ' ')} {reset[key]['worst']:.4f} is over the limit {RESIDUE_LIMIT}")
     ratio = reset["residue"]["time_constant_ratio"]
     if not 1 / AGREEMENT <= ratio <= AGREEMENT:
-        found.append(f"the simulated time constant is {ratio:.2f} times the RC estimate, outside "
+        found.append(f"the simulated reset time constant is {ratio:.2f} times the RC estimate, outside "
                      f"1/{AGREEMENT} to {AGREEMENT}")
+    share = figures["cells"][SHARE.name]["share"]
+    for label, value in (("share time constant", share["time_constant"]),
+                         ("simulated share time constant", share["simulated"]),
+                         ("extracted share time constant", share.get("extracted", {}).get("simulated"))):
+        if value is not None and value > SHARE_LIMIT:
+            found.append(f"{label} {value * 1e12:.1f} ps is over the limit {SHARE_LIMIT * 1e12:.1f} ps")
+    if not 1 / AGREEMENT <= share["ratio"] <= AGREEMENT:
+        found.append(f"the simulated share time constant is {share['ratio']:.2f} times (R_S4 + R_S6) Cs / 2, "
+                     f"outside 1/{AGREEMENT} to {AGREEMENT}")
     return found
 
 
 def table(figures):
     names = figures["corners"]
-    lines = [f"{'cell':<24}{'NMOS/PMOS um':>14}" + "".join(f"{name:>10}" for name in names)]
+    lines = [f"{'cell':<24}{'NMOS/PMOS um':>14}{'fingers':>9}" + "".join(f"{name:>10}" for name in names)]
     for cell, row in figures["cells"].items():
         size = f"{row['nmos_width']:g}/{row['pmos_width']:g}"
-        lines.append(f"{cell:<24}{size:>14}" + "".join(f"{row['ron'][name]:>10.1f}" for name in names))
+        lines.append(f"{cell:<24}{size:>14}{row['fingers']:>9}"
+                     + "".join(f"{row['ron'][name]:>10.1f}" for name in names))
+    lines.append(f"on-resistance in ohms at {VCM} V, {VDD} V supply")
     reset = figures["cells"][RESET.name]
     residues = reset["residue"]
-    lines.append(f"on-resistance in ohms at {VCM} V, {VDD} V supply")
-    lines.append(f"{RESET.name} residue at {SIZING_CORNER.name}: p {residues['sides']['p']:.4f}, "
-                 f"n {residues['sides']['n']:.4f}, worst {residues['worst']:.4f} (limit {RESIDUE_LIMIT}), "
-                 f"RC estimate {residues['estimate']:.4f}, time constant ratio "
+    lines.append(f"{RESET.name} residue after {WINDOW * 1e9:g} ns on {LOAD * 1e15:.1f} fF at {SIZING_CORNER.name}: "
+                 f"p {residues['sides']['p']:.4f}, n {residues['sides']['n']:.4f}, worst {residues['worst']:.4f} "
+                 f"(limit {RESIDUE_LIMIT}), RC estimate {residues['estimate']:.4f}, time constant ratio "
                  f"{residues['time_constant_ratio']:.2f}")
-    lines.append(f"{RESET.name} open-switch capacitance at {TYPICAL.name}: "
-                 f"a {reset['capacitance']['c_a'] * 1e15:.2f} fF, b {reset['capacitance']['c_b'] * 1e15:.2f} fF")
+    for params in (RESET, SHARE):
+        capacitances = figures["cells"][params.name]["capacitance"]
+        lines.append(f"{params.name} open-switch capacitance at {TYPICAL.name}: "
+                     f"a {capacitances['c_a'] * 1e15:.2f} fF, b {capacitances['c_b'] * 1e15:.2f} fF")
     if "extracted_residue" in reset:
         extracted = reset["extracted_residue"]
         lines.append(f"{RESET.name} residue at {SIZING_CORNER.name} on {extracted['netlist']}: "
                      f"p {extracted['sides']['p']:.4f}, n {extracted['sides']['n']:.4f}")
         lines.append(f"{RESET.name} extracted wiring: a {reset['wiring']['ap'] * 1e15:.2f} fF, "
                      f"b {reset['wiring']['bp'] * 1e15:.2f} fF")
+    share = figures["cells"][SHARE.name]["share"]
+    lines.append(f"{SHARE.name} on-resistance at {SIZING_CORNER.name}: "
+                 + ", ".join(f"{level:g} V {value:.1f}" for level, value in sorted(share["levels"].items())))
+    lines.append(f"{SHARE.name} share time constant at {share['level']:g} V: (R_S4 + R_S6) Cs / 2 = "
+                 f"{share['time_constant'] * 1e12:.1f} ps (limit {SHARE_LIMIT * 1e12:.1f} ps), simulated "
+                 f"{share['simulated'] * 1e12:.1f} ps, ratio {share['ratio']:.2f}")
+    if "extracted" in share:
+        lines.append(f"{SHARE.name} simulated share time constant on {share['extracted']['netlist']}: "
+                     f"{share['extracted']['simulated'] * 1e12:.1f} ps")
     return "\n".join(lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="On-resistance and reset residue of the switch pairs.")
-    parser.add_argument("--sweep", action="store_true", help="also sweep the reset switch width")
+    parser = argparse.ArgumentParser(description="On-resistance, reset residue and share time constant "
+                                                 "of the switch pairs.")
+    parser.add_argument("--sweep", action="store_true", help="also sweep the reset and share switch widths")
     parser.add_argument("--extracted", help="also run the reset bench on this extracted reset switch netlist")
+    parser.add_argument("--extracted-share", help="also run the share bench on this extracted share switch netlist")
     parser.add_argument("--folder", default=str(FOLDER), help="run folders go here")
     parser.add_argument("--json", default="build/switch/switch_ron.json", help="write the figures here")
     args = parser.parse_args(argv)
     try:
-        figures = measure(args.folder, args.extracted)
+        figures = measure(args.folder, args.extracted, args.extracted_share)
         if args.sweep:
             rows = sweep(folder=args.folder)
-            figures["sweep"] = {"rows": rows, "chosen": smallest(rows), "lengths": length_sweep(folder=args.folder)}
+            shares = share_sweep(folder=args.folder)
+            figures["sweep"] = {"rows": rows, "chosen": smallest(rows), "lengths": length_sweep(folder=args.folder),
+                                "shares": shares,
+                                "share_chosen": smallest(shares, SHARE_LIMIT, "simulated")}
     except (MeasureError, pdk.KitError) as error:
         print(f"ERROR {error}")
         return 1
     print(table(figures))
     if args.sweep:
         for row in figures["sweep"]["rows"]:
-            print(f"sweep NMOS {row['nmos_width']:g} um PMOS {row['pmos_width']:g} um: "
+            print(f"reset sweep {row['nmos_width']:g}/{row['pmos_width']:g} um in {row['fingers']} fingers: "
                   f"worst residue {row['residue']:.4f} ({row['side']})")
-        print(f"smallest within {RESIDUE_TARGET}: NMOS {figures['sweep']['chosen']['nmos_width']:g} um")
+        print(f"smallest within {RESIDUE_TARGET}: {figures['sweep']['chosen']['nmos_width']:g} um")
+        for row in figures["sweep"]["shares"]:
+            print(f"share sweep {row['nmos_width']:g}/{row['pmos_width']:g} um in {row['fingers']} fingers: "
+                  f"{row['ron']:.1f} ohms at {row['level']:g} V, time constant {row['time_constant'] * 1e12:.1f} ps, "
+                  f"simulated {row['simulated'] * 1e12:.1f} ps")
+        print(f"smallest within {SHARE_LIMIT * 1e12:.0f} ps: {figures['sweep']['share_chosen']['nmos_width']:g} um")
         for row in figures["sweep"]["lengths"]:
             print(f"length {row['length']:g} um at {RESET.nmos_width:g}/{RESET.pmos_width:g} um: "
                   f"{row['ron']:.1f} ohms at {SIZING_CORNER.name}")

@@ -14,6 +14,11 @@ PORTS = ["ap", "bp", "an", "bn", "on", "off", "vdd", "vss"]
 
 MIN_LENGTH = 0.13          # thin-oxide gate length
 MIN_FINGER_WIDTH = 1.0     # room for both source-drain buses on one finger
+
+# A 20 um finger at L = 0.25 um holds 80 squares of silicided gate poly (7 ohm
+# per square, the kit's rsil) contacted at one end, and with its gate of about
+# 16 fF/um2 its far end lags by some 20 ps (RC / 2), a fifth of the 100 ps edge
+# of the switch drivers, so no wider finger is drawn.
 MAX_FINGER_WIDTH = 20.0
 
 GATE_EXTENSION = 0.18      # PCell poly past Activ
