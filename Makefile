@@ -12,7 +12,7 @@ ARRAYS  := cap_array_filter cap_array_pair
 export PIP_CACHE_DIR := $(CURDIR)/$(BUILD)/cache/pip
 export XDG_CACHE_HOME := $(CURDIR)/$(BUILD)/cache
 
-.PHONY: all install cells checks rings signoff figures sizing sizing-fixtures gm-stage test clean
+.PHONY: all install cells checks rings signoff figures sizing sizing-fixtures gm-stage phase-order clock-count test clean
 
 all: signoff gm-stage
 
@@ -67,6 +67,41 @@ gm-stage: sizing
 
 sizing-fixtures: $(STAMP)
 	$(PY) -m havsampler.sizing --tables-only --step 0.02 --folder $(BUILD)/sizing/fixture --tables tests/cases/sizing
+
+# ------------------------------------------------------------------------------
+# Clock generator
+# ------------------------------------------------------------------------------
+
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CELL_SPICE   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+RTL_BUILD    := $(BUILD)/rtl
+CLK_HIGH_PS  := 1000 900 1100
+
+# Icarus 13 refuses the kit's ifnone specify paths, so specify blocks are left
+# out (the kit's delays are zero anyway) and its "sorry" lines are dropped.
+phase-order:
+	@command -v iverilog > /dev/null || { echo "phase-order: iverilog is not on PATH"; exit 1; }
+	@command -v vvp > /dev/null || { echo "phase-order: vvp is not on PATH"; exit 1; }
+	@for model in sg13g2_stdcell.v sg13g2_udp.v; do \
+		test -f $(CELL_VERILOG)/$$model || { echo "phase-order: no kit model $(CELL_VERILOG)/$$model"; exit 1; }; \
+	done
+	@rm -rf $(RTL_BUILD) && mkdir -p $(RTL_BUILD)
+	@iverilog -g2012 -gno-specify -Wimplicit -s clock_generator_tb -o $(RTL_BUILD)/phase_order.vvp \
+		$(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v rtl/clock_generator.v rtl/clock_generator_tb.v \
+		> $(RTL_BUILD)/compile_all.txt 2>&1; status=$$?; \
+	grep -v 'sorry: ifnone' $(RTL_BUILD)/compile_all.txt > $(RTL_BUILD)/compile.txt; \
+	test $$status -eq 0 || { cat $(RTL_BUILD)/compile.txt; echo "phase-order: compile failed"; exit 1; }; \
+	! grep '^rtl/' $(RTL_BUILD)/compile.txt || { echo "phase-order: compiler warnings in rtl/"; exit 1; }
+	@for high in $(CLK_HIGH_PS); do \
+		vvp -n $(RTL_BUILD)/phase_order.vvp +high=$$high > $(RTL_BUILD)/phase_order_$$high.txt 2>&1; status=$$?; \
+		cat $(RTL_BUILD)/phase_order_$$high.txt; \
+		test $$status -eq 0 || { echo "phase-order: vvp exited with $$status at a high half of $$high ps"; exit 1; }; \
+		test "$$(tail -n 1 $(RTL_BUILD)/phase_order_$$high.txt)" = "PHASE ORDER PASS" || \
+			{ echo "phase-order: no PHASE ORDER PASS line at a high half of $$high ps"; exit 1; }; \
+	done
+
+clock-count: $(STAMP)
+	$(PY) -m havsampler.blocks.clock_generator rtl/clock_generator.v --spice $(CELL_SPICE)
 
 # ------------------------------------------------------------------------------
 # Tests

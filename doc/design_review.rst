@@ -135,8 +135,10 @@ The nine findings of the plan review are listed in the following table.
        corners, and the null frequencies get their own figure.
      - Both phase faults as ``[[fault]]`` entries, the Icarus phase-order
        test and the clock bench row.
-     - Not built yet. The two phase faults, the Icarus phase-order test and
-       the clock bench do not exist.
+     - Partly built. Both phase faults are ``[[fault]]`` entries that the
+       Icarus phase-order test catches (``make phase-order``,
+       doc/clock_generator.rst). The dead-path figure and the clock bench
+       do not exist yet.
    * - R7
      - In the reset state the gm-stage integrates and rails.
      - With rst_n low the counter rests in slot 0 and int1 and intov stay
@@ -149,8 +151,9 @@ The nine findings of the plan review are listed in the following table.
        in this state.
      - The Icarus reset-state test, and the first valid output of each bench
        within the large_signal common-mode limit.
-     - Not built yet. The reset decode of the clock generator and its Icarus
-       reset-state test do not exist.
+     - Partly built. The clock generator decodes the reset state, and the
+       Icarus phase-order test checks it and the withheld strobe of the first
+       output (``make phase-order``). The benches do not exist yet.
    * - R8
      - The 50 MHz hand value of the reference model was the 100 MHz value.
      - H(z) runs at the 2 ns window rate, so its gain at 50 MHz is 0.8897
@@ -260,7 +263,10 @@ table.
      - The release of rst_n is synchronised to clk inside the clock
        generator, so the first slot is a full window. Releases spread over
        one clk period are tested at transistor level.
-     - Not built yet. Kept as ``miss:review:reset_release``, with the rule in
+     - Partly built. The clock generator synchronises the release, and the
+       Icarus phase-order test releases rst_n at eight offsets over one clk
+       period (``make phase-order``). The transistor-level run is not built,
+       so the case is kept as ``miss:review:reset_release``, with the rule in
        ``unbuilt:block:clock_generator``.
 
 

@@ -1,0 +1,290 @@
+.. ----------------------------------------------------------------------------
+.. clock_generator.rst    switch phases from clk and rst_n
+.. ----------------------------------------------------------------------------
+
+===============
+Clock generator
+===============
+
+The clock generator turns the 500 MHz clk and the rst_n input into the
+phases of the sampler's ten switches and into strobe, each with its
+complement. One period of clk is one 2 ns slot, slot k begins at a rising
+edge, and four slots make an 8 ns frame. The shares take the high half of
+clk and the resets the low half, so no delay line sets their length. The
+circuit is a structural netlist of sg13g2_stdcell cells
+(rtl/clock_generator.v) at logic level. The switch gates are driven by the
+project's own drivers, which are not part of this netlist.
+
+
+1  Design
+---------
+
+Two cross-coupled NOR gates make the non-overlapping halves ph1 (high half)
+and ph2 (low half) from clk. ph2 also waits for share12 to fall, and ph1
+waits for the reset term to fall, so the resets close only after the shares
+have opened and the next slot begins only after the reset term has ended.
+
+rst_n is sampled by a flip-flop (sync1) on the rise of ph2, which follows the
+falling edge of clk, and passed by a latch (sync2) that is open during ph1.
+The run state is sync1 and sync2 together. An assertion therefore acts at a
+falling edge, after the share of that slot has ended, and a release passes
+two stages and starts at a rising edge.
+
+The slot counter has master latches open during ph2 and slave latches
+(count1, count0) open during ph1. While sync1 is low it holds slot 3, so the
+first slot after a release is slot 0.
+
+The integration phases int1 and int2 come from a cross-coupled NOR pair and
+never overlap. intov closes once the integration phase of its slot has taken
+over and reset12 is off. share12 is ph1 in an odd slot while running, held
+off until intov has opened, and share1 and share2 select it by int2 and int1.
+The resets take the low half of slots 3 (reset1) and 1 (reset2), and all
+three are on while the run state is low. reset2 waits for int2 to open and
+reset12 for intov.
+
+strobe is clk in an odd slot while running, so it falls with clk, ahead of
+the shares, which wait for ph1 to fall. An SR latch (valid) is set by the
+first reset1 after a release and cleared while the run state is low. Until
+it is set, strobe needs int2, so the first share2 after a release carries no
+strobe.
+
+
+2  Ports
+--------
+
+The ports are listed in the following table. The cells sit on vddd and vss,
+which the Verilog netlist leaves implicit. Each output has a complement of
+the same name with the suffix _b.
+
+==================  =========  ==============================================
+Port                Direction  Function
+==================  =========  ==============================================
+clk                 input      500 MHz, one slot a period, duty 45 to 55 %
+rst_n               input      active low, sampled at the falling edge of clk
+int1, int1_b        output     S1, gm output to Cs1
+int2, int2_b        output     S2, gm output to Cs2
+intov, intov_b      output     S3, gm output to Cov
+share1, share1_b    output     S4, Cs1 to readout
+share2, share2_b    output     S5, Cs2 to readout
+share12, share12_b  output     S6, Cov to readout (share1 or share2)
+reset1, reset1_b    output     S7, Cs1 to vcm
+reset2, reset2_b    output     S8, Cs2 to vcm
+reset12, reset12_b  output     S9 and S10, Cov and readout to vcm
+strobe, strobe_b    output     high during each share that holds a whole
+                               output, to the receiver
+==================  =========  ==============================================
+
+clk must run for rst_n to act.
+
+
+3  Phases
+---------
+
+The phases in each half slot while running and in the reset state are given
+in the following table (1 is high, which closes a switch). The complements
+are the inverse in every column.
+
+=======  ====  ===  ====  ===  ====  ===  ====  ===  =====
+Phase    Slot 0     Slot 1     Slot 2     Slot 3     Reset
+-------  ---------  ---------  ---------  ---------  -----
+\        high  low  high  low  high  low  high  low
+=======  ====  ===  ====  ===  ====  ===  ====  ===  =====
+int1     1     1    1     1    0     0    0     0    1
+int2     0     0    0     0    1     1    1     1    0
+intov    1     1    0     0    1     1    0     0    0
+share1   0     0    0     0    0     0    1     0    0
+share2   0     0    1     0    0     0    0     0    0
+share12  0     0    1     0    0     0    1     0    0
+reset1   0     0    0     0    0     0    0     1    1
+reset2   0     0    0     1    0     0    0     0    1
+reset12  0     0    0     1    0     0    0     1    1
+strobe   0     0    1     0    0     0    1     0    0
+=======  ====  ===  ====  ===  ====  ===  ====  ===  =====
+
+strobe stays low during the first share2 after a release, because Cs2 was
+held in reset and its output holds a partial window. In the reset state int1
+and reset1 are closed together, so the gm-stage output is tied to vcm through
+S1 and S7 and cannot rail.
+
+
+4  Order at each edge
+---------------------
+
+Every change is break-before-make. The changes at each edge of clk are given
+in the following table. The phases in the second column fall first, and
+those in the third rise after them.
+
+==================  ===============================  ========================
+Edge                Fall first                       Rise after
+==================  ===============================  ========================
+rise, slot 0 to 1   intov                            share2, share12
+fall in slot 1      strobe, then share2 and share12  reset2, reset12
+rise, slot 1 to 2   reset2, reset12, int1            int2, intov
+rise, slot 2 to 3   intov                            share1, share12
+fall in slot 3      strobe, then share1 and share12  reset1, reset12
+rise, slot 3 to 0   reset1, reset12, int2            int1, intov
+==================  ===============================  ========================
+
+The falling edges in slots 0 and 2 change nothing. strobe rises with clk at
+the start of slots 1 and 3. At that time no reset is closed and the readout
+node is joined to no capacitor until share12 closes, so its rise is held only
+against the resets. The gaps between the opening and the closing switches
+are set by the cells' delays, which only a transistor-level run can show
+(section 7).
+
+
+5  Reset and release
+--------------------
+
+An assertion of rst_n is taken at the first falling edge of clk after it.
+The share of that slot has ended by then, so no share is cut short and
+strobe marks no partial sample. At that edge the outputs go to the reset
+state of section 3. strobe and the shares open before any reset closes,
+int2 opens before int1 closes, and intov opens before reset12 closes.
+
+A release is taken at the first falling edge of clk after it, and slot 0
+begins at the next rising edge. The first slot is therefore always a whole
+period, and the delay from the release to the start of slot 0 lies between
+the low half of clk and one period plus the low half. The first share2
+carries no strobe, and every later share does.
+
+After power-up, rst_n must be low over at least two falling edges of clk,
+which set every latch of the clock generator. A low pulse of rst_n that
+covers no falling edge is not seen.
+
+
+6  Cells and transistors
+------------------------
+
+The netlist's cells are listed in the following table, with the transistors
+of each cell's schematic in the kit's stdcell SPICE library. Every device of
+these cells has a single finger.
+
+===============  =========  ===========
+Cell             Instances  Transistors
+===============  =========  ===========
+sg13g2_a21oi_1   2          12
+sg13g2_a22oi_1   1          8
+sg13g2_and2_1    2          12
+sg13g2_dfrbpq_1  1          32
+sg13g2_dlhq_1    5          90
+sg13g2_inv_1     18         36
+sg13g2_nand2_1   8          32
+sg13g2_nand3_1   2          12
+sg13g2_nand4_1   1          8
+sg13g2_nor2_1    5          20
+sg13g2_nor3_1    3          18
+sg13g2_or2_1     1          6
+sg13g2_tiehi     1          4
+sg13g2_xnor2_1   1          10
+Total            51         300
+===============  =========  ===========
+
+The figures come from ``make clock-count``, which runs
+``python -m havsampler.blocks.clock_generator`` on the netlist and the kit's
+library. tests/test_phase_order.py compares this table with the command's
+result and checks the count of five cells against a count by hand.
+
+
+7  Phase-order test
+-------------------
+
+The netlist is simulated in Icarus Verilog with the kit's cell models, read
+from ``$PDK_ROOT`` at run time, by the testbench rtl/clock_generator_tb.v.
+It is run by the following command, from the project root.
+
+::
+
+    make phase-order
+
+The command compiles the testbench into build/rtl and runs it three times,
+with high halves of 1000, 900 and 1100 ps (50, 45 and 55 % duty). It fails
+when iverilog or vvp is missing, a kit model file is missing, the
+compilation fails (a cell the kit's models lack, for example), a compiler
+warning names a file under rtl, a run exits with a non-zero status or a
+run's last line is not PHASE ORDER PASS. The testbench prints a line
+starting with PHASE ORDER FAIL for every failure, with the time, the check
+and the signals, and ends with $fatal, which gives vvp an exit status of 1.
+It stops after 20 failures, and it refuses a high half outside 900 to
+1100 ps.
+
+The testbench holds its own model of the schedule of section 3, stepped at
+each clk edge from rst_n as sampled at the falling edges. Its stimulus holds
+rst_n low after power-up, releases it, runs 66 frames and then asserts rst_n
+32 times, at eight offsets over one clk period in each of the four slots.
+Each assertion is followed by a release at one of the eight offsets and by
+zero to two whole frames of running. The offsets are (2k + 1) × 125 ps after
+a rising edge, so rst_n never changes at a clk edge. The checks are given in
+the following table.
+
+===========================  ================================================
+Check                        Fails when
+===========================  ================================================
+phase table                  an output or its complement differs from the
+                             model in the middle of any half slot, from the
+                             second falling edge after power-up
+order at a rising edge       a switch phase opens after another has closed in
+                             the same time step
+order at a falling edge      strobe falls after any other phase has changed,
+                             a share opens while strobe is high, or a share
+                             opens after a reset has closed
+change between clk edges     an output changes at any time other than a clk
+                             edge
+glitch                       an output changes twice in one time step
+share length                 a share or strobe rises at a falling edge, or
+                             does not last exactly the high half it began in
+strobe                       strobe falls without a whole share12 under it
+forbidden pair               any pair of the next table is high together,
+                             at the rise of any phase or in the middle of
+                             any half slot
+coverage                     the run did not make 33 releases, 32
+                             assertions, 512 half slots in run, a share, a
+                             marked share and a withheld strobe
+===========================  ================================================
+
+The forbidden pairs are listed in the following table.
+
+=====================================  ====================================
+Pair                                   Note
+=====================================  ====================================
+int1 and int2                          gm output joins Cs1 and Cs2
+int1 and share1, int2 and share2       integration joins the readout
+intov and share12, share1 or share2    integration joins the readout
+share1 and share2                      both outputs on the readout
+a share or strobe with a reset         share1, share2, share12 or strobe
+                                       with reset1, reset2 or reset12
+intov and reset12, int2 and reset2     gm output joins vcm
+int1 and reset1                        allowed in the reset state only
+=====================================  ====================================
+
+int1 and reset2 are closed together in the low half of slot 1 by design,
+so this pair is not forbidden.
+
+Zero delays in the kit's models make the order within one time step the
+causal order in which the simulator evaluates the gates, which the testbench
+records with a change counter. The test therefore covers order only. It does
+not cover the gaps between phases, the skew between a phase and its
+complement, the margin of strobe against the shares and resets, or the
+behaviour of rst_n changing at a clk edge. These are left to the
+transistor-level runs, first on the clock generator with its drivers and
+then at the switch gates of the extracted top, which are not built yet. A
+netlist whose cross-coupled pair sees both inputs released in the same time
+step can oscillate without end in a zero-delay simulation. Such a run never
+ends and never prints a pass line. A variant of the netlist with ph1 and ph2
+taken straight from clk oscillates so in the valid latch.
+
+tests/test_phase_order.py runs the command on copies of the project. The
+clean netlist passes, and the command fails for a missing kit model file, an
+unset ``PDK_ROOT``, a missing iverilog, a missing pass line, a duty just
+outside 45 to 55 % and the netlists of tests/cases/phase_order, each of
+which breaks one rule (strobe after the shares, resets not waiting for the
+shares, intov not waiting for its integration phase, an unsynchronised
+rst_n, shares cut by rst_n, a one-stage release, strobe on the partial
+output, a misspelt net and a cell the kit lacks). The two phase faults of
+tests/faults, int1 exchanged with int2 and share1 exchanged with reset1, are
+listed as ``[[fault]]`` entries that signoff plants in a copy of the
+project, and both make the command print PHASE ORDER FAIL.
+
+On this netlist each of the three runs of ``make phase-order`` checks 1229
+half slots (934 in run) and 233 shares, of which 201 are marked by strobe,
+and ends with PHASE ORDER PASS.

@@ -33,7 +33,8 @@ The library's parts and their state are given in the following table. signoff/pe
 | Gm/Id tables, gm-stage sizing and noise budget | src/havsampler/sizing/ | built (`make sizing`) |
 | Gm-stage schematic from the sizing record and the pair cells | src/havsampler/blocks/gm_stage.py | built |
 | Gm-stage benches (Gm, current, common mode, Rout, HD3, CMFB loop) | src/havsampler/measure/gm_stage_bench.py | built (`make gm-stage`, doc/gm_stage.rst) |
-| Gm-stage layout, switch network, clock generator, top | src/havsampler/blocks/ | not built yet |
+| Clock generator gate netlist and its phase-order test | rtl/ | built (`make phase-order`, doc/clock_generator.rst) |
+| Gm-stage layout, switch network, clock generator layout, top | src/havsampler/blocks/ | not built yet |
 
 The signed-off cells are listed in the following table.
 
@@ -51,7 +52,7 @@ The signed-off cells are listed in the following table.
 
 ## 3 Set-up
 
-The project needs Python 3.11, make, KLayout, ngspice, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`. Two commands cover everything:
+The project needs Python 3.11, make, KLayout, ngspice, Magic, Netgen, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`. Two commands cover everything:
 
     make        # installs what it needs, builds every layout and netlist, runs signoff run signoff/sampler.toml,
                 # then sizes the gm-stage, writes its schematic and runs its benches
@@ -63,4 +64,4 @@ Both install the Python packages (gdstk, numpy, klayout, pytest) into a virtual 
 
 `signoff` is the project's sign-off tool, and only a last line of SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending. signoff runs the kit's KLayout DRC deck, LVS with Magic extraction and Netgen, with the kit's KLayout LVS deck as a second extraction for devices other than MOS transistors, and Magic parasitic extraction. The project writes no runner or parser for any of these.
 
-The project's own checks run beside it. The ring check finds a removed or open guard ring and a missing dummy unit in every built cell that carries a ring. The common-centroid check reads a built array with KLayout's Python module, traces each MIM top plate to its labelled group and requires every group's centroid to lie on the array centre within one grid step (5 nm) on each axis. `make figures` simulates each group's capacitance on signoff's extracted netlist with ngspice, and the on-resistance and reset residue of the switch pairs (doc/switch_sizing.rst).
+The project's own checks run beside it. The ring check finds a removed or open guard ring and a missing dummy unit in every built cell that carries a ring. The common-centroid check reads a built array with KLayout's Python module, traces each MIM top plate to its labelled group and requires every group's centroid to lie on the array centre within one grid step (5 nm) on each axis. `make figures` simulates each group's capacitance on signoff's extracted netlist with ngspice, and the on-resistance and reset residue of the switch pairs (doc/switch_sizing.rst). `make phase-order` simulates the clock generator's gate netlist in Icarus Verilog with the kit's cell models and checks the order of its phases, its reset state and releases and assertions of rst_n (doc/clock_generator.rst).
