@@ -12,9 +12,9 @@ ARRAYS  := cap_array_filter cap_array_pair
 export PIP_CACHE_DIR := $(CURDIR)/$(BUILD)/cache/pip
 export XDG_CACHE_HOME := $(CURDIR)/$(BUILD)/cache
 
-.PHONY: all install cells checks rings signoff figures sizing sizing-fixtures gm-stage test clean
+.PHONY: all install cells checks rings signoff figures sizing sizing-fixtures gm-stage drivers test clean
 
-all: signoff gm-stage
+all: signoff gm-stage drivers
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -52,6 +52,8 @@ figures: $(STAMP)
 		$(BUILD)/signoff/sampler/netlists/$(cell).spice $(cell) --json $(BUILD)/figures/$(cell).json &&) true
 	$(PY) -m havsampler.measure.switch_ron --folder $(BUILD)/measure/switch_ron \
 		--extracted $(BUILD)/signoff/sampler/netlists/switch_pair_reset.spice --json $(BUILD)/figures/switch_ron.json
+	$(PY) -m havsampler.measure.driver_edge --folder $(BUILD)/measure/driver_edge \
+		--extracted $(BUILD)/signoff/sampler/netlists --json $(BUILD)/figures/driver_edge.json
 
 # ------------------------------------------------------------------------------
 # Gm-stage sizing
@@ -67,6 +69,14 @@ gm-stage: sizing
 
 sizing-fixtures: $(STAMP)
 	$(PY) -m havsampler.sizing --tables-only --step 0.02 --folder $(BUILD)/sizing/fixture --tables tests/cases/sizing
+
+# ------------------------------------------------------------------------------
+# Switch drivers
+# ------------------------------------------------------------------------------
+
+# fails when an off-to-on edge passes 100 ps at ss, -40 C
+drivers: $(STAMP)
+	$(PY) -m havsampler.measure.driver_edge --folder $(BUILD)/driver/runs --json $(BUILD)/driver/driver_edge.json
 
 # ------------------------------------------------------------------------------
 # Tests

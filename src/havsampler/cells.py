@@ -8,8 +8,8 @@ import json
 import sys
 from pathlib import Path
 
-from .measure import switch_ron
-from .primitives import capacitor_array, cascode_mirror, differential_pair, guard_ring, transmission_gate
+from .measure import driver_edge, switch_ron
+from .primitives import capacitor_array, cascode_mirror, differential_pair, driver, guard_ring, transmission_gate
 
 # Cs = 4 units of 14.09 um (about 300 fF each) per group, P and N of one
 # capacitor sharing a column pair.
@@ -54,6 +54,10 @@ CELLS = {
     "switch_pair_reset":       (transmission_gate.generate, switch_ron.RESET),
     "switch_pair_share":       (transmission_gate.generate, switch_ron.SHARE),
     "switch_pair_integrate":   (transmission_gate.generate, switch_ron.INTEGRATE),
+    "driver_integrate":        (driver.generate, driver_edge.INTEGRATE),
+    "driver_share":            (driver.generate, driver_edge.SHARE),
+    "driver_reset":            (driver.generate, driver_edge.RESET),
+    "driver_reset_double":     (driver.generate, driver_edge.RESET_DOUBLE),
 }
 
 

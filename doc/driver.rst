@@ -1,0 +1,257 @@
+.. ----------------------------------------------------------------------------
+.. driver.rst    switch gate drivers, sizes and edges
+.. ----------------------------------------------------------------------------
+
+==============
+Switch drivers
+==============
+
+Every on line (the NMOS gates of a switch pair) and every off line (the PMOS
+gates) is driven by an inverter driver of the project's own. The clock
+generator gives each phase and its complement at logic level from kit cells
+on vddd, and an sg13g2_inv_1 of the clock generator feeds each driver. A
+driver is two inverter stages in one cell, drawn with a few wide fingers,
+because signoff's extraction writes every finger as a device of its own and
+the extracted sampler may hold at most 500 device instances. The layout and
+the SPICE subcircuit come from one parameter object of the ``driver``
+generator.
+
+
+1  Driver cell
+--------------
+
+The NMOS devices of both stages are placed in one row inside a ptap ring,
+and the PMOS devices in a row above it inside an n-well closed by an ntap
+ring. The NMOS and PMOS of a stage are centred on one column. Each gate is
+contacted at one end through a poly bar and a Metal1 strap with a Metal2
+line, below the NMOS row and above the PMOS row. Sources run on Metal1
+straight into the ring of their row, and drains are collected on Metal2 over
+the fingers. Vertical Metal2 risers carry the input, the node between the
+stages and the output across the two rings.
+
+The ports are listed in the following table.
+
+====  =======  ==========================================================
+Port  Layer    Function
+====  =======  ==========================================================
+in    Metal2   input, from the clock generator's kit inverter
+out   Metal2   gate line of the switch pairs
+vdd   Metal1   ntap ring and n-well, the switch supply (vddd)
+vss   Metal1   ptap ring and substrate
+====  =======  ==========================================================
+
+The parameters are the cell name, one or two stages (each with NMOS and PMOS
+widths in total over their fingers, and a finger count for each), one gate
+length for every device and the kit. The generator refuses a size off the
+5 nm grid, a length below 0.13 µm, a width below 0.15 µm (the kit's minima),
+fewer than one finger, a finger narrower than 0.32 µm (contacts, a Via1
+landing and the Metal1 minimum area on a drain strip) or wider than 10 µm,
+and any kit other than ihp-sg13g2. Each refusal names the cell, the field,
+its value and the limit.
+
+The 10 µm limit comes from the gate poly. A finger contacted at one end has a
+distributed gate time constant of Rsh Cg W² / 3, which is 4 ps for 10 µm at
+8 Ω/sq (salicided poly, worst case) and 15 fF/µm² (ss, −40 °C, in inversion).
+This is small beside the 80 ps edge target.
+
+
+2  One stage or two
+-------------------
+
+A one-stage driver loads the kit inverter with its whole gate, so above a
+certain width the kit inverter's edge limits the driver's own edge and a
+wider driver is slower. The fastest off-to-on edge of a one-stage driver
+(NMOS half the PMOS) is given in the following table for each load.
+
+============  ===================  ======================
+Load          Fastest edge (ps)    Output PMOS (µm)
+============  ===================  ======================
+integrate     38.7                 6
+share         78.4                 13
+reset         78.4                 13
+reset_double  107.5                18
+============  ===================  ======================
+
+A single stage cannot drive two reset pairs within the 100 ps limit, and on
+one reset pair it has no margin. The drivers therefore have two stages. The
+first stage is a third of the output stage, and never less than one 0.32 µm
+NMOS finger. The NMOS is half the PMOS in both stages, and every gate is
+0.13 µm long.
+
+
+3  Loads
+--------
+
+The four kinds of load are listed in the following table. The switch sizes
+are read from the switch sizing (havsampler.measure.switch_ron), which is
+provisional, and the line capacitance is the charge drawn by the gate line
+between 0.3 V and 0.9 V, divided by 0.6 V, at ss, −40 °C.
+
+============  ========================  ===================================  ============  ============
+Load          Phases                    Switch pairs on each line            On line (fF)  Off line (fF)
+============  ========================  ===================================  ============  ============
+integrate     int1, int2, intov         one switch_pair_integrate, 10/10 µm  27.9          26.0
+share         share1, share2, share12   one switch_pair_share, 60/60 µm      134.2         144.6
+reset         reset1, reset2            one switch_pair_reset, 60/60 µm      134.2         144.6
+reset_double  reset12                   two switch_pair_reset (S9 and S10)   268.5         289.2
+============  ========================  ===================================  ============  ============
+
+The switch terminals are held at vcm = 0.6 V, so an NMOS channel forms only
+once its gate is a threshold voltage above 0.6 V. Over the measured swing the
+line capacitance is therefore smaller than the gate capacitance of the
+switches when they are on.
+
+
+4  Sizes
+--------
+
+The four cells are given in the following table. Widths are totals over the
+fingers given after them, areas are the bounding boxes reported by signoff,
+and the extracted devices are counted in signoff's extracted netlist of each
+cell.
+
+===================  ===============  ===============  ===============  ===============  ======  =========
+Cell                 First PMOS       First NMOS       Output PMOS      Output NMOS      Area    Extracted
+                     (µm, fingers)    (µm, fingers)    (µm, fingers)    (µm, fingers)    (µm²)   devices
+===================  ===============  ===============  ===============  ===============  ======  =========
+driver_integrate     0.67, 1          0.335, 1         2, 1             1, 1             124.3   4
+driver_share         3, 1             1.5, 1           9, 1             4.5, 1           223.4   4
+driver_reset         3, 1             1.5, 1           9, 1             4.5, 1           223.4   4
+driver_reset_double  5.67, 1          2.835, 1         17, 2            8.5, 1           270.3   5
+===================  ===============  ===============  ===============  ===============  ======  =========
+
+All four cells pass DRC, LVS and parasitic extraction in signoff, and their
+rings pass the ring check. With one driver on each on line and each off line
+of the phases in section 3, the nine phases need 18 drivers, which extract as
+74 devices (3 × 2 × 4 for the integrate phases, 3 × 2 × 4 for the share
+phases, 2 × 2 × 4 for reset1 and reset2, and 2 × 5 for reset12).
+
+
+5  Edges
+--------
+
+The testbench drives each phase and its complement with ideal 20 ps edges
+into two sg13g2_inv_1 cells of the kit's standard cell netlist. Each kit
+inverter feeds one driver, and the driver's output reaches its gate line
+through a 0 V sense source. The on line rises while the off line falls (off
+to on), and 2 ns later both return (on to off). A switch conducts while its
+NMOS gate is above 0.3 V or its PMOS gate below 0.9 V, and it is fully on
+above 0.9 V (NMOS) or below 0.3 V (PMOS). Every edge is therefore timed
+between 0.3 V and 0.9 V. The off-to-on edge must be at most 100 ps for every
+switch at ss, −40 °C, and the drivers are sized for 80 ps to leave room for
+the wiring of the gate lines in the top, which is not drawn yet.
+
+The edges at ss, −40 °C are given in the following table, in ps, on the
+driver's subcircuit and on signoff's extraction of the cell (C only). The
+delay runs from the phase crossing 0.6 V at the kit inverter's input to the
+switch starting to conduct, and it is given for information.
+
+============  ==========  =======  ========  =======  ========  =======  ========
+Load          Netlist     Off to on          On to off          Delay
+                          on line  off line  on line  off line  on line  off line
+============  ==========  =======  ========  =======  ========  =======  ========
+integrate     subcircuit  70.4     66.8      69.9     66.0      127.7    121.0
+integrate     extracted   73.8     70.6      73.3     69.2      154.2    142.3
+share         subcircuit  75.4     69.3      64.1     80.0      159.5    148.1
+share         extracted   76.1     69.6      64.6     80.8      159.7    146.4
+reset         subcircuit  75.4     69.3      64.1     80.0      159.5    148.1
+reset         extracted   76.1     69.6      64.6     80.8      159.7    146.4
+reset_double  subcircuit  78.1     68.0      62.7     82.9      194.8    174.0
+reset_double  extracted   78.5     68.0      62.9     83.4      187.3    167.1
+============  ==========  =======  ========  =======  ========  =======  ========
+
+Every off-to-on edge is within the 80 ps target, on the subcircuit and on the
+extraction. The on line rises through the output PMOS and is the slower of
+the two off-to-on edges. The on-to-off edge of the off line, also pulled up
+by a PMOS, is the slowest edge of each driver and passes 80 ps on the reset
+drivers. It has no limit of its own, because the break-before-make gaps are
+measured at the switch gates of the clock generator with its drivers and of
+the extracted top.
+
+
+6  Sizing sweep
+---------------
+
+Two-stage drivers of every output PMOS width from 1.5 µm to 20 µm (1 µm
+steps from 2 µm), 24 µm and 30 µm were simulated on every load. Part of the
+sweep is given in the following table, as the worse off-to-on edge of the
+two lines in ps.
+
+===========  =========  ============  ============
+Output PMOS  integrate  share, reset  reset_double
+(µm)
+===========  =========  ============  ============
+1.5          87.8       420.7         830.4
+2            70.4       309.4         606.5
+4            42.5       154.1         297.5
+8            29.1       83.3          155.4
+9            27.7       75.4          139.4
+10           26.7       69.2          126.7
+16           22.7       47.4          82.1
+17           22.6       45.6          78.1
+20           22.4       41.4          68.4
+===========  =========  ============  ============
+
+The smallest widths within 80 ps are 2 µm (integrate), 9 µm (share and
+reset) and 17 µm (reset_double), and the cells use them.
+
+
+7  Hand comparison
+------------------
+
+Each off-to-on edge is compared with C ΔV / I. C is the gate line's
+capacitance from section 3 plus the driver's own output capacitance (an AC
+simulation of the driver alone with its output held at 0.6 V), ΔV is 0.6 V,
+and I is the output stage's saturation current with its gate fully driven and
+its output held at 0.6 V. The figures at ss, −40 °C are given in the
+following table.
+
+============  ========  =========  =========  ========  ==========  =========  =====
+Load          Line      Line C     Own C      I         C ΔV / I    Simulated  Ratio
+                        (fF)       (fF)       (mA)      (ps)        (ps)
+============  ========  =========  =========  ========  ==========  =========  =====
+integrate     on        27.9       5.1        0.296     66.9        70.4       1.05
+integrate     off       26.0       6.0        0.297     64.5        66.8       1.04
+reset         on        134.2      21.2       1.299     71.8        75.4       1.05
+reset         off       144.6      29.0       1.561     66.7        69.3       1.04
+reset_double  on        268.5      34.8       2.456     74.1        78.1       1.05
+reset_double  off       289.2      50.2       3.128     65.1        68.0       1.04
+============  ========  =========  =========  ========  ==========  =========  =====
+
+For the reset on line, (134.2 + 21.2) fF × 0.6 V / 1.299 mA = 71.8 ps against
+75.4 ps simulated. The simulated edge is slightly slower because the output
+stage's gate is still moving when the output starts, and because the current
+falls near the end of the swing. The measurement fails when a ratio on the
+subcircuit or the extraction leaves the band from 1/1.4 to 1.4, which a
+factor of two in C, I or the edge would leave. The rise and fall of a driver
+differ by only about 15 % (on line 75.4 ps rising and 64.1 ps falling on the
+reset driver), so the comparison cannot tell a swapped edge apart. The
+polarity of the bench is checked instead by the sign of the drive currents and
+by a one-stage driver in the tests, whose wrong polarity would move the delay
+by a whole phase.
+
+
+8  Reproduction
+---------------
+
+The figures come from the following commands, run from the project root with
+``PDK_ROOT`` set. The areas, the DRC, LVS and extraction results and the
+extracted netlists come from signoff, and everything else from the last
+command, which also writes build/driver/driver_edge.json. Each ngspice run has
+its own folder under build/driver/runs with a copy of the kit's .spiceinit
+and runs on one thread.
+
+::
+
+    make cells rings
+    signoff run signoff/sampler.toml --only drc,lvs,pex
+    build/venv/bin/python -m havsampler.measure.driver_edge --sweep --single \
+        --extracted build/signoff/sampler/netlists
+
+``make drivers`` runs the subcircuit edges alone, and ``make figures`` adds
+the extracted drivers. Both exit with an error when an off-to-on edge passes
+100 ps, when a hand comparison leaves its band, or when a run gives no value.
+The command with ``--sweep`` also prints a note when a load's smallest swept
+width within 80 ps differs from the width its cell uses, which follows a
+change of the switch sizes. The testbench is benches/driver_edge.cir, and the
+runner fills in its fields.

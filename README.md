@@ -30,6 +30,8 @@ The library's parts and their state are given in the following table. signoff/pe
 | Transmission-gate switch pair | src/havsampler/primitives/transmission_gate.py | built, signed off in two sizes |
 | Ring check (guard rings and dummy rings) | src/havsampler/checks/rings.py | built |
 | Switch on-resistance and reset residue | src/havsampler/measure/switch_ron.py | built |
+| Switch gate driver, one or two inverter stages | src/havsampler/primitives/driver.py | built, signed off in four sizes |
+| Driver edges on the switch gate lines | src/havsampler/measure/driver_edge.py | built (`make drivers`, doc/driver.rst) |
 | Gm/Id tables, gm-stage sizing and noise budget | src/havsampler/sizing/ | built (`make sizing`) |
 | Gm-stage schematic from the sizing record and the pair cells | src/havsampler/blocks/gm_stage.py | built |
 | Gm-stage benches (Gm, current, common mode, Rout, HD3, CMFB loop) | src/havsampler/measure/gm_stage_bench.py | built (`make gm-stage`, doc/gm_stage.rst) |
@@ -48,13 +50,17 @@ The signed-off cells are listed in the following table.
 | cascode_mirror_source | PMOS branch source, 2:8 fingers of 2.0 µm, L = 1.0 µm, cascode L = 0.5 µm |
 | switch_pair_reset | reset switch pair, 40/40 µm, L = 0.25 µm, 10 fingers |
 | switch_pair_integrate | integration switch pair, 10/10 µm, L = 0.25 µm, 5 fingers |
+| driver_integrate | integration switch driver, two stages, PMOS/NMOS 0.67/0.335 µm and 2/1 µm, L = 0.13 µm, 4 devices |
+| driver_share | share switch driver, PMOS/NMOS 3/1.5 µm and 9/4.5 µm, 4 devices |
+| driver_reset | reset switch driver, PMOS/NMOS 3/1.5 µm and 9/4.5 µm, 4 devices |
+| driver_reset_double | driver of two reset switch pairs, PMOS/NMOS 5.67/2.835 µm and 17/8.5 µm (2 PMOS fingers), 5 devices |
 
 ## 3 Set-up
 
 The project needs Python 3.11, make, KLayout, ngspice, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`. Two commands cover everything:
 
     make        # installs what it needs, builds every layout and netlist, runs signoff run signoff/sampler.toml,
-                # then sizes the gm-stage, writes its schematic and runs its benches
+                # then sizes the gm-stage, writes its schematic and runs its benches and the driver edges
     make test   # installs what it needs and runs the tests
 
 Both install the Python packages (gdstk, numpy, klayout, pytest) into a virtual environment under build/. Every generated file goes to build/, which is never committed.
@@ -63,4 +69,4 @@ Both install the Python packages (gdstk, numpy, klayout, pytest) into a virtual 
 
 `signoff` is the project's sign-off tool, and only a last line of SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending. signoff runs the kit's KLayout DRC deck, LVS with Magic extraction and Netgen, with the kit's KLayout LVS deck as a second extraction for devices other than MOS transistors, and Magic parasitic extraction. The project writes no runner or parser for any of these.
 
-The project's own checks run beside it. The ring check finds a removed or open guard ring and a missing dummy unit in every built cell that carries a ring. The common-centroid check reads a built array with KLayout's Python module, traces each MIM top plate to its labelled group and requires every group's centroid to lie on the array centre within one grid step (5 nm) on each axis. `make figures` simulates each group's capacitance on signoff's extracted netlist with ngspice, and the on-resistance and reset residue of the switch pairs (doc/switch_sizing.rst).
+The project's own checks run beside it. The ring check finds a removed or open guard ring and a missing dummy unit in every built cell that carries a ring. The common-centroid check reads a built array with KLayout's Python module, traces each MIM top plate to its labelled group and requires every group's centroid to lie on the array centre within one grid step (5 nm) on each axis. `make figures` simulates each group's capacitance on signoff's extracted netlist with ngspice, the on-resistance and reset residue of the switch pairs (doc/switch_sizing.rst), and the switch gate edges of the drivers on signoff's extraction (doc/driver.rst).
