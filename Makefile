@@ -12,9 +12,9 @@ ARRAYS  := cap_array_filter cap_array_pair
 export PIP_CACHE_DIR := $(CURDIR)/$(BUILD)/cache/pip
 export XDG_CACHE_HOME := $(CURDIR)/$(BUILD)/cache
 
-.PHONY: all install cells checks rings signoff figures sizing sizing-fixtures gm-stage phase-order clock-count test clean
+.PHONY: all install cells checks rings signoff figures sizing sizing-fixtures gm-stage phase-order clock-count drivers test clean
 
-all: signoff gm-stage
+all: signoff gm-stage drivers
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -53,6 +53,8 @@ figures: $(STAMP)
 	$(PY) -m havsampler.measure.switch_ron --folder $(BUILD)/measure/switch_ron \
 		--extracted $(BUILD)/signoff/sampler/netlists/switch_pair_reset.spice \
 		--extracted-share $(BUILD)/signoff/sampler/netlists/switch_pair_share.spice --json $(BUILD)/figures/switch_ron.json
+	$(PY) -m havsampler.measure.driver_edge --folder $(BUILD)/measure/driver_edge \
+		--extracted $(BUILD)/signoff/sampler/netlists --json $(BUILD)/figures/driver_edge.json
 
 # ------------------------------------------------------------------------------
 # Gm-stage sizing
@@ -103,6 +105,14 @@ phase-order:
 
 clock-count: $(STAMP)
 	$(PY) -m havsampler.blocks.clock_generator rtl/clock_generator.v --spice $(CELL_SPICE)
+
+# ------------------------------------------------------------------------------
+# Switch drivers
+# ------------------------------------------------------------------------------
+
+# fails when an off-to-on edge passes 100 ps at ss, -40 C
+drivers: $(STAMP)
+	$(PY) -m havsampler.measure.driver_edge --folder $(BUILD)/driver/runs --json $(BUILD)/driver/driver_edge.json
 
 # ------------------------------------------------------------------------------
 # Tests
