@@ -75,13 +75,13 @@ The nine findings of the plan review are listed in the following table.
        with a step.
      - ``passband.droop_db`` and ``passband.model_error_db`` at three
        corners, the step check, and the ss, −40 °C crossing run.
-     - Switch sizing covered. ``make figures`` runs
-       ``python -m havsampler.measure.switch_ron`` in CI on the schematic and
-       on signoff's extraction of switch_pair_reset (40/40 µm, L = 0.25 µm),
-       which leaves r = 0.0059 (schematic) and 0.0064 (extracted) on 1.2 pF
-       after 1.3 ns at ss, −40 °C, and fails above 0.02. The passband bench
-       with its step check and the ss, −40 °C crossing run are not built
-       yet.
+     - Switch sizing covered for the revised phases (finding R13).
+       ``make figures`` runs ``python -m havsampler.measure.switch_ron`` in CI
+       on the schematic and on signoff's extraction of switch_pair_reset
+       (60/60 µm, L = 0.25 µm, three 20 µm fingers), which leaves
+       r = 0.0062 (schematic) and 0.0067 (extracted) on 1319 fF after 0.7 ns
+       at ss, −40 °C, and fails above 0.02. The passband bench with its step
+       check and the ss, −40 °C crossing run are not built yet.
    * - R4
      - The square law reads the THD budget 1.5 to 1.8 times low.
      - A PSP PMOS pair at gm/Id ≈ 13.9 and 45 µA per side gives HD3 of
@@ -187,7 +187,118 @@ and ``cap_array_pair``) for DRC, LVS and extraction by
 finding above names, so every finding remains open.
 
 
-2  Cases of the second review
+2  Findings of the review of the revised plan
+---------------------------------------------
+
+The revised plan (ten switches per side, shares in the high half of clk and
+resets in the low half, strobe, the synchronised rst_n and the switch
+drivers) was read once more for faults between its parts, and a measured
+stand-in of the block set the simulation budget. The six findings are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 22 7 22 15 14
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R10
+     - A late S6 or strobe moves the weights during the share.
+     - Share switches sized on the output time constant (about 0.7 kΩ at tt)
+       leave a third of the Cs1–Cov difference when the share ends. S6 and
+       strobe 30 ps behind S4 give −39.7 dB at 252 MHz, and a 4 % Ron
+       difference between S4 and S6 gives −50.8 dB.
+     - high
+     - (R_S4 + R_S6)·Cs/2 at most a fifth of the shortest share at
+       ss, −40 °C. Strobe falls before any of S4, S5 and S6 opens.
+     - The share sizing run, the strobe order in the phase-order test, and
+       the strobe_margin row at the switch gates.
+     - Share sizing covered. ``python -m havsampler.measure.switch_ron``
+       (``make figures`` in CI) gives 118.3 ps by the formula and 144.4 ps
+       simulated (153.7 ps on signoff's extraction) for switch_pair_share
+       (160/160 µm, eight 20 µm fingers) at the worst level of the swing,
+       against 160 ps (doc/switch_sizing.rst, section 5). The phase-order
+       test (``make phase-order``, in CI) checks at every falling edge that
+       strobe falls before the shares open, in the gate order of a zero-delay
+       run. The strobe_margin row at the switch gates is not built yet.
+   * - R11
+     - The dead-path test flags a correct path.
+     - Against the ideal closed form a correct path sits 2.4 dB low at tt and
+       4.0 dB low at ss, so both paths print 0 dB at ss and alias_rejection
+       fails on a correct block.
+     - high
+     - The expected DC gain is a hand calculation at the corner from the
+       sizing record's Gm and the extracted capacitances, with the 3 dB
+       window kept.
+     - The alias bench's expected-gain calculation and its test.
+     - Not built yet. The alias bench does not exist.
+   * - R12
+     - The bench resets C_L while reading it.
+     - A 1 Ω reset switch on 0.5 pF closing as strobe falls leaves 1.8 % of
+       the sample 2 ps later, so the DC gain reads about 35 dB low.
+     - medium
+     - C_L is reset from 0.3 ns after strobe falls to 0.3 ns before it rises,
+       and the sample is read at a fixed instant in between.
+     - The output benches of the tone sweeps.
+     - Not built yet. The output benches do not exist.
+   * - R13
+     - The reset is sized for 0.8 ns, but the allowed duty leaves 0.7 ns.
+     - At 55 % duty the low half is 0.9 ns, less two gaps 0.7 ns. A switch
+       sized for 0.8 ns leaves r = 0.033, and the first full output after a
+       step is 4.1 % short.
+     - medium
+     - Reset switches sized for r ≤ 0.02 in 0.7 ns at ss, −40 °C, and the
+       ss, −40 °C crossing runs at 45 % and 55 % duty.
+     - The reset sizing run and the crossing run.
+     - Reset sizing covered. ``python -m havsampler.measure.switch_ron``
+       (``make figures`` in CI) gives r = 0.0062 for switch_pair_reset
+       (60/60 µm, three 20 µm fingers) on 1319 fF after 0.7 ns at
+       ss, −40 °C, and 0.0067 on signoff's extraction
+       (doc/switch_sizing.rst, section 4). The crossing run is not built yet.
+   * - R14
+     - An asynchronous rst_n cuts a share short and strobe marks it valid.
+     - rst_n falling 0.3 ns into share1 at tt drops the shares and strobe
+       together, and C_L holds 83 % of the output when strobe falls.
+     - medium
+     - rst_n is sampled at the falling edge of clk and acts through the
+       non-overlap stage, so no share is cut short. Assertions and releases
+       at eight offsets are tested in Icarus and at transistor level.
+     - The phase-order test and the transistor-level reset run.
+     - Partly built. The clock generator samples rst_n at the falling edge
+       of clk and releases it through two stages. The phase-order test
+       (``make phase-order``, in CI, at 45, 50 and 55 % duty) asserts rst_n
+       at eight offsets in each slot of the frame and releases it at eight
+       offsets over one period, and finds no share cut short and no strobe on
+       a cut-short share (doc/clock_generator.rst). The transistor-level reset
+       run is not built yet.
+   * - R15
+     - The measured simulation cost breaks the CI budget.
+     - A stand-in of the block ran at 530 s per simulated µs, and at
+       1450 s/µs with 701 extracted device instances, because the extraction
+       writes every finger as its own device. The 54 runs then need about
+       140 minutes on 2 cores.
+     - high
+     - At most 500 device instances in the extracted top (widest fingers,
+       a lean clock generator, own drivers of a few wide fingers), a 50 ps
+       print step and a rate of at most 500 s/µs at tt.
+     - The instance count and the timed rate on each extracted top.
+     - Partly covered. Every switch uses 20 µm fingers (or one finger), so
+       the ten switch pairs (P and N side) extract as 156 devices (4 × 12 reset,
+       3 × 32 share, 3 × 4 integration). The 18 switch drivers extract as 92
+       devices (doc/driver.rst) and the clock generator holds 300
+       single-finger transistors in 51 kit cells (``make clock-count``), so
+       these parts alone reach 548 instances, over the 500 of the budget
+       before the gm-stage and the capacitor array are counted. The miss is
+       listed as ``miss:budget:device_instances``. The extracted top and its
+       rate run do not exist yet.
+
+
+3  Cases of the second review
 -----------------------------
 
 The second review (issue 6) added five cases. They came from reading the plan,
@@ -270,10 +381,10 @@ table.
        ``unbuilt:block:clock_generator``.
 
 
-3  Keeping the tables
+4  Keeping the tables
 ---------------------
 
 The Covered by entry of a row names the test or run that will cover the
 finding once that run exists. A finding keeps the status not built yet until
-then. A case of section 2 stays on the pending list as its miss row
+then. A case of section 3 stays on the pending list as its miss row
 until the run named in its rule exists.

@@ -67,13 +67,13 @@ wider driver is slower. The fastest off-to-on edge of a one-stage driver
 Load          Fastest edge (ps)    Output PMOS (µm)
 ============  ===================  ======================
 integrate     38.7                 6
-share         78.4                 13
+share         120.5                24
 reset         78.4                 13
 reset_double  107.5                18
 ============  ===================  ======================
 
-A single stage cannot drive two reset pairs within the 100 ps limit, and on
-one reset pair it has no margin. The drivers therefore have two stages. The
+A single stage cannot drive a share pair or two reset pairs within the
+100 ps limit, and on one reset pair it has no margin. The drivers therefore have two stages. The
 first stage is a third of the output stage, and never less than one 0.32 µm
 NMOS finger. The NMOS is half the PMOS in both stages, and every gate is
 0.13 µm long.
@@ -83,15 +83,15 @@ NMOS finger. The NMOS is half the PMOS in both stages, and every gate is
 --------
 
 The four kinds of load are listed in the following table. The switch sizes
-are read from the switch sizing (havsampler.measure.switch_ron), which is
-provisional, and the line capacitance is the charge drawn by the gate line
+are read from the switch sizing (havsampler.measure.switch_ron,
+doc/switch_sizing.rst), and the line capacitance is the charge drawn by the gate line
 between 0.3 V and 0.9 V, divided by 0.6 V, at ss, −40 °C.
 
 ============  ========================  ===================================  ============  ============
 Load          Phases                    Switch pairs on each line            On line (fF)  Off line (fF)
 ============  ========================  ===================================  ============  ============
 integrate     int1, int2, intov         one switch_pair_integrate, 10/10 µm  27.9          26.0
-share         share1, share2, share12   one switch_pair_share, 60/60 µm      134.2         144.6
+share         share1, share2, share12   one switch_pair_share, 160/160 µm    331.3         372.2
 reset         reset1, reset2            one switch_pair_reset, 60/60 µm      134.2         144.6
 reset_double  reset12                   two switch_pair_reset (S9 and S10)   268.5         289.2
 ============  ========================  ===================================  ============  ============
@@ -115,7 +115,7 @@ Cell                 First PMOS       First NMOS       Output PMOS      Output N
                      (µm, fingers)    (µm, fingers)    (µm, fingers)    (µm, fingers)    (µm²)   devices
 ===================  ===============  ===============  ===============  ===============  ======  =========
 driver_integrate     0.67, 1          0.335, 1         2, 1             1, 1             124.3   4
-driver_share         3, 1             1.5, 1           9, 1             4.5, 1           223.4   4
+driver_share         8, 1             4, 1             24, 3            12, 2            252.8   7
 driver_reset         3, 1             1.5, 1           9, 1             4.5, 1           223.4   4
 driver_reset_double  5.67, 1          2.835, 1         17, 2            8.5, 1           270.3   5
 ===================  ===============  ===============  ===============  ===============  ======  =========
@@ -123,8 +123,9 @@ driver_reset_double  5.67, 1          2.835, 1         17, 2            8.5, 1  
 All four cells pass DRC, LVS and parasitic extraction in signoff, and their
 rings pass the ring check. With one driver on each on line and each off line
 of the phases in section 3, the nine phases need 18 drivers, which extract as
-74 devices (3 × 2 × 4 for the integrate phases, 3 × 2 × 4 for the share
-phases, 2 × 2 × 4 for reset1 and reset2, and 2 × 5 for reset12).
+92 devices (3 × 2 × 4 for the integrate phases, 3 × 2 × 7 for the share
+phases, 2 × 2 × 4 for reset1 and reset2, and 2 × 5 for reset12). Strobe is a
+block output and has no driver of this kind.
 
 
 5  Edges
@@ -152,8 +153,8 @@ Load          Netlist     Off to on          On to off          Delay
 ============  ==========  =======  ========  =======  ========  =======  ========
 integrate     subcircuit  70.4     66.8      69.9     66.0      127.7    121.0
 integrate     extracted   73.8     70.6      73.3     69.2      154.2    142.3
-share         subcircuit  75.4     69.3      64.1     80.0      159.5    148.1
-share         extracted   76.1     69.6      64.6     80.8      159.7    146.4
+share         subcircuit  69.3     64.4      57.1     76.0      219.0    194.9
+share         extracted   69.8     64.9      57.8     76.6      204.4    183.5
 reset         subcircuit  75.4     69.3      64.1     80.0      159.5    148.1
 reset         extracted   76.1     69.6      64.6     80.8      159.7    146.4
 reset_double  subcircuit  78.1     68.0      62.7     82.9      194.8    174.0
@@ -177,23 +178,24 @@ steps from 2 µm), 24 µm and 30 µm were simulated on every load. Part of the
 sweep is given in the following table, as the worse off-to-on edge of the
 two lines in ps.
 
-===========  =========  ============  ============
-Output PMOS  integrate  share, reset  reset_double
+===========  =========  ======  ======  ============
+Output PMOS  integrate  share   reset   reset_double
 (µm)
-===========  =========  ============  ============
-1.5          87.8       420.7         830.4
-2            70.4       309.4         606.5
-4            42.5       154.1         297.5
-8            29.1       83.3          155.4
-9            27.7       75.4          139.4
-10           26.7       69.2          126.7
-16           22.7       47.4          82.1
-17           22.6       45.6          78.1
-20           22.4       41.4          68.4
-===========  =========  ============  ============
+===========  =========  ======  ======  ============
+1.5          87.8       1065.7  420.7   830.4
+2            70.4       777.1   309.4   606.5
+4            42.5       366.4   154.1   297.5
+8            29.1       189.3   83.3    155.4
+9            27.7       169.6   75.4    139.4
+10           26.7       153.8   69.2    126.7
+16           22.7       98.8    47.4    82.1
+17           22.6       93.7    45.6    78.1
+20           22.4       81.6    41.4    68.4
+24           21.6       69.3    36.8    58.5
+===========  =========  ======  ======  ============
 
-The smallest widths within 80 ps are 2 µm (integrate), 9 µm (share and
-reset) and 17 µm (reset_double), and the cells use them.
+The smallest widths within 80 ps are 2 µm (integrate), 24 µm (share), 9 µm
+(reset) and 17 µm (reset_double), and the cells use them.
 
 
 7  Hand comparison
@@ -212,6 +214,8 @@ Load          Line      Line C     Own C      I         C ΔV / I    Simulated  
 ============  ========  =========  =========  ========  ==========  =========  =====
 integrate     on        27.9       5.1        0.296     66.9        70.4       1.05
 integrate     off       26.0       6.0        0.297     64.5        66.8       1.04
+share         on        331.3      44.3       3.470     64.9        69.3       1.07
+share         off       372.2      64.0       4.276     61.2        64.4       1.05
 reset         on        134.2      21.2       1.299     71.8        75.4       1.05
 reset         off       144.6      29.0       1.561     66.7        69.3       1.04
 reset_double  on        268.5      34.8       2.456     74.1        78.1       1.05

@@ -54,7 +54,7 @@ def sized(name, pmos_width, stages=2):
 
 # output PMOS width of each driver, the smallest of the sweep that meets TARGET
 INTEGRATE    = sized("driver_integrate", 2.0)
-SHARE        = sized("driver_share", 9.0)
+SHARE        = sized("driver_share", 24.0)
 RESET        = sized("driver_reset", 9.0)
 RESET_DOUBLE = sized("driver_reset_double", 17.0)
 

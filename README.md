@@ -27,9 +27,9 @@ The library's parts and their state are given in the following table. signoff/pe
 | Group capacitance from the extracted netlist | src/havsampler/measure/group_capacitance.py | built |
 | Differential pair, ABBA with end dummies | src/havsampler/primitives/differential_pair.py | built, signed off in two sizes |
 | Cascode current mirror, ratio by fingers | src/havsampler/primitives/cascode_mirror.py | built, signed off in two sizes |
-| Transmission-gate switch pair | src/havsampler/primitives/transmission_gate.py | built, signed off in two sizes |
+| Transmission-gate switch pair | src/havsampler/primitives/transmission_gate.py | built, signed off in three sizes (doc/switch_sizing.rst) |
 | Ring check (guard rings and dummy rings) | src/havsampler/checks/rings.py | built |
-| Switch on-resistance and reset residue | src/havsampler/measure/switch_ron.py | built |
+| Switch on-resistance, reset residue and share time constant | src/havsampler/measure/switch_ron.py | built |
 | Switch gate driver, one or two inverter stages | src/havsampler/primitives/driver.py | built, signed off in four sizes |
 | Driver edges on the switch gate lines | src/havsampler/measure/driver_edge.py | built (`make drivers`, doc/driver.rst) |
 | Gm/Id tables, gm-stage sizing and noise budget | src/havsampler/sizing/ | built (`make sizing`) |
@@ -49,10 +49,11 @@ The signed-off cells are listed in the following table.
 | differential_pair_cmfb | CMFB comparison pair, NMOS, 4 fingers of 1.81/1.0 µm per side |
 | cascode_mirror_sink | folded-cascode NMOS sink, 2:20 fingers of 1.0 µm, L = 1.0 µm, cascode L = 0.5 µm |
 | cascode_mirror_source | PMOS branch source, 2:8 fingers of 2.0 µm, L = 1.0 µm, cascode L = 0.5 µm |
-| switch_pair_reset | reset switch pair, 40/40 µm, L = 0.25 µm, 10 fingers |
-| switch_pair_integrate | integration switch pair, 10/10 µm, L = 0.25 µm, 5 fingers |
+| switch_pair_reset | reset switch pair, 60/60 µm, L = 0.25 µm, 3 fingers |
+| switch_pair_share | share switch pair, 160/160 µm, L = 0.25 µm, 8 fingers |
+| switch_pair_integrate | integration switch pair, 10/10 µm, L = 0.25 µm, 1 finger |
 | driver_integrate | integration switch driver, two stages, PMOS/NMOS 0.67/0.335 µm and 2/1 µm, L = 0.13 µm, 4 devices |
-| driver_share | share switch driver, PMOS/NMOS 3/1.5 µm and 9/4.5 µm, 4 devices |
+| driver_share | share switch driver, PMOS/NMOS 8/4 µm and 24/12 µm (3 and 2 fingers), 7 devices |
 | driver_reset | reset switch driver, PMOS/NMOS 3/1.5 µm and 9/4.5 µm, 4 devices |
 | driver_reset_double | driver of two reset switch pairs, PMOS/NMOS 5.67/2.835 µm and 17/8.5 µm (2 PMOS fingers), 5 devices |
 
