@@ -23,12 +23,13 @@ PASS = "PHASE ORDER PASS"
 SKIPPED = shutil.ignore_patterns("build", ".git", "__pycache__", ".pytest_cache", "*.egg-info")
 
 
-def project(tmp_path, netlist=None):
-    """A copy of the project, with NETLIST in place of the clock generator."""
+def project(tmp_path, patch=None):
+    """A copy of the project, with PATCH applied to the clock generator."""
     folder = tmp_path / "project"
     shutil.copytree(ROOT, folder, ignore=SKIPPED)
-    if netlist is not None:
-        shutil.copy(netlist, folder / "rtl" / "clock_generator.v")
+    if patch is not None:
+        applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
+        assert applied.returncode == 0, applied.stdout + applied.stderr
     return folder
 
 
@@ -79,7 +80,7 @@ def test_unset_kit_fails(tmp_path):
 
 
 def test_unknown_cell_fails(tmp_path):
-    status, output = phase_order(project(tmp_path, CASES / "unknown_cell.v"))
+    status, output = phase_order(project(tmp_path, CASES / "unknown_cell.patch"))
     assert status != 0
     assert "Unknown module type: sg13g2_inv_3" in output
     assert "phase-order: compile failed" in output
@@ -87,7 +88,7 @@ def test_unknown_cell_fails(tmp_path):
 
 
 def test_implicit_net_fails(tmp_path):
-    status, output = phase_order(project(tmp_path, CASES / "implicit_net.v"))
+    status, output = phase_order(project(tmp_path, CASES / "implicit_net.patch"))
     assert status != 0
     assert "rtl/clock_generator.v:43: warning: implicit definition of wire 'count_0'" in output
     assert "phase-order: compiler warnings in rtl/" in output
@@ -131,7 +132,7 @@ def test_missing_pass_line_fails(tmp_path):
     ("strobe_on_partial", "phase table: strobe is 1, expected 0 (run, slot 1, high half)"),
 ])
 def test_planted_netlist_fails(tmp_path, case, says):
-    status, output = phase_order(project(tmp_path, CASES / f"{case}.v"))
+    status, output = phase_order(project(tmp_path, CASES / f"{case}.patch"))
     assert status != 0
     assert says in output, output
     assert all(line.startswith(FAIL) for line in output.splitlines() if "FAIL" in line)
@@ -189,9 +190,10 @@ def test_count_of_the_netlist_matches_the_datasheet(spice):
     assert result.fingers == result.transistors
 
 
-def test_count_refuses_unknown_cell(spice):
+def test_count_refuses_unknown_cell(tmp_path, spice):
+    netlist = project(tmp_path, CASES / "unknown_cell.patch") / "rtl" / "clock_generator.v"
     with pytest.raises(clock_generator.CountError, match="u_clk_b: cell sg13g2_inv_3 is not in the kit's SPICE"):
-        clock_generator.count(CASES / "unknown_cell.v", spice)
+        clock_generator.count(netlist, spice)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -245,8 +247,9 @@ def test_count_spice_limits(tmp_path):
         clock_generator.read_spice(path)
 
 
-def test_count_command(capsys, spice):
+def test_count_command(tmp_path, capsys, spice):
     assert clock_generator.main([str(CASES / "count_small.v"), "--spice", str(spice)]) == 0
     assert re.search(r"^total\s+5\s+42\s+72$", capsys.readouterr().out, re.MULTILINE)
-    assert clock_generator.main([str(CASES / "unknown_cell.v"), "--spice", str(spice)]) == 1
+    netlist = project(tmp_path, CASES / "unknown_cell.patch") / "rtl" / "clock_generator.v"
+    assert clock_generator.main([str(netlist), "--spice", str(spice)]) == 1
     assert "ERROR u_clk_b: cell sg13g2_inv_3" in capsys.readouterr().out
