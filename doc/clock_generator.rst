@@ -276,7 +276,7 @@ taken straight from clk oscillates so in the valid latch.
 tests/test_phase_order.py runs the command on copies of the project. The
 clean netlist passes, and the command fails for a missing kit model file, an
 unset ``PDK_ROOT``, a missing iverilog, a missing pass line, a duty just
-outside 45 to 55 % and the netlists of tests/cases/phase_order, each of
+outside 45 to 55 % and the netlist patches of tests/cases/phase_order, each of
 which breaks one rule (strobe after the shares, resets not waiting for the
 shares, intov not waiting for its integration phase, an unsynchronised
 rst_n, shares cut by rst_n, a one-stage release, strobe on the partial

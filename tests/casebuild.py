@@ -84,3 +84,38 @@ def rings_gds(case, path):
     library.add(cell)
     library.write_gds(str(path))
     return path, facts
+
+
+# ------------------------------------------------------------------------------
+# Reading built layouts
+# ------------------------------------------------------------------------------
+
+def built_layout(primitive, path):
+    """Write PRIMITIVE to PATH and read it back; returns (primitive, layout, path)."""
+    import klayout.db as kdb
+
+    primitive.write_gds(path)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return primitive, layout, path
+
+
+def region(layout, name, datatype=0):
+    import klayout.db as kdb
+
+    number = pdk.LAYERS[name][0]
+    return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(number, datatype))).merged()
+
+
+def labels(layout, metal):
+    """Text labels on METAL in the top cell, each name once, by name."""
+    layer = layout.layer(*pdk.text_layer(metal))
+    found = {}
+    shapes = layout.top_cell().begin_shapes_rec(layer)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_text():
+            assert shape.text_string not in found, shape.text_string
+            found[shape.text_string] = shape.dtext.transformed(shapes.dtrans())
+        shapes.next()
+    return found

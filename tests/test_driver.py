@@ -12,6 +12,8 @@ from havsampler.checks import rings
 from havsampler.measure import driver_edge
 from havsampler.primitives import ParameterError, driver
 
+import casebuild
+
 Stage = driver.InverterStage
 GOOD = driver.DriverParams("driver", (Stage(1.5, 3.0), Stage(4.5, 9.0)))
 
@@ -84,36 +86,14 @@ def layouts(tmp_path_factory):
     built = {}
     for key, params in MATRIX.items():
         primitive = driver.generate(params, device_folder=folder / "devices")
-        path = folder / f"{params.name}.gds"
-        primitive.write_gds(path)
-        layout = kdb.Layout()
-        layout.read(str(path))
-        built[key] = (primitive, layout, path)
+        built[key] = casebuild.built_layout(primitive, folder / f"{params.name}.gds")
     return built
-
-
-def _region(layout, name, datatype=0):
-    number = pdk.LAYERS[name][0]
-    return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(number, datatype))).merged()
-
-
-def _labels(layout, metal):
-    layer = layout.layer(*pdk.text_layer(metal))
-    found = {}
-    shapes = layout.top_cell().begin_shapes_rec(layer)
-    while not shapes.at_end():
-        shape = shapes.shape()
-        if shape.is_text():
-            assert shape.text_string not in found, shape.text_string
-            found[shape.text_string] = shape.dtext.transformed(shapes.dtrans())
-        shapes.next()
-    return found
 
 
 def _channels(layout, primitive):
     """Drawn channels of each stage, split into NMOS and PMOS by the n-well."""
-    channels = _region(layout, "Activ") & _region(layout, "GatPoly")
-    well = _region(layout, "NWell")
+    channels = casebuild.region(layout, "Activ") & casebuild.region(layout, "GatPoly")
+    well = casebuild.region(layout, "NWell")
     kinds = {"nmos": channels - well, "pmos": channels & well}
     found = []
     for left, right in primitive.facts["stages_um"]:
@@ -130,7 +110,7 @@ def test_netlist_matches_layout(layouts, key):
     # channels drawn in each stage: one per finger, the length by the finger width
     drawn = _channels(layout, primitive)
     assert len(drawn) == len(params.stages)
-    total = _region(layout, "Activ") & _region(layout, "GatPoly")
+    total = casebuild.region(layout, "Activ") & casebuild.region(layout, "GatPoly")
     assert total.count() == params.device_count
     for stage, channels in zip(params.stages, drawn):
         for kind in driver.MODELS:
@@ -156,8 +136,8 @@ def test_netlist_matches_layout(layouts, key):
                               "ng": str(stage.fingers(kind))}
 
     # every port labelled once, on metal
-    assert sorted(_labels(layout, "Metal2")) == ["in", "out"]
-    assert sorted(_labels(layout, "Metal1")) == ["vdd", "vss"]
+    assert sorted(casebuild.labels(layout, "Metal2")) == ["in", "out"]
+    assert sorted(casebuild.labels(layout, "Metal1")) == ["vdd", "vss"]
 
 
 @pytest.mark.parametrize("key", list(MATRIX))
@@ -180,7 +160,7 @@ def test_stages_are_centred(layouts, key):
     ptap, ntap = (ring["outer"] for ring in primitive.facts["rings"])
     assert (ptap[0], ptap[2]) == (ntap[0], ntap[2])
     assert ptap[3] < ntap[1]
-    labels = _labels(layout, "Metal2")
+    labels = casebuild.labels(layout, "Metal2")
     for name in ("in", "out"):
         assert ptap[0] < labels[name].x < ptap[2]
     assert labels["in"].x < labels["out"].x

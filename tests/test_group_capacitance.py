@@ -32,7 +32,7 @@ def test_spread_is_order_free():
 
 
 def test_bad_inputs(tmp_path):
-    with pytest.raises(measure.MeasureError, match="no such netlist"):
+    with pytest.raises(measure.MeasureError, match="is missing"):
         measure.hand_values(tmp_path / "absent.spice", "two_groups")
     with pytest.raises(measure.MeasureError, match="not found"):
         measure.hand_values(CASE, "other")

@@ -7,7 +7,6 @@ from dataclasses import replace
 import klayout.db as kdb
 import pytest
 
-from havsampler import pdk
 from havsampler.checks import rings
 from havsampler.measure import switch_ron
 from havsampler.primitives import ParameterError, transmission_gate
@@ -69,30 +68,8 @@ def layouts(tmp_path_factory):
     built = {}
     for params in (switch_ron.RESET, switch_ron.SHARE, switch_ron.INTEGRATE):
         primitive = transmission_gate.generate(params, device_folder=folder / "devices")
-        path = folder / f"{params.name}.gds"
-        primitive.write_gds(path)
-        layout = kdb.Layout()
-        layout.read(str(path))
-        built[params.name] = (primitive, layout, path)
+        built[params.name] = casebuild.built_layout(primitive, folder / f"{params.name}.gds")
     return built
-
-
-def _region(layout, name, datatype=0):
-    number = pdk.LAYERS[name][0]
-    return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(number, datatype))).merged()
-
-
-def _labels(layout, metal):
-    layer = layout.layer(*pdk.text_layer(metal))
-    found = {}
-    shapes = layout.top_cell().begin_shapes_rec(layer)
-    while not shapes.at_end():
-        shape = shapes.shape()
-        if shape.is_text():
-            assert shape.text_string not in found, shape.text_string
-            found[shape.text_string] = shape.dtext.transformed(shapes.dtrans())
-        shapes.next()
-    return found
 
 
 @pytest.mark.parametrize("name", ["switch_pair_reset", "switch_pair_share", "switch_pair_integrate"])
@@ -101,11 +78,11 @@ def test_sides_are_mirrored(layouts, name):
     centre = round(primitive.facts["centre_x_um"] / layout.dbu)
     mirror = kdb.Trans(kdb.Trans.M90, kdb.Vector(2 * centre, 0))
     for layer_name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "NWell", "pSD"):
-        region = _region(layout, layer_name)
+        region = casebuild.region(layout, layer_name)
         assert not region.is_empty(), layer_name
         assert (region ^ region.transformed(mirror)).is_empty(), layer_name
 
-    labels = _labels(layout, "Metal2")
+    labels = casebuild.labels(layout, "Metal2")
     for p_side, n_side in (("ap", "an"), ("bp", "bn")):
         assert labels[p_side].x < primitive.facts["centre_x_um"] < labels[n_side].x
         assert labels[p_side].x + labels[n_side].x == pytest.approx(2 * primitive.facts["centre_x_um"])
@@ -120,8 +97,8 @@ def test_netlist_matches_layout(layouts, name):
     params = primitive.params
 
     # gates drawn: channel rectangles outside and inside the n-well
-    channels = _region(layout, "Activ") & _region(layout, "GatPoly")
-    well = _region(layout, "NWell")
+    channels = casebuild.region(layout, "Activ") & casebuild.region(layout, "GatPoly")
+    well = casebuild.region(layout, "NWell")
     drawn = {"sg13_lv_nmos": channels - well, "sg13_lv_pmos": channels & well}
     widths = {"sg13_lv_nmos": params.nmos_width, "sg13_lv_pmos": params.pmos_width}
     for model, region in drawn.items():
@@ -151,7 +128,7 @@ def test_netlist_matches_layout(layouts, name):
     assert {words[4] for words in devices if words[5] == "sg13_lv_pmos"} == {"vdd"}
 
     # every port labelled once, on metal
-    labels = list(_labels(layout, "Metal1")) + list(_labels(layout, "Metal2"))
+    labels = list(casebuild.labels(layout, "Metal1")) + list(casebuild.labels(layout, "Metal2"))
     assert sorted(labels) == sorted(transmission_gate.PORTS)
 
 

@@ -38,6 +38,26 @@ def parse(text, names, error=RuntimeError, trailing=False):
     return values
 
 
+def subckt(path, name, error=RuntimeError):
+    """Ports and element lines (as word lists) of subcircuit NAME in a flat SPICE file."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"netlist {path} is missing")
+    lines, ports, inside = [], None, False
+    for raw in path.read_text().splitlines():
+        words = raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            ports, inside = words[2:], True
+            continue
+        if inside and words[0].lower() == ".ends":
+            return ports, lines
+        if inside:
+            lines.append(words)
+    raise error(f"{path}: subcircuit {name} not found or not closed")
+
+
 def render(path, error=RuntimeError, **fields):
     """A deck template with its $fields filled in; every field must be given."""
     path = Path(path)

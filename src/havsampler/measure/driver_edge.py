@@ -161,24 +161,7 @@ def figures(values):
 
 def instances(path, name):
     """Device instances in subcircuit NAME of an extracted netlist."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"extracted netlist {path} is missing")
-    count, inside, closed = 0, False, False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == name
-            continue
-        if words[0].lower() == ".ends" and inside:
-            inside, closed = False, True
-            continue
-        if inside and words[0][0] in "xXmM":
-            count += 1
-    if not closed:
-        raise MeasureError(f"{path}: subcircuit {name} not found or not closed")
+    count = sum(1 for words in spice.subckt(path, name, MeasureError)[1] if words[0][0] in "xXmM")
     if count == 0:
         raise MeasureError(f"{path}: subcircuit {name} holds no device")
     return count

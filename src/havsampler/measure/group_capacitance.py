@@ -37,23 +37,7 @@ def _number(text):
 
 def read_subckt(path, name):
     """Ports and element lines of subcircuit NAME in a flat SPICE file."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such netlist")
-    lines, ports, inside = [], None, False
-    for raw in path.read_text().splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            ports, inside = words[2:], True
-            continue
-        if inside and words[0].lower() == ".ends":
-            return ports, lines
-        if inside:
-            lines.append(words)
-    raise MeasureError(f"{path}: subcircuit {name} not found or not closed")
+    return spice.subckt(path, name, MeasureError)
 
 
 def hand_values(path, name, bottom="vss"):

@@ -131,29 +131,15 @@ SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 def wiring(path, name, nets=("ap", "bp")):
     """Wiring capacitance on each of NETS in subcircuit NAME of an extracted netlist, in farads."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"extracted netlist {path} is missing")
-    totals, inside, closed = {net: 0.0 for net in nets}, False, False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == name
-            continue
-        if words[0].lower() == ".ends" and inside:
-            inside, closed = False, True
-            continue
-        if inside and words[0][0] in "cC":
+    totals = {net: 0.0 for net in nets}
+    for words in spice.subckt(path, name, MeasureError)[1]:
+        if words[0][0] in "cC":
             match = re.fullmatch(rf"({spice.NUMBER})([fpnum]?)", words[3]) if len(words) > 3 else None
             if not match:
-                raise MeasureError(f"{path}: cannot read the capacitor {line.strip()!r}")
+                raise MeasureError(f"{path}: cannot read the capacitor {' '.join(words)!r}")
             value = float(match.group(1)) * SCALE[match.group(2)]
             for net in set(words[1:3]) & set(nets):
                 totals[net] += value
-    if not closed:
-        raise MeasureError(f"{path}: subcircuit {name} not found or not closed")
     return totals
 
 

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import gdstk
 
 from .. import devices, pdk
-from . import ParameterError, Primitive, guard_ring, routing, subckt
+from . import ParameterError, Primitive, fingered_device, guard_ring, routing, subckt
 
 PORTS = ["ap", "bp", "an", "bn", "on", "off", "vdd", "vss"]
 
@@ -111,29 +111,9 @@ def spice(params):
 # Device geometry
 # ------------------------------------------------------------------------------
 
-def _unique_boxes(cell, layer_name):
-    layer, datatype = pdk.layer(layer_name)
-    boxes = set()
-    for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) == (layer, datatype):
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            boxes.add((pdk.snap(x0), pdk.snap(y0), pdk.snap(x1), pdk.snap(y1)))
-    return sorted(boxes)
-
-
 def _device(params, device, folder):
-    """The PCell, its source-drain strips and gate fingers, all in its own frame."""
-    path, = devices.build([params.request(device)], folder, params.kit)
-    cell = devices.load(path)
-    cell.name = f"{params.name}_{device}"
-    finger = params.finger_width(device)
-    strips = [box for box in _unique_boxes(cell, "Metal1") if abs(box[3] - box[1] - finger) < 1e-6]
-    gates = _unique_boxes(cell, "GatPoly")
-    activ = [box for box in _unique_boxes(cell, "Activ") if abs(box[3] - box[1] - finger) < 1e-6]
-    if len(strips) != params.fingers + 1 or len(gates) != params.fingers or len(activ) != 1:
-        raise ParameterError(f"{params.name}: the {device} PCell gave {len(strips)} strips and {len(gates)} gates "
-                             f"for {params.fingers} fingers")
-    return {"cell": cell, "finger": finger, "strips": strips, "gates": gates, "activ": activ[0]}
+    return fingered_device(params.request(device), folder, f"{params.name}_{device}", params.finger_width(device),
+                           params.fingers, f"{params.name}: the {device}")
 
 
 def _draw_device(half, device, x0, y0, flip):
