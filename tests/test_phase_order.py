@@ -79,19 +79,16 @@ def test_unset_kit_fails(tmp_path):
     assert "phase-order: no kit model /ihp-sg13g2/" in output
 
 
-def test_unknown_cell_fails(tmp_path):
-    status, output = phase_order(project(tmp_path, CASES / "unknown_cell.patch"))
+@pytest.mark.parametrize("case, says", [
+    ("unknown_cell", ["Unknown module type: sg13g2_inv_3", "phase-order: compile failed"]),
+    ("implicit_net", ["rtl/clock_generator.v:43: warning: implicit definition of wire 'count_0'",
+                      "phase-order: compiler warnings in rtl/"]),
+])
+def test_netlist_that_does_not_compile_cleanly_fails(tmp_path, case, says):
+    status, output = phase_order(project(tmp_path, CASES / f"{case}.patch"))
     assert status != 0
-    assert "Unknown module type: sg13g2_inv_3" in output
-    assert "phase-order: compile failed" in output
-    assert PASS not in output
-
-
-def test_implicit_net_fails(tmp_path):
-    status, output = phase_order(project(tmp_path, CASES / "implicit_net.patch"))
-    assert status != 0
-    assert "rtl/clock_generator.v:43: warning: implicit definition of wire 'count_0'" in output
-    assert "phase-order: compiler warnings in rtl/" in output
+    for line in says:
+        assert line in output
     assert PASS not in output
 
 

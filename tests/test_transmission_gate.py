@@ -230,8 +230,10 @@ def test_highest_level_in_both_orders():
     assert switch_ron.highest({0.75: 90.0, 0.6: 30.0}) == (0.75, 90.0)
     assert switch_ron.highest({0.45: 95.0, 0.75: 90.0}) == (0.45, 95.0)
     assert switch_ron.highest({0.75: 90.0, 0.45: 95.0}) == (0.45, 95.0)
-    with pytest.raises(switch_ron.MeasureError, match="no resistances"):
+    with pytest.raises(switch_ron.MeasureError, match="no values"):
         switch_ron.highest({})
+    with pytest.raises(switch_ron.MeasureError, match="not a number"):
+        switch_ron.highest({0.6: 30.0, 0.75: float("nan")})
 
 
 def test_share_time_constant_by_hand():

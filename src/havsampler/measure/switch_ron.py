@@ -12,6 +12,7 @@ from pathlib import Path
 
 from .. import pdk, spice
 from ..primitives import transmission_gate
+from ..sizing import gm_stage as sizing
 from ..sizing import gmid, noise
 
 BENCHES = Path(__file__).resolve().parents[3] / "benches"
@@ -216,11 +217,11 @@ def capacitance(params, corner=TYPICAL, folder=FOLDER):
 # ------------------------------------------------------------------------------
 
 def highest(resistances):
-    """The level of the largest resistance, as (level, ohms)."""
-    if not resistances:
-        raise MeasureError("no resistances to compare")
-    level = max(sorted(resistances), key=lambda key: resistances[key])
-    return level, resistances[level]
+    """The level of the largest resistance, as (level, ohms); refuses an empty or non-finite set."""
+    try:
+        return sizing.worst(resistances, lowest=False)
+    except sizing.SizingError as error:
+        raise MeasureError(str(error)) from None
 
 
 def share_time_constant(r4, r6, load=LOAD):

@@ -9,6 +9,13 @@ import gdstk
 
 from .. import devices, pdk
 
+# gate strap of a fingered device, below Activ in the device's own frame
+GATE_EXTENSION = 0.18      # PCell poly past Activ
+GATE_BAR = 0.30            # poly bar height, contact plus enclosure on both sides
+STRAP_SPACE = 0.20         # Metal1 gate strap to the source-drain strips
+STRAP_HEIGHT = 0.66        # Metal1 gate strap, holding the contacts and a Via1 row
+LINE_HEIGHT = 0.29         # Metal2 gate line under the strap
+
 
 class ParameterError(ValueError):
     pass
@@ -72,3 +79,31 @@ def fingered_device(request, folder, name, finger, fingers, label):
     if len(strips) != fingers + 1 or len(gates) != fingers or len(activ) != 1:
         raise ParameterError(f"{label} PCell gave {len(strips)} strips and {len(gates)} gates for {fingers} fingers")
     return {"cell": cell, "finger": finger, "strips": strips, "gates": gates, "activ": activ[0]}
+
+
+def gate_strap(cell, device, frame):
+    """Poly bar, contacts, Metal1 strap and Metal2 line below the gates of DEVICE.
+
+    FRAME maps a box in the device's frame to CELL's frame. Returns the Metal2
+    line in CELL's frame.
+    """
+    from . import routing
+
+    gates = device["gates"]
+    left, right = gates[0][0], gates[-1][2]
+    middle = (left + right) / 2
+    left = min(left, pdk.snap(middle - GATE_BAR / 2))
+    right = max(right, pdk.snap(middle + GATE_BAR / 2))
+    bar_top = -GATE_EXTENSION
+    bar_bottom = bar_top - GATE_BAR
+    routing.box(cell, "GatPoly", *frame(left, bar_bottom, right, bar_top))
+    routing.contact_row(cell, *frame(left, bar_bottom, right, bar_top))
+    strap_top = -STRAP_SPACE
+    strap_bottom = strap_top - STRAP_HEIGHT
+    strap_left = min(left, device["strips"][0][0])
+    strap_right = max(right, device["strips"][-1][2])
+    routing.box(cell, "Metal1", *frame(strap_left, strap_bottom, strap_right, strap_top))
+    line = frame(strap_left, strap_bottom, strap_right, strap_bottom + LINE_HEIGHT)
+    routing.box(cell, "Metal2", *line)
+    routing.cut_array(cell, "Via1", *line)
+    return line

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 import gdstk
 
 from .. import devices, pdk
-from . import ParameterError, Primitive, fingered_device, guard_ring, routing, subckt
+from . import (STRAP_HEIGHT, STRAP_SPACE, ParameterError, Primitive, fingered_device, gate_strap, guard_ring,
+               routing, subckt)
 
 PORTS = ["in", "out", "vdd", "vss"]
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -22,11 +23,6 @@ MIN_FINGER_WIDTH = 0.32    # contacts, a Via1 landing and the Metal1 minimum are
 # edge target.
 MAX_FINGER_WIDTH = 10.0
 
-GATE_EXTENSION = 0.18      # PCell poly past Activ
-GATE_BAR = 0.30            # poly bar height, contact plus enclosure on both sides
-STRAP_SPACE = 0.20         # Metal1 gate strap to the source-drain strips
-STRAP_HEIGHT = 0.66        # Metal1 gate strap, holding the contacts and a Via1 row
-LINE_HEIGHT = 0.29         # Metal2 gate line under the strap
 PAD_WIDTH = 0.29           # Metal1 landing on a 0.16 um strip
 RISER_WIDTH = 0.60         # Metal2 riser from the NMOS to the PMOS of a stage
 RISER_GAP = 0.50           # riser to the nearest device edge
@@ -191,24 +187,7 @@ def _draw_device(cell, device, x0, y0, flip, reach):
     else:
         cell.add(gdstk.Reference(device["cell"], (x0, y0)))
 
-    # gate bar, contacts, strap and line
-    gates = device["gates"]
-    left, right = gates[0][0], gates[-1][2]
-    middle = (left + right) / 2
-    left = min(left, pdk.snap(middle - GATE_BAR / 2))
-    right = max(right, pdk.snap(middle + GATE_BAR / 2))
-    bar_top = -GATE_EXTENSION
-    bar_bottom = bar_top - GATE_BAR
-    draw("GatPoly", left, bar_bottom, right, bar_top)
-    routing.contact_row(cell, *frame(left, bar_bottom, right, bar_top))
-    strap_top = -STRAP_SPACE
-    strap_bottom = strap_top - STRAP_HEIGHT
-    strap_left = min(left, device["strips"][0][0])
-    strap_right = max(right, device["strips"][-1][2])
-    draw("Metal1", strap_left, strap_bottom, strap_right, strap_top)
-    line = frame(strap_left, strap_bottom, strap_right, strap_bottom + LINE_HEIGHT)
-    routing.box(cell, "Metal2", *line)
-    routing.cut_array(cell, "Via1", *line)
+    line = gate_strap(cell, device, frame)
 
     # drains on Metal2, sources on Metal1 out to the ring
     pads = []

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import gdstk
 
 from .. import devices, pdk
-from . import ParameterError, Primitive, fingered_device, guard_ring, routing, subckt
+from . import ParameterError, Primitive, fingered_device, gate_strap, guard_ring, routing, subckt
 
 PORTS = ["ap", "bp", "an", "bn", "on", "off", "vdd", "vss"]
 
@@ -21,11 +21,6 @@ MIN_FINGER_WIDTH = 1.0     # room for both source-drain buses on one finger
 # of the switch drivers, so no wider finger is drawn.
 MAX_FINGER_WIDTH = 20.0
 
-GATE_EXTENSION = 0.18      # PCell poly past Activ
-GATE_BAR = 0.30            # poly bar height, contact plus enclosure on both sides
-STRAP_SPACE = 0.20         # Metal1 gate strap to the source-drain strips
-STRAP_HEIGHT = 0.66        # Metal1 gate strap, holding the contacts and a Via1 row
-LINE_HEIGHT = 0.29         # Metal2 phase line under the strap
 BUS_SPACE = 0.21           # Metal2 between the two buses on a finger
 PAD_WIDTH = 0.29           # Metal1 landing on a 0.16 um strip
 VERTICAL_WIDTH = 0.60      # Metal2 riser from the NMOS bus to the PMOS bus
@@ -129,33 +124,12 @@ def _draw_device(half, device, x0, y0, flip):
             ya, yb = finger - yb, finger - ya
         return x0 + xa, y0 + ya, x0 + xb, y0 + yb
 
-    def draw(layer_name, xa, ya, xb, yb):
-        routing.box(half, layer_name, *frame(xa, ya, xb, yb))
-
     if flip:
         half.add(gdstk.Reference(device["cell"], (x0, y0 + finger), x_reflection=True))
     else:
         half.add(gdstk.Reference(device["cell"], (x0, y0)))
 
-    # gate bar and strap
-    gates = device["gates"]
-    left, right = gates[0][0], gates[-1][2]
-    middle = (left + right) / 2
-    left = min(left, pdk.snap(middle - GATE_BAR / 2))
-    right = max(right, pdk.snap(middle + GATE_BAR / 2))
-    bar_top = -GATE_EXTENSION
-    bar_bottom = bar_top - GATE_BAR
-    draw("GatPoly", left, bar_bottom, right, bar_top)
-    contacts = frame(left, bar_bottom, right, bar_top)
-    routing.contact_row(half, *contacts)
-    strap_top = -STRAP_SPACE
-    strap_bottom = strap_top - STRAP_HEIGHT
-    strap_left = min(left, device["strips"][0][0])
-    strap_right = max(right, device["strips"][-1][2])
-    draw("Metal1", strap_left, strap_bottom, strap_right, strap_top)
-    line = frame(strap_left, strap_bottom, strap_right, strap_bottom + LINE_HEIGHT)
-    routing.box(half, "Metal2", *line)
-    routing.cut_array(half, "Via1", *line)
+    line = gate_strap(half, device, frame)
 
     # source-drain landings, a strips away from the gate and b strips beside it
     middle = finger / 2
