@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# clock_generator.py    cell and transistor count of the clock generator
+# clock_generator.py    cell count and SPICE netlist of the clock generator
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -19,6 +19,8 @@ OTHER_MODELS = ("dantenna", "dpantenna")
 DECLARATION = re.compile(r"^(wire|input|output|inout|supply0|supply1)\b")
 INSTANCE = re.compile(r"^(\w+)\s+(\w+)\s*\((.*)\)$", re.DOTALL)
 PARAMETER = re.compile(r"^(\w+)=(\S+)$")
+CONNECTION = re.compile(r"^\.(\w+)\s*\(\s*(\w*)\s*\)$")
+SUPPLIES = {"VDD": "vddd", "VSS": "vss"}     # kit cell supply pin: the clock generator's net
 
 
 class CountError(ValueError):
@@ -29,6 +31,20 @@ class CountError(ValueError):
 class Cell:
     transistors: int
     fingers: int
+
+
+@dataclass(frozen=True)
+class Instance:
+    cell: str
+    name: str
+    pins: dict              # kit cell pin: net
+
+
+@dataclass(frozen=True)
+class Netlist:
+    module: str
+    ports: tuple            # in the module's order
+    instances: tuple
 
 
 @dataclass(frozen=True)
@@ -106,8 +122,8 @@ def read_spice(path):
 # Netlist
 # ------------------------------------------------------------------------------
 
-def read_netlist(path):
-    """(cell, instance) of every instance in a one-module structural Verilog netlist."""
+def parse_netlist(path):
+    """Module name, ports and instances (with their pin connections) of a one-module structural Verilog netlist."""
     path = Path(path)
     if not path.is_file():
         raise CountError(f"{path}: no such netlist")
@@ -116,7 +132,17 @@ def read_netlist(path):
     modules = re.findall(r"\bmodule\s+(\w+)\s*\((.*?)\)\s*;(.*?)\bendmodule\b", text, re.DOTALL)
     if len(modules) != 1:
         raise CountError(f"{path}: {len(modules)} modules, expected one")
-    _, _, body = modules[0]
+    module, header, body = modules[0]
+    ports = []
+    for entry in header.split(","):
+        words = entry.split()
+        if not words:
+            raise CountError(f"{path}: an empty entry in the port list of {module}")
+        if not re.fullmatch(r"\w+", words[-1]):
+            raise CountError(f"{path}: port {' '.join(words)!r} cannot be read")
+        ports.append(words[-1])
+    if len(set(ports)) != len(ports):
+        raise CountError(f"{path}: a port of {module} is listed twice")
     statements = [" ".join(part.split()) for part in body.split(";")]
     if statements[-1]:
         raise CountError(f"{path}: {statements[-1][:40]!r} is not closed by a semicolon")
@@ -128,14 +154,28 @@ def read_netlist(path):
         match = INSTANCE.match(statement)
         if not match:
             raise CountError(f"{path}: {statement[:60]!r} is neither a declaration nor a cell instance")
-        cell, instance, _ = match.groups()
+        cell, instance, connections = match.groups()
         if instance in names:
             raise CountError(f"{path}: instance {instance} appears twice")
         names.add(instance)
-        found.append((cell, instance))
+        pins = {}
+        for entry in connections.split(","):
+            connection = CONNECTION.match(entry.strip())
+            if not connection or not connection.group(2):
+                raise CountError(f"{path}: {instance}: connection {entry.strip()!r} is not .PIN(net)")
+            pin, net = connection.groups()
+            if pin in pins:
+                raise CountError(f"{path}: {instance}: pin {pin} is connected twice")
+            pins[pin] = net
+        found.append(Instance(cell, instance, pins))
     if not found:
         raise CountError(f"{path}: no cell instance")
-    return found
+    return Netlist(module, tuple(ports), tuple(found))
+
+
+def read_netlist(path):
+    """(cell, instance) of every instance in a one-module structural Verilog netlist."""
+    return [(instance.cell, instance.name) for instance in parse_netlist(path).instances]
 
 
 def count(netlist=NETLIST, spice=None):
@@ -152,6 +192,74 @@ def count(netlist=NETLIST, spice=None):
                  by_cell=dict(sorted(by_cell.items())))
 
 
+# ------------------------------------------------------------------------------
+# SPICE netlist
+# ------------------------------------------------------------------------------
+
+def spice_ports(path):
+    """Cell pins of every subcircuit in a SPICE library, in their order."""
+    path = Path(path)
+    if not path.is_file():
+        raise CountError(f"{path}: no such SPICE library")
+    ports = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)([^\n]*)$", path.read_text(), re.MULTILINE | re.IGNORECASE):
+        ports[match.group(1)] = match.group(2).split()
+    return ports
+
+
+def subcircuits(path, names):
+    """The text of subcircuits NAMES of a SPICE library, continuation lines kept."""
+    path = Path(path)
+    text = path.read_text()
+    blocks = []
+    for name in names:
+        match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*$", text,
+                          re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not match:
+            raise CountError(f"{path}: no subcircuit {name}")
+        blocks.append(match.group(0))
+    return blocks
+
+
+def spice(netlist=NETLIST, library=None, cells=True):
+    """SPICE subcircuit of the clock generator: the kit cells as subcircuit instances on vddd and vss.
+
+    The ports are the module's, then vddd and vss. With CELLS, the kit's
+    subcircuits of the cells used are written after it, read from the kit.
+    """
+    library = Path(library) if library is not None else kit_spice()
+    parsed = parse_netlist(netlist)
+    pins = spice_ports(library)
+    for port in ("vddd", "vss"):
+        if port in parsed.ports:
+            raise CountError(f"{netlist}: port {port} is the clock generator's supply and cannot be a module port")
+    lines = [f"* {parsed.module}: sg13g2_stdcell cells of {Path(netlist).name} on vddd and vss",
+             f"* generated by {COMMAND} from {Path(netlist).name} and the kit's stdcell SPICE library",
+             f".subckt {parsed.module} {' '.join(parsed.ports)} vddd vss"]
+    for instance in parsed.instances:
+        if instance.cell not in pins:
+            raise CountError(f"{instance.name}: cell {instance.cell} is not in the kit's SPICE library")
+        nets = []
+        for pin in pins[instance.cell]:
+            if pin in SUPPLIES:
+                nets.append(SUPPLIES[pin])
+            elif pin in instance.pins:
+                nets.append(instance.pins[pin])
+            else:
+                raise CountError(f"{instance.name}: pin {pin} of {instance.cell} is not connected")
+        extra = sorted(set(instance.pins) - set(pins[instance.cell]))
+        if extra:
+            raise CountError(f"{instance.name}: {instance.cell} has no pin {', '.join(extra)}")
+        lines.append(f"X{instance.name} {' '.join(nets)} {instance.cell}")
+    lines.append(f".ends {parsed.module}")
+    text = "\n".join(lines) + "\n"
+    if cells:
+        used = sorted({instance.cell for instance in parsed.instances})
+        text += "\n* kit cells, read from the kit's stdcell SPICE library at build time\n"
+        text += "\n\n".join(subcircuits(library, used)) + "\n"
+    return text
+
+
 def table(result):
     lines = [f"{'Cell':<18}{'Instances':>10}{'Transistors':>13}{'Fingers':>9}"]
     for name, (used, cell) in result.by_cell.items():
@@ -164,9 +272,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Count the cells and transistors of a cell netlist.")
     parser.add_argument("netlist", nargs="?", default=NETLIST, help="structural Verilog of kit cells")
     parser.add_argument("--spice", help="the kit's stdcell SPICE library (default: under PDK_ROOT)")
+    parser.add_argument("--write", help="also write the SPICE subcircuit with the kit's cells to this file")
     args = parser.parse_args(argv)
     try:
         result = count(args.netlist, args.spice)
+        if args.write:
+            Path(args.write).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.write).write_text(spice(args.netlist, args.spice))
     except (CountError, pdk.KitError) as error:
         print(f"ERROR {error}")
         return 1
