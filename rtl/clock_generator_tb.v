@@ -68,6 +68,7 @@ module clock_generator_tb;
     time    edge_time;
     reg     running;            // expected run state
     reg     sampled;            // rst_n at the latest falling edge
+    reg     stopping;           // an assertion taken, the reset state begins at the next rising edge
     reg     partial;            // first frame after a release
     integer slot;
     time    run_changed_at;
@@ -371,7 +372,11 @@ module clock_generator_tb;
 
     task rise;
         begin
-            if (running) begin
+            if (stopping) begin
+                running        = 0;
+                stopping       = 0;
+                run_changed_at = $time;
+            end else if (running) begin
                 slot = (slot + 1) % 4;
             end else if (sampled) begin
                 running        = 1;
@@ -393,8 +398,8 @@ module clock_generator_tb;
         begin
             sampled = rst_n;
             if (!sampled && running) begin
-                running        = 0;
-                run_changed_at = $time;
+                stopping   = 1;
+                assertions = assertions + 1;
             end
             level     = 0;
             rising    = 0;
@@ -412,6 +417,7 @@ module clock_generator_tb;
         edge_time = 0;
         running   = 0;
         sampled   = 0;
+        stopping  = 0;
         partial   = 0;
         slot      = 3;
         #(PERIOD);
@@ -457,7 +463,6 @@ module clock_generator_tb;
                 @(posedge clk);
             #(offset(index));
             rst_n = 0;
-            assertions = assertions + 1;
         end
     endtask
 
