@@ -138,9 +138,9 @@ are set by the cells' delays, which only a transistor-level run can show
 
 An assertion of rst_n is taken at the first falling edge of clk after it.
 The share of that slot has ended by then, so no share is cut short and
-strobe marks no partial sample. At that edge the outputs go to the reset
-state of section 3. strobe and the shares open before any reset closes,
-int2 opens before int1 closes, and intov opens before reset12 closes.
+strobe marks no partial sample. The outputs go to the reset state of
+section 3 at the next rising edge, so that slot runs to its end. At that
+edge every phase that ends opens before any phase of the reset state closes.
 
 A release is taken at the first falling edge of clk after it, and slot 0
 begins at the next rising edge. The first slot is therefore always a whole
@@ -270,15 +270,17 @@ transistor-level runs, first on the clock generator with its drivers and
 then at the switch gates of the extracted top, which are not built yet. A
 netlist whose cross-coupled pair sees both inputs released in the same time
 step can oscillate without end in a zero-delay simulation. Such a run never
-ends and never prints a pass line. A variant of the netlist with ph1 and ph2
-taken straight from clk oscillates so in the valid latch.
+ends and never prints a pass line. A variant of the netlist with make and
+hold taken straight from clk and clk_b does not oscillate but fails the order
+check at the rising edges. A variant with strobe gated by make instead of
+clk, so that it falls with the shares instead of ahead of them, passes.
 
 tests/test_phase_order.py runs the command on copies of the project. The
 clean netlist passes, and the command fails for a missing kit model file, an
 unset ``PDK_ROOT``, a missing iverilog, a missing pass line, a duty just
 outside 45 to 55 % and the netlist patches of tests/cases/phase_order, each of
 which breaks one rule (strobe after the shares, resets not waiting for the
-shares, intov not waiting for its integration phase, an unsynchronised
+shares, intov not waiting for the phases that end, an unsynchronised
 rst_n, shares cut by rst_n, a one-stage release, strobe on the partial
 output, a misspelt net and a cell the kit lacks). The two phase faults of
 tests/faults, int1 exchanged with int2 and share1 exchanged with reset1, are
@@ -286,5 +288,5 @@ listed as ``[[fault]]`` entries that signoff plants in a copy of the
 project, and both make the command print PHASE ORDER FAIL.
 
 On this netlist each of the three runs of ``make phase-order`` checks 1229
-half slots (934 in run) and 233 shares, of which 201 are marked by strobe,
+half slots (966 in run) and 233 shares, of which 201 are marked by strobe,
 and ends with PHASE ORDER PASS.
