@@ -12,7 +12,8 @@ ARRAYS  := cap_array_filter cap_array_pair
 export PIP_CACHE_DIR := $(CURDIR)/$(BUILD)/cache/pip
 export XDG_CACHE_HOME := $(CURDIR)/$(BUILD)/cache
 
-.PHONY: all install cells checks rings signoff figures sizing sizing-fixtures gm-stage phase-order clock-count drivers test clean
+.PHONY: all install cells checks rings signoff figures sizing sizing-fixtures gm-stage phase-order clock-count \
+	clock-gaps clock-protocol cost drivers test clean
 
 all: signoff gm-stage drivers
 
@@ -105,6 +106,23 @@ phase-order:
 
 clock-count: $(STAMP)
 	$(PY) -m havsampler.blocks.clock_generator rtl/clock_generator.v --spice $(CELL_SPICE)
+
+# transistor-level runs on signoff's extracted cells (make signoff first)
+EXTRACTED := $(BUILD)/signoff/sampler/netlists
+WORKERS   ?= 2
+
+clock-gaps: $(STAMP)
+	$(PY) -m havsampler.measure.clock_runs --extracted $(EXTRACTED) --folder $(BUILD)/clock/runs \
+		--json $(BUILD)/clock/gaps.json
+
+clock-protocol: $(STAMP)
+	$(PY) -m havsampler.measure.clock_protocol --extracted $(EXTRACTED) --workers $(WORKERS) \
+		--folder $(BUILD)/clock/protocol --json $(BUILD)/clock/protocol.json
+
+# one thread, 100 ns of the stand-in at two print steps
+cost: $(STAMP)
+	$(PY) -m havsampler.measure.cost --extracted $(EXTRACTED) --gm-stage $(BUILD)/netlist/gm_stage.spice \
+		--folder $(BUILD)/cost --json $(BUILD)/cost/cost.json
 
 # ------------------------------------------------------------------------------
 # Switch drivers

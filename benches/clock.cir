@@ -5,7 +5,7 @@ clock: switch gate phases of clock_generator through the drivers onto the switch
 
 * clk and rst_n
 .param period=2n high=1n edge=40n/1000 first=0.5n
-.param release=4.25n assert=1 stop=30n step=2p
+.param release=4.25n assert=1 stop=30n step=10p
 Vvdd  vddd 0 {vdd}
 Vvss  vss  0 0
 Vvcm  vcm  0 {vdd/2}

@@ -19,34 +19,50 @@ project's own drivers, which are not part of this netlist.
 1  Design
 ---------
 
-Two cross-coupled NOR gates make the non-overlapping halves ph1 (high half)
-and ph2 (low half) from clk. ph2 also waits for share12 to fall, and ph1
-waits for the reset term to fall, so the resets close only after the shares
-have opened and the next slot begins only after the reset term has ended.
+Two cross-coupled NOR gates (sg13g2_nor2_2), each followed by a buffer, make
+two non-overlapping clocks from clk. make is high in the high half of clk and
+hold in the low half. At a rising edge of clk hold falls first and make rises
+one NOR and one buffer delay later, and at a falling edge make falls first
+and hold rises after the same delay. Every phase that ends at an edge is
+opened by the clock that falls, and every phase that begins is closed by the
+clock that rises, so this delay sets the break-before-make gap at every edge
+and is the same for all phases.
 
-rst_n is sampled by a flip-flop (sync1) on the rise of ph2, which follows the
-falling edge of clk, and passed by a latch (sync2) that is open during ph1.
-The run state is sync1 and sync2 together. An assertion therefore acts at a
-falling edge, after the share of that slot has ended, and a release passes
-two stages and starts at a rising edge.
+The slot counter is held twice. Latches open during hold carry the next slot
+(next0, next1) and the next run state (next_run), and latches open during
+make carry the current slot (slot0, slot1) and the run state (run). The next
+slot is loaded in the low half, before the rising edge at which it begins,
+so at that edge only make and hold move and no latch lies in the path of a
+phase. The next slot is the current slot plus one while run is high and slot
+0 otherwise.
 
-The slot counter has master latches open during ph2 and slave latches
-(count1, count0) open during ph1. While sync1 is low it holds slot 3, so the
-first slot after a release is slot 0.
+rst_n is sampled by a flip-flop (next_run) on the rise of hold, after the
+falling edge of clk, and passed by the run latch on the rise of make. Both
+stages form the synchroniser. A release sampled at a falling edge starts
+slot 0 at the next rising edge. An assertion sampled at a falling edge
+leaves the low half of that slot as it is, and the reset state begins at the
+next rising edge. The share of the slot has ended when rst_n is sampled, so
+no share is cut short.
 
-The integration phases int1 and int2 come from a cross-coupled NOR pair and
-never overlap. intov closes once the integration phase of its slot has taken
-over and reset12 is off. share12 is ph1 in an odd slot while running, held
-off until intov has opened, and share1 and share2 select it by int2 and int1.
-The resets take the low half of slots 3 (reset1) and 1 (reset2), and all
-three are on while the run state is low. reset2 waits for int2 to open and
-reset12 for intov.
+Each integration phase is built by an sg13g2_a221oi_1 from its value in the
+next slot gated by make, its value in the current slot gated by hold, and
+the two values together. The third term keeps a phase that goes on across an
+edge closed while neither clock is high. The shares are make gated by a
+select of the next slot (sg13g2_nand2_2), and the resets are hold gated by
+the current slot (sg13g2_a21oi_2). The resets are also on whenever run is
+low, and a reset that is on when an assertion is taken stays on across the
+rising edge, so the reset state holds int1, reset1, reset2 and reset12
+closed.
 
-strobe is clk in an odd slot while running, so it falls with clk, ahead of
-the shares, which wait for ph1 to fall. An SR latch (valid) is set by the
-first reset1 after a release and cleared while the run state is low. Until
-it is set, strobe needs int2, so the first share2 after a release carries no
-strobe.
+strobe is clk in an odd slot, so it rises with clk ahead of the shares and
+falls with clk ahead of make. An SR latch (valid) is set in slot 3 and
+cleared while run is low. Until it is set, strobe needs slot 3, so the first
+share2 after a release carries no strobe.
+
+Each gate above gives the complement of its phase (int1_b, share1_b and so
+on), and an inverter of the kit gives the phase itself. Both feed the
+project's drivers of doc/driver.rst. The shares and resets use the
+sg13g2_inv_2 inverter, because their drivers have larger first stages.
 
 
 2  Ports
@@ -157,28 +173,33 @@ covers no falling edge is not seen.
 ------------------------
 
 The netlist's cells are listed in the following table, with the transistors
-of each cell's schematic in the kit's stdcell SPICE library. Every device of
-these cells has a single finger.
+of each cell's schematic in the kit's stdcell SPICE library and their gate
+fingers. The extraction of a layout writes every finger as a device of its
+own, so the fingers are the device instances the block adds.
 
-===============  =========  ===========
-Cell             Instances  Transistors
-===============  =========  ===========
-sg13g2_a21oi_1   2          12
-sg13g2_a22oi_1   1          8
-sg13g2_and2_1    2          12
-sg13g2_dfrbpq_1  1          32
-sg13g2_dlhq_1    5          90
-sg13g2_inv_1     18         36
-sg13g2_nand2_1   8          32
-sg13g2_nand3_1   2          12
-sg13g2_nand4_1   1          8
-sg13g2_nor2_1    5          20
-sg13g2_nor3_1    3          18
-sg13g2_or2_1     1          6
-sg13g2_tiehi     1          4
-sg13g2_xnor2_1   1          10
-Total            51         300
-===============  =========  ===========
+===============  =========  ===========  =======
+Cell             Instances  Transistors  Fingers
+===============  =========  ===========  =======
+sg13g2_a21oi_2   3          18           36
+sg13g2_a221oi_1  3          30           30
+sg13g2_and2_1    4          24           24
+sg13g2_and3_1    2          16           16
+sg13g2_buf_2     2          8            12
+sg13g2_dfrbpq_1  1          32           32
+sg13g2_dlhq_1    5          90           90
+sg13g2_inv_1     11         22           22
+sg13g2_inv_2     6          12           24
+sg13g2_nand2_1   7          28           28
+sg13g2_nand2_2   3          12           24
+sg13g2_nand4_1   1          8            8
+sg13g2_nor2_1    3          12           12
+sg13g2_nor2_2    2          8            16
+sg13g2_nor2b_1   7          42           42
+sg13g2_or2_1     1          6            6
+sg13g2_tiehi     1          4            4
+sg13g2_xnor2_1   1          10           10
+Total            63         382          436
+===============  =========  ===========  =======
 
 The figures come from ``make clock-count``, which runs
 ``python -m havsampler.blocks.clock_generator`` on the netlist and the kit's

@@ -181,10 +181,9 @@ def test_count_of_the_netlist_matches_the_datasheet(spice):
     assert result.cells == len(re.findall(r"^\s*sg13g2_\w+\s+u_\w+\s*\(", NETLIST.read_text(), re.MULTILINE))
     sheet = (ROOT / "doc" / "clock_generator.rst").read_text()
     for cell, (used, kit_cell) in result.by_cell.items():
-        assert re.search(rf"^{cell}\s+{used}\s+{used * kit_cell.transistors}\s*$", sheet, re.MULTILINE), cell
-    assert re.search(rf"^Total\s+{result.cells}\s+{result.transistors}\s*$", sheet, re.MULTILINE)
-    assert "Every device of\nthese cells has a single finger." in sheet
-    assert result.fingers == result.transistors
+        row = rf"^{cell}\s+{used}\s+{used * kit_cell.transistors}\s+{used * kit_cell.fingers}\s*$"
+        assert re.search(row, sheet, re.MULTILINE), cell
+    assert re.search(rf"^Total\s+{result.cells}\s+{result.transistors}\s+{result.fingers}\s*$", sheet, re.MULTILINE)
 
 
 def test_count_refuses_unknown_cell(tmp_path, spice):

@@ -77,7 +77,7 @@ def read_waves(path, names):
     if not path.is_file():
         raise GapError(f"waveform file {path} is missing")
     lines = path.read_text().splitlines()
-    if not lines:
+    if not "".join(lines).strip():
         raise GapError(f"{path} is empty")
     header = lines[0].split()
     if not header or header[0] != "time":
@@ -202,7 +202,7 @@ def gaps(waves, vdd, start):
 
 
 def overlaps(waves, start):
-    """(pair, seconds) of every forbidden pair that conducts together after START."""
+    """(pair, seconds) of the longest time each forbidden pair conducts together after START."""
     intervals = {}
     stop = waves["time"][-1]
     for switch in SWITCHES:
@@ -221,12 +221,12 @@ def overlaps(waves, start):
         intervals[switch] = [(max(a, start), b) for a, b in spans if b > start]
     found = []
     for first, second in FORBIDDEN:
-        total = 0.0
+        longest = 0.0
         for a0, a1 in intervals[first]:
             for b0, b1 in intervals[second]:
-                total += max(0.0, min(a1, b1) - max(a0, b0))
-        if total > 0:
-            found.append(((first, second), total))
+                longest = max(longest, min(a1, b1) - max(a0, b0))
+        if longest > 0:
+            found.append(((first, second), longest))
     return found
 
 
@@ -274,7 +274,7 @@ def figures(waves, vdd, start, frames):
         raise GapError(f"strobe falls {len(margins)} times in the window, {2 * frames} expected")
     least = min(gap.value for gap in found)
     if overlapping:
-        least = min(least, -max(total for _, total in overlapping))
+        least = min(least, -max(longest for _, longest in overlapping))
     return {
         "gap_min_ps": least * 1e12,
         "gap_max_ps": max(gap.value for gap in found) * 1e12,
@@ -295,8 +295,8 @@ def report_lines(result):
     for (edge, opening, closing), (low, high) in sorted(worst.items()):
         lines.append(f"* {edge:<4} {opening} ({SWITCHES[opening][0]}) opens, {closing} ({SWITCHES[closing][0]}) closes: "
                      f"{low * 1e12:.1f} to {high * 1e12:.1f} ps")
-    for (first, second), total in result["overlaps"]:
-        lines.append(f"* overlap {first} and {second}: {total * 1e12:.1f} ps")
+    for (first, second), longest in result["overlaps"]:
+        lines.append(f"* overlap {first} and {second}: {longest * 1e12:.1f} ps")
     for name in ("gap_min_ps", "gap_max_ps", "strobe_margin_ps"):
         lines.append(f"{name} = {result[name]:.2f}")
     return lines

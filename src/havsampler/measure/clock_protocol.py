@@ -18,8 +18,12 @@ FIRST = 0.5e-9          # first rise of clk in the bench
 OFFSETS = 8
 BASE = FIRST + 2 * PERIOD   # two falling edges in reset before any release
 LIMIT = 100e-12         # a window may differ from the settled one by one gap at most
+
+# rst_n is sampled at the rise of hold, about 0.2 ns after the fall of clk at
+# tt; the offsets lie 0.125 ns and 0.375 ns after the fall, so any value
+# between them gives the same plan, and a run whose slot 0 moves fails
+SAMPLE_DELAY = 0.25e-9
 FOLDER = Path("build/clock/protocol")
-TOLERANCE = 0.25 * PERIOD   # slot 0 found this close to the planned rise
 
 
 class ProtocolError(RuntimeError):
@@ -37,15 +41,15 @@ def offset(index):
 def plan(index):
     """Release and assertion times of run INDEX, with the rise that starts slot 0.
 
-    rst_n is sampled at the falling edges, so slot 0 begins at the second rise
-    after a release that comes before the fall of its period, and otherwise at
-    the third. The assertion falls at the same offset into slot 3 of the second
+    rst_n is sampled as hold rises after each falling edge, so slot 0 begins at
+    the second rise after a release that comes before that sampling, and
+    otherwise at the third. The assertion falls at the same offset into slot 3 of the second
     frame, which holds share1 and its strobe in the high half and reset1 in the
     low half.
     """
     release = BASE + offset(index)
-    first_fall = BASE + PERIOD / 2
-    slot0 = BASE + PERIOD if release < first_fall else BASE + 2 * PERIOD
+    sampling = BASE + PERIOD / 2 + SAMPLE_DELAY
+    slot0 = BASE + PERIOD if release < sampling else BASE + 2 * PERIOD
     assertion = slot0 + 4 * PERIOD + 3 * PERIOD + offset(index)
     stop = slot0 + 4 * PERIOD + 4 * PERIOD + 3 * PERIOD
     return {"release": release, "slot0": slot0, "assert": assertion, "stop": stop}
@@ -84,8 +88,9 @@ def release_window(waves, times):
     if len(intov) < 3:
         raise ProtocolError(f"intov conducts {len(intov)} whole times after the release, at least 3 expected")
     first_start, first_end = intov[0]
-    if abs(first_start - slot0) > TOLERANCE:
-        raise ProtocolError(f"slot 0 begins at {first_start * 1e9:.3f} ns, planned at the rise of {slot0 * 1e9:.3f} ns")
+    if not 0 < first_start - slot0 < PERIOD / 2:
+        raise ProtocolError(f"slot 0 begins at {first_start * 1e9:.3f} ns, not in the high half after the planned "
+                            f"rise of {slot0 * 1e9:.3f} ns")
     settled = statistics.median(end - start for start, end in intov[1:])
 
     # Cs1 is held by reset1 until slot 0, so its first window opens with S7
@@ -140,7 +145,7 @@ def shares(waves, times, vdd):
                    for start, end in spans if start < first.strobe_fall < end]
     return {
         "shares": len(lengths), "settled": settled, "short": short,
-        "marked": len(marked), "cut_marked": cut_marked,
+        "marked": len(margins), "cut_marked": cut_marked,
         "strobe_margin": min(margin.value for margin in margins),
         "first_marked": first_share[0] if first_share else None,
     }

@@ -1,0 +1,84 @@
+# ------------------------------------------------------------------------------
+# test_clock_protocol.py    release and assertion checks on drawn waveforms
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from havsampler.measure import clock_protocol
+
+import clockwaves
+
+TIMES = clock_protocol.plan(0)
+
+
+def judged(spans, partial=True):
+    columns = clockwaves.protocol_waves(TIMES, spans, partial)
+    return clock_protocol.check(columns, TIMES, clockwaves.VDD)
+
+
+def test_plan_follows_the_sampling_edge():
+    # a release 0.125 ns after the fall is still sampled at it, 0.375 ns after at the next
+    early, late = clock_protocol.plan(4), clock_protocol.plan(5)
+    assert early["release"] < clockwaves.FIRST + 2.5 * clockwaves.PERIOD + 0.25e-9 < late["release"]
+    assert late["slot0"] - early["slot0"] == pytest.approx(clockwaves.PERIOD)
+    # the assertion falls at the same offset into slot 3 of the second frame
+    assert late["assert"] - late["slot0"] == pytest.approx(7 * clockwaves.PERIOD + clock_protocol.offset(5))
+    assert [clock_protocol.offset(index) * 1e12 for index in (0, 7)] == pytest.approx([125, 1875])
+
+
+def test_clean_run_has_no_problem():
+    result = judged(clockwaves.protocol_spans(TIMES))
+    assert result["problems"] == []
+    window = result["release"]
+    # intov conducts one slot less the gap, Cs1 two slots from the opening of reset1
+    assert window["intov_first"] == pytest.approx(clockwaves.PERIOD - 40e-12, abs=1e-12)
+    assert window["cs1_first"] == pytest.approx(2 * clockwaves.PERIOD, abs=1e-12)
+    assert result["shares"]["marked"] == 3
+    assert result["end_state"] == clock_protocol.RESET_STATE
+
+
+@pytest.mark.parametrize("late, fails", [(90e-12, False), (110e-12, True)])
+def test_first_window_shortened_by_the_release(late, fails):
+    spans = clockwaves.protocol_spans(TIMES)
+    first = next(index for index, span in enumerate(spans["S3"]) if span[0] > TIMES["release"])
+    begin, end = spans["S3"][first]
+    spans["S3"][first] = (begin + late, end)
+    problems = judged(spans)["problems"]
+    assert any("first intov window" in problem for problem in problems) == fails, problems
+
+
+@pytest.mark.parametrize("cut, fails", [(90e-12, False), (110e-12, True)])
+def test_share_cut_short(cut, fails):
+    spans = clockwaves.protocol_spans(TIMES)
+    begin, end = spans["S4"][-1]
+    spans["S4"][-1] = (begin, end - cut)
+    problems = judged(spans)["problems"]
+    assert any("cut short" in problem for problem in problems) == fails, problems
+    assert any("strobe marks a cut-short share of S4" in problem for problem in problems) == fails
+
+
+def test_strobe_on_the_partial_share_fails():
+    problems = judged(clockwaves.protocol_spans(TIMES), partial=False)["problems"]
+    assert "the first strobe after the release marks S5, not share1 (S4)" in problems
+
+
+def test_wrong_end_state_fails():
+    spans = clockwaves.protocol_spans(TIMES)
+    begin, _ = spans["S3"][-1]
+    spans["S3"][-1] = (begin, TIMES["stop"] + 1e-9)
+    problems = judged(spans)["problems"]
+    assert any(problem.startswith("after the assertion S1, S3, S7, S8, S9 conducts") for problem in problems), problems
+
+
+def test_slot0_off_plan_fails():
+    times = dict(TIMES, slot0=TIMES["slot0"] + clockwaves.PERIOD)
+    columns = clockwaves.protocol_waves(TIMES, clockwaves.protocol_spans(TIMES))
+    with pytest.raises(clock_protocol.ProtocolError, match="not in the high half after the planned rise"):
+        clock_protocol.check(columns, times, clockwaves.VDD)
+
+
+def test_intov_that_never_conducts_fails():
+    spans = clockwaves.protocol_spans(TIMES)
+    spans["S3"] = [span for span in spans["S3"] if span[0] < TIMES["release"]]
+    with pytest.raises(clock_protocol.ProtocolError, match="intov conducts 0 whole times"):
+        judged(spans)
