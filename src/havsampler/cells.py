@@ -8,6 +8,7 @@ import json
 import sys
 from pathlib import Path
 
+from .blocks import clock_layout
 from .measure import driver_edge, switch_ron
 from .primitives import capacitor_array, cascode_mirror, differential_pair, driver, guard_ring, transmission_gate
 
@@ -43,6 +44,9 @@ SOURCE_MIRROR = cascode_mirror.CascodeMirrorParams(
     name="cascode_mirror_source", kind="pmos", finger_width=2.0,
     mirror_length=1.0, cascode_length=0.5, reference_fingers=2, output_fingers=8)
 
+# the gate netlist of rtl/clock_generator.v in two rows of kit cells
+CLOCK = clock_layout.ClockLayoutParams(name="clock_generator", netlist="rtl/clock_generator.v", rows=2)
+
 CELLS = {
     "cap_array_filter": (capacitor_array.generate, FILTER_ARRAY),
     "cap_array_pair":   (capacitor_array.generate, PAIR_ARRAY),
@@ -58,6 +62,7 @@ CELLS = {
     "driver_share":            (driver.generate, driver_edge.SHARE),
     "driver_reset":            (driver.generate, driver_edge.RESET),
     "driver_reset_double":     (driver.generate, driver_edge.RESET_DOUBLE),
+    "clock_generator":         (clock_layout.generate, CLOCK),
 }
 
 
