@@ -39,8 +39,13 @@ METAL1_SPACE = 180
 MIN_LENGTH = 720           # Metal2 and Metal3 minimum area 0.144 um2 at the wire width
 PAIR_GAP = VIA + 2 * END + SPACE   # via centres of two pins sharing a column
 
-BUDGET = 4000             # steps of the column search before a row is spread
+BUDGET = 4000              # steps of the column search before a row is spread
 BRANCHES = 3               # pins tried at each step of the column search
+
+# The cells' outline holds their n-wells, so the ring's substrate tie keeps
+# the 0.24 um of NW.f from them at any margin; the least margin also keeps the
+# Metal1 space between the ring and the vddd rail ends.
+RING_MARGIN = 0.5          # um
 
 STRAP_ZONE = 2000          # left of the rows, for the vddd strap
 STRAP_WIDTH = 1000
@@ -55,7 +60,8 @@ class ClockLayoutParams:
     netlist       structural Verilog of sg13g2_stdcell cells
     kit           ihp-sg13g2 only
     rows          count of cell rows, at least 1
-    spread_limit  fill sites the router may insert for pin access, over all rows
+    snake         odd rows run from right to left, so that the netlist's order turns at the row ends
+    spread_limit  times the router may push a cell one site to the right for pin access
     ring_margin   um, ring opening to the cells and wires inside
     ring_width    um, ptap ring width
     """
@@ -64,6 +70,7 @@ class ClockLayoutParams:
     netlist: str = clock_generator.NETLIST
     kit: str = pdk.KIT
     rows: int = 2
+    snake: bool = False
     spread_limit: int = 200
     ring_margin: float = 1.0
     ring_width: float = 1.0
@@ -80,8 +87,10 @@ class ClockLayoutParams:
         for label, value in (("ring_margin", self.ring_margin), ("ring_width", self.ring_width)):
             if not pdk.on_grid(value):
                 raise ParameterError(f"{self.name}: {label} = {value} um is off the {pdk.GRID} um grid")
-        if self.ring_margin < 0.5:
-            raise ParameterError(f"{self.name}: ring_margin = {self.ring_margin} um is below 0.5 um")
+        if not isinstance(self.snake, bool):
+            raise ParameterError(f"{self.name}: snake = {self.snake!r} must be True or False")
+        if self.ring_margin < RING_MARGIN:
+            raise ParameterError(f"{self.name}: ring_margin = {self.ring_margin} um is below {RING_MARGIN} um")
         if self.ring_width < pdk.TAP_MIN_WIDTH:
             raise ParameterError(f"{self.name}: ring_width = {self.ring_width} um is below the tap minimum "
                                  f"{pdk.TAP_MIN_WIDTH} um")
@@ -229,6 +238,10 @@ def read_netlist(params, kit):
                 raise ParameterError(f"{params.name}: instance {instance.name}: the kit cell {instance.cell} has no "
                                      f"pin {pin}")
 
+    if params.rows > len(netlist.instances):
+        raise ParameterError(f"{params.name}: rows = {params.rows} is more than the {len(netlist.instances)} "
+                             f"instances of {params.netlist}")
+
     nets = {}
     for instance in netlist.instances:
         for pin, net in instance.pins.items():
@@ -238,8 +251,14 @@ def read_netlist(params, kit):
     for port in netlist.ports:
         if port not in nets:
             raise ParameterError(f"{params.name}: port {port} connects to no cell pin")
-        driven = any(kit.directions.get(cells[name], {}).get(pin) == "OUTPUT" for name, pin in nets[port].pins)
-        nets[port].port = "output" if driven else "input"
+        directions = []
+        for name, pin in nets[port].pins:
+            direction = kit.directions.get(cells[name], {}).get(pin)
+            if direction is None:
+                raise ParameterError(f"{params.name}: the kit's LEF ({kit.lef.name}) gives no direction for pin "
+                                     f"{pin} of {cells[name]}")
+            directions.append(direction)
+        nets[port].port = "output" if "OUTPUT" in directions else "input"
     for net in nets.values():
         if net.port is None and len(net.pins) < 2:
             name, pin = net.pins[0]
@@ -293,17 +312,18 @@ def fill_run(kit, width):
 
 
 class Placement:
-    """Rows of abutted cells; even rows upright from y = row * ROW, odd rows mirrored to share the rails."""
+    """Rows of abutted cells in the netlist's order; even rows upright from y = row * ROW, odd rows mirrored
+    to share the rails. With SNAKE the odd rows run from right to left."""
 
-    def __init__(self, kit, netlist, rows):
+    def __init__(self, kit, netlist, rows, snake=False):
         self.kit = kit
         instances = list(netlist.instances)
         widths = [kit.cell(instance.cell).width for instance in instances]
         self.rows = []
         for index, (start, end) in enumerate(balanced_rows(widths, rows)):
             run = [Slot(kit.cell(instance.cell), instance) for instance in instances[start:end]]
-            self.rows.append(run if index % 2 == 0 else run[::-1])
-        self.inserted = {}
+            self.rows.append(run[::-1] if snake and index % 2 else run)
+        self.inserted = 0
         self.arrange()
 
     def arrange(self):
@@ -319,16 +339,26 @@ class Placement:
                 x += slot.cell.width
         self.width = width
 
-    def spread(self, instance):
-        """Push INSTANCE and the cells after it in its row one site to the right."""
-        for run in self.rows:
-            for index, slot in enumerate(run):
-                if slot.instance is not None and slot.instance.name == instance:
-                    run.insert(index, Slot(self.kit.cell("sg13g2_fill_1")))
-                    self.inserted[instance] = self.inserted.get(instance, 0) + 1
-                    self.arrange()
-                    return
-        raise KeyError(instance)
+    def spread(self, crowd):
+        """Move the rightmost cell of CROWD one site away from the others, and keep every cell right of it in step.
+
+        A fill site goes left of that cell, and in every other row right of the
+        last cell of CROWD there, or at its first cell boundary right of that
+        cell where the row holds none of CROWD.
+        """
+        where = self.where()
+        row, moved = max((where[name] for name in crowd), key=lambda place: (place[1].x, place[0]))
+        for index, run in enumerate(self.rows):
+            if index == row:
+                place = run.index(moved)
+            else:
+                members = [position for position, slot in enumerate(run)
+                           if slot.instance is not None and slot.instance.name in crowd]
+                place = members[-1] + 1 if members else next(
+                    (position for position, slot in enumerate(run) if slot.x > moved.x), len(run))
+            run.insert(place, Slot(self.kit.cell("sg13g2_fill_1")))
+        self.inserted += 1
+        self.arrange()
 
     def where(self):
         return {slot.instance.name: (row, slot) for row, slot in self.slots() if slot.instance is not None}
@@ -387,7 +417,7 @@ class Pin:
 
     def heights(self, x):
         """Via centre heights that work at X, as (low, high) runs on the grid."""
-        cut = self.centres & kdb.Region(kdb.Box(x, -10 ** 9, x + 1, 10 ** 9))
+        cut = self.centres & kdb.Region(kdb.Box(x - 1, -10 ** 9, x + 1, 10 ** 9))
         runs = [(_ceil(box.bottom), _floor(box.top)) for box in (polygon.bbox() for polygon in cut.each())]
         return sorted((low, high) for low, high in runs if low <= high)
 
@@ -497,9 +527,6 @@ class Column:
         if len(self.pins) == 1:
             self.pins[0].x = self.pins[0].y = None
 
-    def near(self, x):
-        return any(low - PITCH - self.width < x < high + PITCH for low, high in self.spans)
-
 
 class AccessError(Exception):
     def __init__(self, column, blockers):
@@ -529,6 +556,13 @@ def assign_columns(columns, pairing=False, budget=BUDGET):
 
     def pins():
         return [pin for column in placed for pin in column.pins]
+
+    def crowd(lost):
+        """Placed pins within a pitch of any place of any pin of the cell of LOST."""
+        instance = lost.pins[0].instance
+        spans = [span for column in columns if column.pins[0].instance == instance for span in column.spans]
+        low, high = min(low for low, _ in spans), max(high for _, high in spans)
+        return [pin for pin in pins() if low - PITCH < pin.x < high + PITCH]
 
     def take(column, x):
         column.place(x)
@@ -572,7 +606,7 @@ def assign_columns(columns, pairing=False, budget=BUDGET):
             if pairing and len(column.pins) == 1 and pair(column, start):
                 return True
             if not worst or start > worst[0]:
-                worst[:] = [start, column, [pin for pin in pins() if column.near(pin.x)]]
+                worst[:] = [start, column, crowd(column)]
             return False
         leftmost = min(x for x, _ in options)
         choices = sorted((column.deadline, x, column.name, column) for x, column in options if x < leftmost + PITCH)
@@ -616,7 +650,7 @@ def place_and_access(params, kit, netlist, nets):
     holds it or a pin in its way, taking the cell in the highest row and then
     the rightmost, so that two rows never move in step.
     """
-    placement = Placement(kit, netlist, params.rows)
+    placement = Placement(kit, netlist, params.rows, params.snake)
     while True:
         pins = access(placement, nets)
         by_instance = {}
@@ -642,14 +676,11 @@ def place_and_access(params, kit, netlist, nets):
         try:
             return placement, assign_columns(columns)
         except AccessError as error:
-            if sum(placement.inserted.values()) >= params.spread_limit:
+            if placement.inserted >= params.spread_limit:
                 raise ParameterError(f"{params.name}: pin {error.column.name} ({error.column.pins[0].cell}) finds "
-                                     f"no Metal2 column after {params.spread_limit} fill sites; raise spread_limit "
-                                     f"or rows") from None
-            where = placement.where()
-            moved = max({pin.instance for pin in error.column.pins} | {pin.instance for pin in error.blockers},
-                        key=lambda name: (where[name][0], where[name][1].x))
-            placement.spread(moved)
+                                     f"no Metal2 column after spreading the rows by {params.spread_limit} fill "
+                                     f"sites; raise spread_limit") from None
+            placement.spread({pin.instance for pin in error.column.pins + error.blockers})
 
 
 # ------------------------------------------------------------------------------
@@ -684,13 +715,7 @@ def trunks(nets, pins, left_edge, right_edge):
         if high - low < MIN_LENGTH:
             grow = _ceil((MIN_LENGTH - (high - low)) // 2 + 1)
             low, high = low - grow, high + grow
-        trunk = Trunk(net, members, low, high)
-        for pin in members:
-            if pin.direction == "up":
-                trunk.floor = max(trunk.floor, pin.y)
-            elif pin.direction == "down":
-                trunk.ceiling = min(trunk.ceiling, pin.y)
-        found.append(trunk)
+        found.append(Trunk(net, members, low, high, *_bounds(net.name, members)))
     return sorted(found, key=lambda trunk: (trunk.low, trunk.net.name))
 
 
@@ -718,8 +743,8 @@ def assign_tracks(trunks, top):
         if not choices:
             choices = [index for index in (max(tracks) + 1, min(tracks) - 1) if free(index)]
         if not choices:
-            raise ParameterError(f"net {trunk.net.name} finds no Metal3 track between {trunk.floor} and "
-                                 f"{trunk.ceiling} nm")
+            raise ParameterError(f"net {trunk.net.name} finds no Metal3 track between {_um(trunk.floor)} and "
+                                 f"{_um(trunk.ceiling)} um")
         index = min(choices, key=cost)
         tracks.setdefault(index, []).append((trunk.low, trunk.high))
         trunk.y = height(index)
@@ -800,7 +825,7 @@ def generate(params):
     inner_top = max(_nm(cells_box[1][1]), heights[-1] + WIRE) + margin
     ring = guard_ring.GuardRingParams(f"{params.name}_ptap", _um(inner_right - inner_left),
                                       _um(inner_top - inner_bottom), width=params.ring_width)
-    outer = guard_ring.draw(cell, ring, _um(inner_left), _um(inner_bottom))
+    guard_ring.draw(cell, ring, _um(inner_left), _um(inner_bottom))
     _draw_power(cell, placement, inner_left - ring_width // 2, inner_right + ring_width // 2)
 
     # ports on Metal3 at the ring's outer edge
@@ -813,7 +838,8 @@ def generate(params):
     spice = clock_generator.spice(params.netlist, kit.spice)
     spice = re.sub(rf"^(\.subckt|\.ends) {re.escape(netlist.module)}\b", rf"\1 {params.name}", spice, count=2,
                    flags=re.MULTILINE)
-    width, height = outer[2] - outer[0], outer[3] - outer[1]
+    (left, bottom), (right, top) = cell.bounding_box()
+    width, height = right - left, top - bottom
     facts = {
         "area_um2": width * height,
         "width_um": width,
@@ -821,6 +847,7 @@ def generate(params):
         "rows": len(placement.rows),
         "instances": len(netlist.instances),
         "fills": placement.fill_count,
+        "spreads": placement.inserted,
         "tracks": len(heights),
         "placement": [[slot.instance.name, slot.cell.name, _um(slot.x), row]
                       for row, slot in placement.slots() if slot.instance is not None],

@@ -1,0 +1,227 @@
+# ------------------------------------------------------------------------------
+# test_clock_layout.py    clock generator rows, routing and refusals
+# ------------------------------------------------------------------------------
+
+from dataclasses import replace
+
+import klayout.db as kdb
+import pytest
+
+from havsampler import cells, pdk
+from havsampler.blocks import clock_generator, clock_layout
+from havsampler.checks import rings
+from havsampler.primitives import ParameterError
+
+import casebuild
+
+CASES = casebuild.CASES / "clock_layout"
+SMALL = clock_layout.ClockLayoutParams(name="clock_small", netlist=str(CASES / "small.v"), rows=2)
+ROW = clock_layout.ROW / 1000
+
+
+# ------------------------------------------------------------------------------
+# Parameters and netlists
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("params, words", [
+    (replace(SMALL, kit="nokit"), ["clock_small:", "kit 'nokit'", "ihp-sg13g2"]),
+    (replace(SMALL, rows=0), ["rows = 0", "at least 1"]),
+    (replace(SMALL, rows=True), ["rows = True", "whole number"]),
+    (replace(SMALL, snake=1), ["snake = 1", "True or False"]),
+    (replace(SMALL, spread_limit=-1), ["spread_limit = -1", "at least 0"]),
+    (replace(SMALL, ring_margin=0.495), ["ring_margin = 0.495 um", "below 0.5 um"]),
+    (replace(SMALL, ring_margin=1.002), ["ring_margin = 1.002 um", "off the 0.005 um grid"]),
+    (replace(SMALL, ring_width=0.775), ["ring_width = 0.775 um", "tap minimum 0.78 um"]),
+])
+def test_parameter_refusals(params, words):
+    with pytest.raises(ParameterError) as refused:
+        clock_layout.generate(params)
+    for word in words:
+        assert word in str(refused.value)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("missing_cell", ["instance u_n2", "cell sg13g2_or2_9", "kit's GDS", "lacks"]),
+    ("wrong_pin", ["instance u_y_b", "sg13g2_inv_1 has no pin Z"]),
+    ("single_pin", ["net n3", "single pin u_y_b.A", "no port"]),
+    ("unused_port", ["port spare", "no cell pin"]),
+    ("garbled", ["not closed by a semicolon"]),
+    ("absent", ["absent.v: no such netlist"]),
+])
+def test_netlist_refusals(case, words):
+    with pytest.raises(ParameterError) as refused:
+        clock_layout.generate(replace(SMALL, netlist=str(CASES / f"{case}.v")))
+    for word in words:
+        assert word in str(refused.value)
+
+
+def test_rows_limit():
+    clock_layout.generate(replace(SMALL, rows=4))
+    with pytest.raises(ParameterError, match="rows = 5 is more than the 4 instances"):
+        clock_layout.generate(replace(SMALL, rows=5))
+
+
+def test_kit_without_its_cells(tmp_path, monkeypatch):
+    (tmp_path / "ihp-sg13g2" / "libs.tech" / "klayout").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ParameterError, match="sg13g2_stdcell.gds is missing"):
+        clock_layout.generate(SMALL)
+
+
+def test_lef_directions(tmp_path):
+    path = tmp_path / "cells.lef"
+    path.write_text("MACRO a\n  PIN X\n    DIRECTION OUTPUT ;\n  END X\n  PIN A\n    DIRECTION INPUT ;\n"
+                    "  END A\nEND a\nMACRO b\n  PIN Y\n  END Y\nEND b\n")
+    assert clock_layout.read_directions(path) == {"a": {"X": "OUTPUT", "A": "INPUT"}, "b": {}}
+
+
+def test_balanced_rows():
+    assert clock_layout.balanced_rows([4, 4, 2, 2, 4], 2) == [(0, 2), (2, 5)]
+    assert clock_layout.balanced_rows([1, 9, 1], 3) == [(0, 1), (1, 2), (2, 3)]
+    assert clock_layout.balanced_rows([5], 2) == [(0, 1)]
+
+
+# ------------------------------------------------------------------------------
+# Layouts
+# ------------------------------------------------------------------------------
+
+LAYOUTS = {
+    "small_1": replace(SMALL, rows=1),
+    "small_3": replace(SMALL, rows=3, snake=True),
+    "library": cells.CLOCK,
+}
+
+
+@pytest.fixture(scope="module")
+def layouts(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("clock_layout")
+    return {key: casebuild.built_layout(clock_layout.generate(params), folder / f"{key}.gds")
+            for key, params in LAYOUTS.items()}
+
+
+def _kit_labels():
+    """Label points of the kit cells' pins, in um in each cell's frame."""
+    layout = kdb.Layout()
+    layout.read(str(pdk.kit_root() / clock_layout.KIT_GDS))
+    found = {}
+    for cell in layout.each_cell():
+        texts = cell.begin_shapes_rec(layout.layer(*pdk.text_layer("Metal1")))
+        while not texts.at_end():
+            shape = texts.shape()
+            if shape.is_text():
+                point = shape.dtext.transformed(texts.dtrans())
+                found[(cell.name, shape.text_string)] = (point.x, point.y)
+            texts.next()
+    return found
+
+
+def _top_labels(layout, metal):
+    """Labels on METAL in the top cell alone, leaving out those of the kit cells."""
+    shapes = layout.top_cell().shapes(layout.layer(*pdk.text_layer(metal)))
+    return {shape.text_string: shape.dtext for shape in shapes.each() if shape.is_text()}
+
+
+def _connectivity(path):
+    """Flat Metal1 to Metal3 connectivity of a built layout and its probe layers."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    layout.flatten(top.cell_index(), -1, True)
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    layers = {name: extractor.make_layer(layout.layer(*pdk.layer(name)), name)
+              for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3")}
+    for name in ("Metal1", "Metal2", "Metal3"):
+        extractor.connect(layers[name])
+    for below, cut, above in (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3")):
+        extractor.connect(layers[below], layers[cut])
+        extractor.connect(layers[cut], layers[above])
+    extractor.extract_netlist()
+
+    def probe(name, x, y):
+        net = extractor.probe_net(layers[name], kdb.DPoint(x, y))
+        assert net is not None, f"no {name} at ({x:.3f}, {y:.3f})"
+        return net.cluster_id
+
+    return probe
+
+
+@pytest.mark.parametrize("key", list(LAYOUTS))
+def test_every_pin_on_its_net(layouts, key):
+    primitive, layout, path = layouts[key]
+    netlist = clock_generator.parse_netlist(primitive.params.netlist)
+    labels = _kit_labels()
+    probe = _connectivity(path)
+    places = {name: (cell, x, row) for name, cell, x, row in primitive.facts["placement"]}
+    assert sorted(places) == sorted(instance.name for instance in netlist.instances)
+
+    # each pin's Metal1, found from the kit's label, on the net's routing
+    found = {}
+    for instance in netlist.instances:
+        cell, x, row = places[instance.name]
+        assert cell == instance.cell
+        for pin, net in instance.pins.items():
+            label_x, label_y = labels[(cell, pin)]
+            y = (row + 1) * ROW - label_y if row % 2 else row * ROW + label_y
+            found.setdefault(net, set()).add(probe("Metal1", x + label_x, y))
+    for net, clusters in found.items():
+        assert len(clusters) == 1, f"net {net} is open"
+    clusters = [next(iter(clusters)) for clusters in found.values()]
+    assert len(set(clusters)) == len(clusters), "two nets are shorted"
+
+    # port labels on the nets they name, supplies apart from all
+    for name, text in casebuild.labels(layout, "Metal3").items():
+        assert probe("Metal3", text.x, text.y) == next(iter(found[name]))
+    supplies = {name: probe("Metal1", text.x, text.y) for name, text in _top_labels(layout, "Metal1").items()}
+    assert sorted(supplies) == ["vddd", "vss"]
+    assert len(set(supplies.values()) | set(clusters)) == len(clusters) + 2
+
+
+@pytest.mark.parametrize("key", list(LAYOUTS))
+def test_ports_at_the_edges(layouts, key):
+    primitive, layout, _ = layouts[key]
+    netlist = clock_generator.parse_netlist(primitive.params.netlist)
+    left, bottom, right, top = primitive.facts["rings"][0]["outer"]
+    width = primitive.facts["rings"][0]["width"]
+    labels = casebuild.labels(layout, "Metal3")
+    assert sorted(labels) == sorted(netlist.ports)
+    directions = clock_layout.read_directions(pdk.kit_root() / clock_layout.KIT_LEF)
+    outputs = {net for instance in netlist.instances for pin, net in instance.pins.items()
+               if directions[instance.cell][pin] == "OUTPUT"}
+    for name, text in labels.items():
+        edge = right - width / 2 if name in outputs else left + width / 2
+        assert text.x == pytest.approx(edge, abs=pdk.GRID), name
+        assert bottom < text.y < top
+    pins = casebuild.region(layout, "Metal3", pdk.PIN_DATATYPE)
+    assert pins.count() == len(netlist.ports)
+
+
+@pytest.mark.parametrize("key", list(LAYOUTS))
+def test_ring_and_netlist(layouts, key):
+    primitive, _, path = layouts[key]
+    assert rings.check(path, primitive.facts) == []
+    netlist = clock_generator.parse_netlist(primitive.params.netlist)
+    lines = primitive.spice.splitlines()
+    header = next(line for line in lines if line.startswith(".subckt"))
+    assert header.split()[1:] == [primitive.name, *netlist.ports, "vddd", "vss"]
+    assert primitive.ports == [*netlist.ports, "vddd", "vss"]
+    body = lines[lines.index(header):lines.index(f".ends {primitive.name}")]
+    assert len([line for line in body if line.startswith("X")]) == len(netlist.instances)
+
+
+def test_rows_of_equal_width(layouts):
+    primitive, layout, _ = layouts["library"]
+    assert primitive.facts["rows"] == 2
+    assert primitive.facts["instances"] == len(clock_generator.parse_netlist(cells.CLOCK.netlist).instances)
+    outline = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(189, 4))).merged()
+    assert outline.count() == 1 and outline.is_box()
+    assert outline.bbox().height() * layout.dbu == pytest.approx(2 * ROW)
+
+
+def test_spread_limit(layouts):
+    primitive, _, _ = layouts["library"]
+    spreads = primitive.facts["spreads"]
+    assert spreads > 0
+    with pytest.raises(ParameterError, match=f"by {spreads - 1} fill sites"):
+        clock_layout.generate(replace(cells.CLOCK, spread_limit=spreads - 1))
+    again = clock_layout.generate(replace(cells.CLOCK, spread_limit=spreads))
+    assert again.facts["placement"] == primitive.facts["placement"]
