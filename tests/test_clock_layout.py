@@ -225,3 +225,15 @@ def test_spread_limit(layouts):
         clock_layout.generate(replace(cells.CLOCK, spread_limit=spreads - 1))
     again = clock_layout.generate(replace(cells.CLOCK, spread_limit=spreads))
     assert again.facts["placement"] == primitive.facts["placement"]
+
+
+@pytest.mark.parametrize("key", list(LAYOUTS))
+def test_wires_keep_their_space(layouts, key):
+    _, layout, _ = layouts[key]
+    for metal in ("Metal2", "Metal3"):
+        width, space = (round(value * 1000) for value in pdk.METAL_RULES[metal])
+        wires = casebuild.region(layout, metal)
+        assert wires.width_check(width).count() == 0, metal
+        assert wires.space_check(space).count() == 0, metal
+    cuts = casebuild.region(layout, "Via1") + casebuild.region(layout, "Via2")
+    assert all(polygon.bbox().width() == polygon.bbox().height() == 190 for polygon in cuts.each())

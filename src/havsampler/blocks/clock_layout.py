@@ -2,6 +2,7 @@
 # clock_layout.py    rows of kit cells and wiring of the clock generator
 # ------------------------------------------------------------------------------
 
+import bisect
 import math
 import re
 from dataclasses import dataclass
@@ -38,13 +39,14 @@ PITCH = WIRE + SPACE       # between verticals and between tracks
 METAL1_SPACE = 180
 MIN_LENGTH = 720           # Metal2 and Metal3 minimum area 0.144 um2 at the wire width
 PAIR_GAP = VIA + 2 * END + SPACE   # via centres of two pins sharing a column
+BAND_EDGE = SPACE // 2 + VIA // 2 + END   # via centre to the edge of its row's band
 
 BUDGET = 4000              # steps of the column search before a row is spread
 BRANCHES = 3               # pins tried at each step of the column search
 
-# The cells' outline holds their n-wells, so the ring's substrate tie keeps
-# the 0.24 um of NW.f from them at any margin; the least margin also keeps the
-# Metal1 space between the ring and the vddd rail ends.
+# The margin is taken from the cells' outline, n-wells included, so the ring's
+# substrate tie keeps the 0.24 um of the SG13G2 layout rules (NW.f) at any
+# margin; the least margin also keeps the vddd rail ends clear of the ring.
 RING_MARGIN = 0.5          # um
 
 STRAP_ZONE = 2000          # left of the rows, for the vddd strap
@@ -339,26 +341,38 @@ class Placement:
                 x += slot.cell.width
         self.width = width
 
-    def spread(self, crowd):
-        """Move the rightmost cell of CROWD one site away from the others, and keep every cell right of it in step.
+    def spread(self, lost, crowd):
+        """One fill site in each row, to part the cells of CROWD around the cell LOST.
 
-        A fill site goes left of that cell, and in every other row right of the
-        last cell of CROWD there, or at its first cell boundary right of that
-        cell where the row holds none of CROWD.
+        Where CROWD lies in one row, the site goes left of its rightmost cell.
+        Otherwise the cells of CROWD in the highest row move right against
+        those in the rows below, so that two rows never take turns: the site
+        goes left of the first of them, and in every other row right of its
+        last cell of CROWD. Elsewhere a row takes its site at its first cell
+        boundary right of LOST. The cells right of the sites keep their places
+        against each other.
         """
         where = self.where()
-        row, moved = max((where[name] for name in crowd), key=lambda place: (place[1].x, place[0]))
+        rows = {where[name][0] for name in crowd}
+        top = max(rows)
+        members = sorted((where[name][1].x, name) for name in crowd if where[name][0] == top)
+        moved = where[members[-1][1] if len(rows) == 1 else members[0][1]][1]
         for index, run in enumerate(self.rows):
-            if index == row:
+            if index == top:
                 place = run.index(moved)
+            elif index in rows:
+                place = max(position for position, slot in enumerate(run)
+                            if slot.instance is not None and slot.instance.name in crowd) + 1
             else:
-                members = [position for position, slot in enumerate(run)
-                           if slot.instance is not None and slot.instance.name in crowd]
-                place = members[-1] + 1 if members else next(
-                    (position for position, slot in enumerate(run) if slot.x > moved.x), len(run))
+                place = next((position for position, slot in enumerate(run) if slot.x > where[lost][1].x), len(run))
             run.insert(place, Slot(self.kit.cell("sg13g2_fill_1")))
         self.inserted += 1
         self.arrange()
+
+    def edges(self, params):
+        """Left and right edge of the block: the ring's outer sides."""
+        reach = _nm(params.ring_margin) + _nm(params.ring_width)
+        return -STRAP_ZONE - reach, self.width + reach
 
     def where(self):
         return {slot.instance.name: (row, slot) for row, slot in self.slots() if slot.instance is not None}
@@ -406,6 +420,7 @@ class Pin:
     y: int = None
     direction: str = None   # "up" or "down" when the column is shared with a pin of the same cell
     partner: object = None
+    lane: int = None        # row whose band holds the whole vertical, or None for a column of its own
 
     @property
     def name(self):
@@ -430,8 +445,20 @@ def pad_centres(metal, others):
     return (metal - keep_out).merged()
 
 
-def access(placement, nets):
-    """Every pin of the netlist with its placed Metal1 and the via centres that reach it."""
+def band(row, rows):
+    """Via centre heights whose verticals stay inside the band of ROW, the outer rows' bands open outwards."""
+    low = row * ROW + BAND_EDGE if row > 0 else -10 ** 9
+    high = (row + 1) * ROW - BAND_EDGE if row < rows - 1 else 10 ** 9
+    return low, high
+
+
+def access(placement, nets, bands):
+    """Every pin of the netlist with its placed Metal1 and the via centres that reach it.
+
+    A pin in the row of its net's band (BANDS) whose via fits in that band
+    keeps its vertical there, and so shares its column with pins of the
+    other rows.
+    """
     instances = placement.where()
     everything = placement.metal()
     pins = []
@@ -445,7 +472,13 @@ def access(placement, nets):
             if pad:
                 window = kdb.Region(metal.bbox().enlarged(2000, 2000))
                 centres = pad_centres(metal, (everything & window) - metal)
-            pins.append(Pin(name, slot.cell.name, pin, net.name, metal, centres, pad))
+            lane = None
+            if bands.get(net.name) == row:
+                low, high = band(row, len(placement.rows))
+                inside = centres & kdb.Region(kdb.Box(-10 ** 9, low, 10 ** 9, high))
+                if not inside.is_empty():
+                    centres, lane = inside, row
+            pins.append(Pin(name, slot.cell.name, pin, net.name, metal, centres, pad, lane=lane))
     return pins
 
 
@@ -511,6 +544,23 @@ class Column:
             self.offsets, self.spans = [pin.x - left for pin in pins], [(left, left)]
         self.width = max(self.offsets)
         self.deadline = max((high for _, high in self.spans), default=-math.inf)
+        self.release = min((low for low, _ in self.spans), default=math.inf)
+        self.key = (self.release, self.name)
+        self.lane = pins[0].lane if len(pins) == 1 else None
+
+    def begins(self, starts):
+        """Where the column may go, after the columns that it must keep PITCH from."""
+        return max(starts.values()) if self.lane is None else starts[self.lane]
+
+    def moves(self, starts, x):
+        """STARTS once the column is at X."""
+        after = x + self.width + PITCH
+        if self.lane is None:
+            return {lane: after for lane in starts}
+        return {**starts, self.lane: after}
+
+    def clashes(self, pin):
+        return self.lane is None or pin.lane is None or pin.lane == self.lane
 
     def next_x(self, start):
         start = _ceil(start)
@@ -540,16 +590,18 @@ class Exhausted(Exception):
 
 
 def assign_columns(columns, pairing=False, budget=BUDGET):
-    """A Metal2 column for every pin, PITCH from every other.
+    """A Metal2 column for every pin, PITCH from every other in its way.
 
-    Sweeps from the left. At each step one of the columns that fit within a
-    pitch of the leftmost free place takes its place, the one whose last place
-    comes first tried first, and the search goes back on a column left behind.
+    A column in the band of a row is in the way of the others of that row and
+    of the columns of their own. Sweeps from the left. At each step one of the
+    columns that fit within a pitch of the leftmost free place takes its place,
+    the one whose last place comes first tried first, and the search goes back
+    on a column left behind.
     With PAIRING a pin left behind may instead share the column of a pin of
     its own cell, the two going opposite ways. Raises AccessError with the
     column left behind furthest right and the pins in its way.
     """
-    pending = sorted(columns, key=lambda column: (column.deadline, column.name))
+    pending = sorted(columns, key=lambda column: column.key)
     placed = []
     worst = []
     nodes = 0
@@ -558,11 +610,15 @@ def assign_columns(columns, pairing=False, budget=BUDGET):
         return [pin for column in placed for pin in column.pins]
 
     def crowd(lost):
-        """Placed pins within a pitch of any place of any pin of the cell of LOST."""
+        """Pins placed, or free to be placed, in the way of the columns of the cell of LOST near its pins."""
         instance = lost.pins[0].instance
-        spans = [span for column in columns if column.pins[0].instance == instance for span in column.spans]
-        low, high = min(low for low, _ in spans), max(high for _, high in spans)
-        return [pin for pin in pins() if low - PITCH < pin.x < high + PITCH]
+        own = [column for column in columns if column.pins[0].instance == instance]
+        spans = [span for column in own for span in column.spans]
+        low, high = min(low for low, _ in spans) - PITCH, max(high for _, high in spans) + PITCH
+        waiting = [pin for column in pending if any(start < high and end > low for start, end in column.spans)
+                   for pin in column.pins]
+        return [pin for pin in pins() + waiting if any(column.clashes(pin) for column in own)
+                and (pin.x is None or low < pin.x < high)]
 
     def take(column, x):
         column.place(x)
@@ -572,11 +628,23 @@ def assign_columns(columns, pairing=False, budget=BUDGET):
     def give_back(column):
         column.clear()
         placed.remove(column)
-        pending.append(column)
-        pending.sort(key=lambda column: (column.deadline, column.name))
+        bisect.insort(pending, column, key=lambda column: column.key)
 
-    def pair(column, start):
+    def options(starts):
+        """Next place of each pending column that could be lost or taken now, in the order of release."""
+        found, leftmost, latest = [], math.inf, max(starts.values())
+        for column in pending:
+            if column.release >= leftmost + PITCH and column.release > latest:
+                break
+            x = column.next_x(column.begins(starts))
+            found.append((x, column))
+            if x is not None:
+                leftmost = min(leftmost, x)
+        return found
+
+    def pair(column, starts):
         pin = column.pins[0]
+        start = column.begins(starts)
         for partner in sorted((other for other in pins() if other.instance == pin.instance
                                and other.partner is None and other.net != pin.net),
                               key=lambda other: (abs(other.x - column.deadline), other.name)):
@@ -584,41 +652,42 @@ def assign_columns(columns, pairing=False, budget=BUDGET):
             if _pair(pin, partner, pins(), start - PITCH):
                 pending.remove(column)
                 placed.append(column)
-                if search(start):
+                if search(starts):
                     return True
                 placed.remove(column)
-                pending.append(column)
+                bisect.insort(pending, column, key=lambda column: column.key)
                 pin.x = pin.y = pin.direction = pin.partner = partner.partner = None
                 partner.y, partner.direction = kept
         return False
 
-    def search(start):
+    def search(starts):
         nonlocal nodes
         nodes += 1
         if nodes > budget:
             raise Exhausted
         if not pending:
             return True
-        options = [(column.next_x(start), column) for column in pending]
-        lost = [column for x, column in options if x is None]
+        found = options(starts)
+        lost = sorted((column for x, column in found if x is None), key=lambda column: (column.deadline, column.name))
         if lost:
             column = lost[0]
-            if pairing and len(column.pins) == 1 and pair(column, start):
+            if pairing and len(column.pins) == 1 and pair(column, starts):
                 return True
-            if not worst or start > worst[0]:
-                worst[:] = [start, column, crowd(column)]
+            if not worst or column.begins(starts) > worst[0]:
+                worst[:] = [column.begins(starts), column, crowd(column)]
             return False
-        leftmost = min(x for x, _ in options)
-        choices = sorted((column.deadline, x, column.name, column) for x, column in options if x < leftmost + PITCH)
+        leftmost = min(x for x, _ in found)
+        choices = sorted((column.deadline, x, column.name, column) for x, column in found if x < leftmost + PITCH)
         for _, x, _, column in choices[:BRANCHES]:
             take(column, x)
-            if search(x + column.width + PITCH):
+            if search(column.moves(starts, x)):
                 return True
             give_back(column)
         return False
 
+    lanes = {column.lane for column in columns} | {None}
     try:
-        found = search(-math.inf)
+        found = search({lane: -math.inf for lane in lanes})
     except Exhausted:
         found = False
     if not found:
@@ -639,48 +708,9 @@ def cell_columns(pins):
             columns.append(Column([pin]))
         elif pin.name not in seen:
             seen.update((pin.name, pin.partner.name))
+            pin.lane = pin.partner.lane = None
             columns.append(Column([pin, pin.partner]))
     return columns
-
-
-def place_and_access(params, kit, netlist, nets):
-    """Placement and pin columns.
-
-    Where a column finds no place, a fill site goes left of the cell that
-    holds it or a pin in its way, taking the cell in the highest row and then
-    the rightmost, so that two rows never move in step.
-    """
-    placement = Placement(kit, netlist, params.rows, params.snake)
-    while True:
-        pins = access(placement, nets)
-        by_instance = {}
-        for pin in pins:
-            by_instance.setdefault(pin.instance, []).append(pin)
-        columns = []
-        for name, members in by_instance.items():
-            for pin in members:
-                if pin.centres.is_empty():
-                    raise ParameterError(f"{params.name}: no Via1 fits on pin {pin.pin} of instance {name} "
-                                         f"({pin.cell})")
-            try:
-                columns += cell_columns(members)
-            except AccessError as error:
-                pin = error.column.pins[0]
-                raise ParameterError(f"{params.name}: pin {pin.pin} of instance {name} ({pin.cell}) finds no "
-                                     f"Metal2 column apart from the other pins of its cell") from None
-        for net in nets:
-            floor, ceiling = _bounds(net, pins)
-            if ceiling - floor < PITCH:
-                raise ParameterError(f"{params.name}: net {net} has pins whose shared columns leave no track "
-                                     f"between {_um(floor)} and {_um(ceiling)} um")
-        try:
-            return placement, assign_columns(columns)
-        except AccessError as error:
-            if placement.inserted >= params.spread_limit:
-                raise ParameterError(f"{params.name}: pin {error.column.name} ({error.column.pins[0].cell}) finds "
-                                     f"no Metal2 column after spreading the rows by {params.spread_limit} fill "
-                                     f"sites; raise spread_limit") from None
-            placement.spread({pin.instance for pin in error.column.pins + error.blockers})
 
 
 # ------------------------------------------------------------------------------
@@ -698,7 +728,23 @@ class Trunk:
     y: int = None
 
 
-def trunks(nets, pins, left_edge, right_edge):
+class TrackError(Exception):
+    def __init__(self, net):
+        super().__init__(net)
+        self.net = net
+
+
+def trunk_range(net, pins, rows):
+    """Track heights that NET may take: between its pins sharing a column, and inside its band if it has one."""
+    floor, ceiling = _bounds(net, pins)
+    lanes = {pin.lane for pin in pins if pin.net == net and pin.lane is not None}
+    for lane in lanes:
+        low, high = band(lane, rows)
+        floor, ceiling = max(floor, low), min(ceiling, high)
+    return floor, ceiling
+
+
+def trunks(nets, pins, rows, left_edge, right_edge):
     by_net = {}
     for pin in pins:
         by_net.setdefault(pin.net, []).append(pin)
@@ -715,7 +761,7 @@ def trunks(nets, pins, left_edge, right_edge):
         if high - low < MIN_LENGTH:
             grow = _ceil((MIN_LENGTH - (high - low)) // 2 + 1)
             low, high = low - grow, high + grow
-        found.append(Trunk(net, members, low, high, *_bounds(net.name, members)))
+        found.append(Trunk(net, members, low, high, *trunk_range(net.name, members, rows)))
     return sorted(found, key=lambda trunk: (trunk.low, trunk.net.name))
 
 
@@ -723,7 +769,8 @@ def assign_tracks(trunks, top):
     """Left-edge assignment of Metal3 tracks, PITCH apart, over the rows first and then above or below them.
 
     Each trunk takes the free track within its range that keeps its
-    verticals shortest. Returns the heights of the tracks in use.
+    verticals shortest. Returns the heights of the tracks in use; raises
+    TrackError with the net of a trunk that finds no track.
     """
     tracks = {index: [] for index in range((top - 2 * WIRE) // PITCH + 1)}
 
@@ -743,12 +790,92 @@ def assign_tracks(trunks, top):
         if not choices:
             choices = [index for index in (max(tracks) + 1, min(tracks) - 1) if free(index)]
         if not choices:
-            raise ParameterError(f"net {trunk.net.name} finds no Metal3 track between {_um(trunk.floor)} and "
-                                 f"{_um(trunk.ceiling)} um")
+            raise TrackError(trunk.net.name)
         index = min(choices, key=cost)
         tracks.setdefault(index, []).append((trunk.low, trunk.high))
         trunk.y = height(index)
     return sorted(height(index) for index, used in tracks.items() if used)
+
+
+def choose_bands(nets, where, free):
+    """The row that holds most pins of each net, the lowest on a tie, for the nets not in FREE."""
+    bands = {}
+    for net in nets.values():
+        if net.name not in free:
+            rows = [where[name][0] for name, _ in net.pins]
+            bands[net.name] = max(sorted(set(rows)), key=rows.count)
+    return bands
+
+
+def route(params, kit, netlist, nets):
+    """Placement, pin columns and tracks.
+
+    Each net first keeps its trunk in the band of the row that holds most of
+    its pins, and loses the band where the band leaves no track. Where a
+    column finds no place, Placement.spread parts the cells in its way.
+    Returns the placement, the pins, the trunks and the track heights.
+    """
+    placement = Placement(kit, netlist, params.rows, params.snake)
+    rows = len(placement.rows)
+    free = set()
+    while True:
+        pins = access(placement, nets, choose_bands(nets, placement.where(), free))
+        by_instance = {}
+        for pin in pins:
+            by_instance.setdefault(pin.instance, []).append(pin)
+        columns = []
+        for name, members in by_instance.items():
+            for pin in members:
+                if pin.centres.is_empty():
+                    raise ParameterError(f"{params.name}: no Via1 fits on pin {pin.pin} of instance {name} "
+                                         f"({pin.cell})")
+            try:
+                columns += cell_columns(members)
+            except AccessError as error:
+                pin = error.column.pins[0]
+                raise ParameterError(f"{params.name}: pin {pin.pin} of instance {name} ({pin.cell}) finds no "
+                                     f"Metal2 column apart from the other pins of its cell") from None
+
+        squeezed = [net for net in nets if (lambda floor, ceiling: ceiling - floor < PITCH)(
+            *trunk_range(net, pins, rows))]
+        if squeezed:
+            banded = [net for net in squeezed if any(pin.lane is not None for pin in pins if pin.net == net)]
+            if not banded:
+                floor, ceiling = _bounds(squeezed[0], pins)
+                raise ParameterError(f"{params.name}: net {squeezed[0]} has pins whose shared columns leave no "
+                                     f"track between {_um(floor)} and {_um(ceiling)} um")
+            free.update(banded)
+            continue
+
+        try:
+            pins = assign_columns(columns)
+        except AccessError as error:
+            if placement.inserted >= params.spread_limit:
+                raise ParameterError(f"{params.name}: pin {error.column.name} ({error.column.pins[0].cell}) finds "
+                                     f"no Metal2 column after spreading the rows by {params.spread_limit} fill "
+                                     f"sites; raise spread_limit") from None
+            lost = error.column.pins[0].instance
+            crowd = {pin.instance for pin in error.blockers} | {lost}
+            if crowd == {lost}:
+                raise ParameterError(f"{params.name}: pin {error.column.name} ({error.column.pins[0].cell}) finds "
+                                     f"no Metal2 column apart from the other pins of its cell") from None
+            placement.spread(lost, crowd)
+            continue
+
+        # a pin sharing its column with no pin of another row leaves its band
+        for pin in pins:
+            if pin.lane is not None and not any(other.lane not in (None, pin.lane) and abs(other.x - pin.x) < PITCH
+                                                for other in pins):
+                pin.lane = None
+
+        left_edge, right_edge = placement.edges(params)
+        routes = trunks(nets, pins, rows, left_edge, right_edge)
+        try:
+            return placement, pins, routes, assign_tracks(routes, placement.height)
+        except TrackError as error:
+            if not any(pin.lane is not None for pin in pins if pin.net == error.net):
+                raise ParameterError(f"{params.name}: net {error.net} finds no Metal3 track") from None
+            free.add(error.net)
 
 
 # ------------------------------------------------------------------------------
@@ -759,21 +886,25 @@ def _box(cell, layer, x0, y0, x1, y1):
     return routing.box(cell, layer, _um(x0), _um(y0), _um(x1), _um(y1))
 
 
-def _draw_pin(cell, pin, track):
+def _draw_pin(cell, pin, track, limits):
+    """Via1 on the pin, Via2 on the track and the Metal2 vertical between, kept inside LIMITS of a band."""
     half = VIA // 2
     _box(cell, "Via1", pin.x - half, pin.y - half, pin.x + half, pin.y + half)
     _box(cell, "Via2", pin.x - half, track - half, pin.x + half, track + half)
     if pin.pad:
         _box(cell, "Metal1", pin.x - half - SIDE, pin.y - half - END, pin.x + half + SIDE, pin.y + half + END)
 
-    # vertical, stretched past the track to the minimum area
+    # vertical, stretched to the minimum area away from a pin sharing its column and inside its band
     low, high = min(pin.y, track) - half - END, max(pin.y, track) + half + END
-    short = MIN_LENGTH - (high - low)
-    if short > 0:
-        if track > pin.y or (track == pin.y and pin.direction != "down"):
-            high += _ceil(short)
-        else:
-            low -= _ceil(short)
+    short = _ceil(max(0, MIN_LENGTH - (high - low)))
+    if limits is not None:
+        room = limits[1] + half + END - high
+        high += min(short, room)
+        low -= short - min(short, room)
+    elif pin.direction == "down":
+        low -= short
+    else:
+        high += short
     _box(cell, "Metal2", pin.x - WIRE // 2, low, pin.x + WIRE // 2, high)
 
 
@@ -800,15 +931,13 @@ def generate(params):
     params.check()
     kit = Kit(params.kit)
     netlist, nets = read_netlist(params, kit)
-    placement, pins = place_and_access(params, kit, netlist, nets)
+    placement, pins, routes, heights = route(params, kit, netlist, nets)
+    rows = len(placement.rows)
 
     # frame: strap zone left of the rows, ring around all
     margin, ring_width = _nm(params.ring_margin), _nm(params.ring_width)
     inner_left = -STRAP_ZONE - margin
     inner_right = placement.width + margin
-    left_edge, right_edge = inner_left - ring_width, inner_right + ring_width
-    routes = trunks(nets, pins, left_edge, right_edge)
-    heights = assign_tracks(routes, placement.height)
 
     cell = gdstk.Cell(params.name)
     for row, slot in placement.slots():
@@ -816,7 +945,7 @@ def generate(params):
         cell.add(gdstk.Reference(slot.cell.drawing, origin, x_reflection=bool(row % 2)))
     for trunk in routes:
         for pin in trunk.pins:
-            _draw_pin(cell, pin, trunk.y)
+            _draw_pin(cell, pin, trunk.y, band(pin.lane, rows) if pin.lane is not None else None)
         _box(cell, "Metal3", trunk.low, trunk.y - WIRE // 2, trunk.high, trunk.y + WIRE // 2)
 
     # ring around the rows, the strap and the tracks
