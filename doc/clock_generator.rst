@@ -288,3 +288,83 @@ project, and both make the command print PHASE ORDER FAIL.
 On this netlist each of the three runs of ``make phase-order`` checks 1229
 half slots (934 in run) and 233 shares, of which 201 are marked by strobe,
 and ends with PHASE ORDER PASS.
+
+
+8  Layout
+---------
+
+The layout is drawn by ``havsampler.blocks.clock_layout`` from the netlist
+and from the kit's stdcell GDS and LEF, which are read from ``$PDK_ROOT`` at
+build time. The cells stand in two rows in the netlist's order, balanced in
+width, and the upper row is mirrored so that the two rows share the vddd
+rail. Fill cells of the kit align the row ends and part cells whose pins
+would otherwise find no wiring column. The figures of the layout, written by
+``make cells`` to build/facts/clock_generator.json, are given in the
+following table.
+
+=====================  =====================================================
+Item                   Value
+=====================  =====================================================
+Rows                   2, each 82.56 um (172 sites) long
+Cells                  51 netlist cells and 42 fill cells (24.96 um of fill)
+Area                   1339.9 um2, 88.62 by 15.12 um
+Ring                   ptap, 1 um wide, on vss, around the whole block
+=====================  =====================================================
+
+Every pin takes a Via1 on its own Metal1 and a Metal2 vertical to a Metal3
+track of its net, with a Via2 between. A vertical keeps the Metal2 pitch
+from every other, with two exceptions. A pin in the row that holds most of
+its net's pins may share a column with a pin of the other row, and then its
+vertical and its net's track stay in its own row's half (48 pins). The two
+input pins of the or2 cell share a column, one going down and the other up.
+The A pin of the nand4 cell, too small for a via, takes a Metal1 pad. The
+layers are given in the following table.
+
+=========  ================================================================
+Layer      Use
+=========  ================================================================
+Metal1     cell pins and rails, vss rails out to the ring, vddd rail end
+Metal2     one vertical for each of the 145 pins, vddd strap at the left
+Metal3     27 horizontal tracks, from -0.62 to 10.04 um over the rows
+=========  ================================================================
+
+The ports are given in the following table. Each leaves the block on its
+Metal3 track, with a pin shape and a label over the ring at the edge.
+
+==============================  ========  ==================================
+Port                            Layer     Side
+==============================  ========  ==================================
+clk, rst_n                      Metal3    left edge
+the 20 outputs of section 2     Metal3    right edge
+vddd, vss                       Metal1    left end of the rows
+==============================  ========  ==================================
+
+The layout and the facts of the ring check are built by ``make cells``, and
+the ring is checked by ``make rings``. The sign-off runs the following
+command, from the project root.
+
+::
+
+    signoff run signoff/sampler.toml --only drc,lvs,pex
+
+Its result for the clock generator is given in the following table. The
+extracted netlist, build/signoff/sampler/netlists/clock_generator.spice,
+holds 300 transistors.
+
+=====  ======  ===============================================================
+Check  Result  Note
+=====  ======  ===============================================================
+drc    pass    no violation of the kit's KLayout deck, its extra rules
+               included
+lvs    pass    300 devices and 24 ports match
+pex    pass    494.1 fF of wiring capacitance, no resistance extracted
+=====  ======  ===============================================================
+
+tests/test_clock_layout.py builds the layout of the netlist, of a four-cell
+netlist in one row and in three rows, and checks that every pin lies on
+its net's wiring and on no other net, that every port is labelled at its
+edge, that the ring is whole and that the Metal2 and Metal3 wires keep
+their width and space. It also checks the refusals of a cell or a pin that
+the kit lacks, a net of one pin that is no port, a port that reaches no
+pin, a garbled or missing netlist, a kit other than ihp-sg13g2 and the
+limits of the parameters.
