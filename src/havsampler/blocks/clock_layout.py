@@ -44,9 +44,9 @@ BAND_EDGE = SPACE // 2 + VIA // 2 + END   # via centre to the edge of its row's 
 BUDGET = 4000              # steps of the column search before a row is spread
 BRANCHES = 3               # pins tried at each step of the column search
 
-# The margin is taken from the cells' outline, n-wells included, so the ring's
-# substrate tie keeps the 0.24 um of the SG13G2 layout rules (NW.f) at any
-# margin; the least margin also keeps the vddd rail ends clear of the ring.
+# The margin counts from the cells' outline, n-wells included, so any margin
+# keeps the ring's substrate tie the 0.24 um of NW.f (SG13G2 layout rules)
+# from the wells; the least margin is set with room to spare.
 RING_MARGIN = 0.5          # um
 
 STRAP_ZONE = 2000          # left of the rows, for the vddd strap
