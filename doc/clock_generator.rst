@@ -145,21 +145,22 @@ The falling edges in slots 0 and 2 change nothing. strobe rises with clk at
 the start of slots 1 and 3. At that time no reset is closed and the readout
 node is joined to no capacitor until share12 closes, so its rise is held only
 against the resets. The gaps between the opening and the closing switches
-are set by the cells' delays, which only a transistor-level run can show
-(section 7).
+are set by the delay between make and hold and by the paths through the
+gates and drivers, which only a transistor-level run can show (section 9).
 
 
 5  Reset and release
 --------------------
 
-An assertion of rst_n is taken at the first falling edge of clk after it.
+An assertion of rst_n is taken at the rise of hold after the first falling
+edge of clk after it (about 0.2 ns after the edge at tt).
 The share of that slot has ended by then, so no share is cut short and
 strobe marks no partial sample. The outputs go to the reset state of
 section 3 at the next rising edge, so that slot runs to its end. At that
 edge every phase that ends opens before any phase of the reset state closes.
 
-A release is taken at the first falling edge of clk after it, and slot 0
-begins at the next rising edge. The first slot is therefore always a whole
+A release is taken in the same way, and slot 0 begins at the next rising
+edge. The first slot is therefore always a whole
 period, and the delay from the release to the start of slot 0 lies between
 the low half of clk and one period plus the low half. The first share2
 carries no strobe, and every later share does.
@@ -328,9 +329,10 @@ following table.
 =====================  =====================================================
 Item                   Value
 =====================  =====================================================
-Rows                   2, each 82.56 um (172 sites) long
-Cells                  51 netlist cells and 42 fill cells (24.96 um of fill)
-Area                   1339.9 um2, 88.62 by 15.12 um
+Rows                   2
+Cells                  63 netlist cells and 93 fill cells
+Metal3 tracks          34
+Area                   2190.1 um2, 121.74 by 17.99 um
 Ring                   ptap, 1 um wide, on vss, around the whole block
 =====================  =====================================================
 
@@ -338,7 +340,7 @@ Every pin takes a Via1 on its own Metal1 and a Metal2 vertical to a Metal3
 track of its net, with a Via2 between. A vertical keeps the Metal2 pitch
 from every other, with two exceptions. A pin in the row that holds most of
 its net's pins may share a column with a pin of the other row, and then its
-vertical and its net's track stay in its own row's half (48 pins). The two
+vertical and its net's track stay in its own row's half. The two
 input pins of the or2 cell share a column, one going down and the other up.
 The A pin of the nand4 cell, too small for a via, takes a Metal1 pad. The
 layers are given in the following table.
@@ -347,8 +349,8 @@ layers are given in the following table.
 Layer      Use
 =========  ================================================================
 Metal1     cell pins and rails, vss rails out to the ring, vddd rail end
-Metal2     one vertical for each of the 145 pins, vddd strap at the left
-Metal3     27 horizontal tracks, from -0.62 to 10.04 um over the rows
+Metal2     one vertical for each of the 185 pins, vddd strap at the left
+Metal3     34 horizontal tracks over and beside the rows
 =========  ================================================================
 
 The ports are given in the following table. Each leaves the block on its
@@ -372,15 +374,15 @@ command, from the project root.
 
 Its result for the clock generator is given in the following table. The
 extracted netlist, build/signoff/sampler/netlists/clock_generator.spice,
-holds 300 transistors.
+holds 436 devices, one for each finger of the 382 transistors.
 
 =====  ======  ===============================================================
 Check  Result  Note
 =====  ======  ===============================================================
 drc    pass    no violation of the kit's KLayout deck, its extra rules
                included
-lvs    pass    300 devices and 24 ports match
-pex    pass    494.1 fF of wiring capacitance, no resistance extracted
+lvs    pass    382 devices and 24 ports match
+pex    pass    816.2 fF of wiring capacitance, no resistance extracted
 =====  ======  ===============================================================
 
 tests/test_clock_layout.py builds the layout of the netlist, of a four-cell

@@ -80,7 +80,7 @@ def waves(frames=3, gap=40e-12, strobe_lead=200e-12, spans=None, skew=None, stop
     STROBE_LEAD is one value for every share12 window or a list of one each.
     """
     spans = spans or windows(frames, gap)
-    stop = stop or FIRST + 4 * frames * PERIOD
+    stop = stop or FIRST + (4 * frames + 1) * PERIOD
     times = [index * STEP * 10 for index in range(int(stop / (10 * STEP)) + 1)]
     columns = {"time": times}
     columns["clk"] = [VDD if (time >= FIRST and (time - FIRST) % PERIOD < PERIOD / 2) else 0.0 for time in times]

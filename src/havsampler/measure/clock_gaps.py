@@ -13,6 +13,7 @@ LOW = 0.3               # an NMOS gate conducts above, a PMOS gate is fully on b
 HIGH = 0.9              # an NMOS gate is fully on above, a PMOS gate conducts below
 WAVES = "clock.txt"
 SETTLE = 8e-9           # one frame after the release before the window opens
+TAIL = 1e-9             # a strobe falling this close to the end of the run is left out
 
 # switch: its phase, on line (NMOS gates) and off line (PMOS gates)
 SWITCHES = {
@@ -231,9 +232,14 @@ def overlaps(waves, start):
 
 
 def strobe_margins(waves, vdd, start):
-    """At every fall of strobe after START: the first share switch leaving its on level, less that fall."""
+    """At every fall of strobe after START: the first share switch leaving its on level, less that fall.
+
+    A fall within TAIL of the end of the run is left out, because its share
+    may open after the run has ended.
+    """
     times = waves["time"]
-    falls = [time for time in crossings(times, waves["strobe"], vdd / 2, rising=False) if time >= start]
+    falls = [time for time in crossings(times, waves["strobe"], vdd / 2, rising=False)
+             if start <= time <= times[-1] - TAIL]
     rises = crossings(times, waves["strobe"], vdd / 2, rising=True)
     leaving = sorted((time, share) for share in SHARES for time in leaves_on(waves, share))
     margins = []
