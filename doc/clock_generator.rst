@@ -22,11 +22,13 @@ project's own drivers, which are not part of this netlist.
 Two cross-coupled NOR gates (sg13g2_nor2_2), each followed by a buffer, make
 two non-overlapping clocks from clk. make is high in the high half of clk and
 hold in the low half. At a rising edge of clk hold falls first and make rises
-one NOR and one buffer delay later, and at a falling edge make falls first
-and hold rises after the same delay. Every phase that ends at an edge is
-opened by the clock that falls, and every phase that begins is closed by the
-clock that rises, so this delay sets the break-before-make gap at every edge
-and is the same for all phases.
+after a delay, and at a falling edge make falls first and hold rises after a
+delay. Every phase that ends at an edge is opened by the clock that falls,
+and every phase that begins is closed by the clock that rises, so these two
+delays set the break-before-make gaps at every edge. Each NOR waits for a
+lightly loaded copy of the other clock. The copy of make is one buffer, and
+the copy of hold is a buffer and two inverters, because the integration
+phases open more slowly than the resets at a rising edge.
 
 The slot counter is held twice. Latches open during hold carry the next slot
 (next0, next1) and the next run state (next_run), and latches open during
@@ -44,12 +46,12 @@ leaves the low half of that slot as it is, and the reset state begins at the
 next rising edge. The share of the slot has ended when rst_n is sampled, so
 no share is cut short.
 
-Each integration phase is built by an sg13g2_a221oi_1 from its value in the
-next slot gated by make, its value in the current slot gated by hold, and
-the two values together. The third term keeps a phase that goes on across an
-edge closed while neither clock is high. The shares are make gated by a
-select of the next slot (sg13g2_nand2_2), and the resets are hold gated by
-the current slot (sg13g2_a21oi_2). The resets are also on whenever run is
+Each integration phase is a NAND (sg13g2_nand2_2) of its beginning and its
+end. The beginning is its value in the next slot gated by make, and the end
+its value in the current slot gated by hold or kept by the next value where
+the phase goes on across an edge (sg13g2_a21oi_1). The shares are make gated
+by a select of the next slot (sg13g2_nand2_2), and the resets are hold gated
+by the current slot (sg13g2_a21oi_2). The resets are also on whenever run is
 low, and a reset that is on when an assertion is taken stays on across the
 rising edge, so the reset state holds int1, reset1, reset2 and reset12
 closed.
@@ -59,10 +61,12 @@ falls with clk ahead of make. An SR latch (valid) is set in slot 3 and
 cleared while run is low. Until it is set, strobe needs slot 3, so the first
 share2 after a release carries no strobe.
 
-Each gate above gives the complement of its phase (int1_b, share1_b and so
-on), and an inverter of the kit gives the phase itself. Both feed the
-project's drivers of doc/driver.rst. The shares and resets use the
-sg13g2_inv_2 inverter, because their drivers have larger first stages.
+The share and reset gates give the complement of their phase (share1_b,
+reset1_b and so on), and an sg13g2_inv_2 gives the phase itself. The
+integration gates give the phase, and an sg13g2_inv_2 gives its complement.
+Both outputs of every phase feed the project's drivers of doc/driver.rst.
+The sizes of the gates and the two copies of make and hold were chosen on
+the extracted layout with the testbench of section 9.
 
 
 2  Ports
@@ -181,17 +185,18 @@ own, so the fingers are the device instances the block adds.
 ===============  =========  ===========  =======
 Cell             Instances  Transistors  Fingers
 ===============  =========  ===========  =======
+sg13g2_a21oi_1   3          18           18
 sg13g2_a21oi_2   3          18           36
-sg13g2_a221oi_1  3          30           30
 sg13g2_and2_1    4          24           24
 sg13g2_and3_1    2          16           16
+sg13g2_buf_1     2          8            8
 sg13g2_buf_2     2          8            12
 sg13g2_dfrbpq_1  1          32           32
 sg13g2_dlhq_1    5          90           90
-sg13g2_inv_1     11         22           22
-sg13g2_inv_2     6          12           24
+sg13g2_inv_1     10         20           20
+sg13g2_inv_2     9          18           36
 sg13g2_nand2_1   7          28           28
-sg13g2_nand2_2   3          12           24
+sg13g2_nand2_2   9          36           72
 sg13g2_nand4_1   1          8            8
 sg13g2_nor2_1    3          12           12
 sg13g2_nor2_2    2          8            16
@@ -199,7 +204,7 @@ sg13g2_nor2b_1   7          42           42
 sg13g2_or2_1     1          6            6
 sg13g2_tiehi     1          4            4
 sg13g2_xnor2_1   1          10           10
-Total            63         382          436
+Total            73         406          490
 ===============  =========  ===========  =======
 
 The figures come from ``make clock-count``, which runs
@@ -393,3 +398,32 @@ their width and space. It also checks the refusals of a cell or a pin that
 the kit lacks, a net of one pin that is no port, a port that reaches no
 pin, a garbled or missing netlist, a kit other than ihp-sg13g2 and the
 limits of the parameters.
+
+
+9  Gaps and strobe at transistor level
+--------------------------------------
+
+The testbench benches/clock.cir holds the clock generator with the 18
+drivers of doc/driver.rst and the ten switch pairs they drive (S1 to S10,
+terminals at vcm), and a 20 fF load on strobe for the receiver's input. clk
+runs at 500 MHz with 40 ps edges, rst_n is released at 4.25 ns, and the run
+lasts 30 ns. ngspice writes every gate line at a 10 ps print step, and
+``python -m havsampler.measure.clock_gaps`` reads them after the run.
+
+A switch conducts while its NMOS gate is above 0.3 V or its PMOS gate below
+0.9 V. A gap runs from the last gate of the opening switch leaving that range
+to the first gate of the closing switch entering it, for every pair of
+switches that must not conduct together and that change at the same clk
+edge, eighteen in each frame. The window starts one frame after the release
+and must hold every gap of two whole frames, so a phase that never switches
+fails the run. Any time two such switches conduct together counts as a
+negative gap. The strobe margin runs from the fall of strobe through half
+the supply to the first share switch leaving its on level (NMOS gate below
+0.9 V or PMOS gate above 0.3 V). The command prints gap_min_ps, gap_max_ps
+and strobe_margin_ps, and signoff holds them with the rows clock_gap_min
+(above 0 ps), clock_gap_max (at most 100 ps) and clock_strobe_margin (above
+0 ps) at tt, ss and ff on the extracted cells.
+
+The 10 ps print step was compared with a 2 ps one on the schematic cells at
+the three corners. The figures differed by at most 0.2 ps for the gaps and
+0.7 ps for the strobe margin, and the run took 25 s instead of 90 s at tt.

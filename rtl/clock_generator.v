@@ -17,23 +17,32 @@ module clock_generator (
     output strobe,  output strobe_b
 );
 
-    wire clk_b, make_n, hold_n, make, hold, tie;
+    wire clk_b, make_n, hold_n, make, hold, make_early, hold_early, hold_buffered, hold_late_b, tie;
     wire share12_sel, share1_sel, share2_sel;
     wire next_run, run, run_b;
     wire next0_d, next1_d, carry, next0, next1, next1_b, slot0, slot1, slot0_b, slot1_b;
     wire int1_next, int1_now, int2_next, int2_now, intov_next, intov_now;
     wire int1_kept, int2_kept, intov_kept;
+    wire int1_begin, int2_begin, intov_begin, int1_end, int2_end, intov_end;
     wire odd3_b, odd1_b, held12, held1, held2, kept12, kept1, kept2;
     wire strobe_any, set_valid, valid, valid_b;
 
     // make is the high half and hold the low half of clk, with a gap between
     // them at each edge: every phase that ends falls with hold or make, and
-    // every phase that begins rises with make or hold after the gap
+    // every phase that begins rises with make or hold after the gap. Each NOR
+    // waits for a lightly loaded copy of the other clock, and the copies set
+    // the gaps: one buffer after make at a falling edge, a buffer and two
+    // inverters after hold at a rising edge, where the integration gates are
+    // slower to open than the resets.
     sg13g2_inv_1    u_clk_b   (.Y(clk_b), .A(clk));
-    sg13g2_nor2_2   u_make_n  (.Y(make_n), .A(clk_b), .B(hold));
-    sg13g2_nor2_2   u_hold_n  (.Y(hold_n), .A(clk), .B(make));
+    sg13g2_nor2_2   u_make_n  (.Y(make_n), .A(clk_b), .B(hold_early));
+    sg13g2_nor2_2   u_hold_n  (.Y(hold_n), .A(clk), .B(make_early));
     sg13g2_buf_2    u_make    (.X(make), .A(make_n));
     sg13g2_buf_2    u_hold    (.X(hold), .A(hold_n));
+    sg13g2_buf_1    u_make_early (.X(make_early), .A(make_n));
+    sg13g2_buf_1    u_hold_buffered (.X(hold_buffered), .A(hold_n));
+    sg13g2_inv_1    u_hold_late_b   (.Y(hold_late_b), .A(hold_buffered));
+    sg13g2_inv_1    u_hold_early    (.Y(hold_early), .A(hold_late_b));
 
     // rst_n sampled as hold begins (next_run), and passed on as make begins (run)
     sg13g2_tiehi    u_tie     (.L_HI(tie));
@@ -63,13 +72,20 @@ module clock_generator (
     sg13g2_nor2b_1  u_intov_now  (.Y(intov_now), .A(slot0), .B_N(run));
 
     // an integration phase begins with make, ends with hold, and is kept
-    // across an edge where it goes on
+    // across an edge where it goes on; the phase is a NAND of its beginning
+    // and its end, and its complement an inverter of it
     sg13g2_and2_1   u_int1_kept  (.X(int1_kept), .A(int1_next), .B(int1_now));
     sg13g2_and2_1   u_int2_kept  (.X(int2_kept), .A(int2_next), .B(int2_now));
     sg13g2_and2_1   u_intov_kept (.X(intov_kept), .A(intov_next), .B(intov_now));
-    sg13g2_a221oi_1 u_int1_b  (.Y(int1_b), .A1(int1_next), .A2(make), .B1(int1_now), .B2(hold), .C1(int1_kept));
-    sg13g2_a221oi_1 u_int2_b  (.Y(int2_b), .A1(int2_next), .A2(make), .B1(int2_now), .B2(hold), .C1(int2_kept));
-    sg13g2_a221oi_1 u_intov_b (.Y(intov_b), .A1(intov_next), .A2(make), .B1(intov_now), .B2(hold), .C1(intov_kept));
+    sg13g2_nand2_2  u_int1_begin (.Y(int1_begin), .A(int1_next), .B(make));
+    sg13g2_a21oi_1  u_int1_end   (.Y(int1_end), .A1(int1_now), .A2(hold), .B1(int1_kept));
+    sg13g2_nand2_2  u_int1_p     (.Y(int1), .A(int1_begin), .B(int1_end));
+    sg13g2_nand2_2  u_int2_begin (.Y(int2_begin), .A(int2_next), .B(make));
+    sg13g2_a21oi_1  u_int2_end   (.Y(int2_end), .A1(int2_now), .A2(hold), .B1(int2_kept));
+    sg13g2_nand2_2  u_int2_p     (.Y(int2), .A(int2_begin), .B(int2_end));
+    sg13g2_nand2_2  u_intov_begin (.Y(intov_begin), .A(intov_next), .B(make));
+    sg13g2_a21oi_1  u_intov_end   (.Y(intov_end), .A1(intov_now), .A2(hold), .B1(intov_kept));
+    sg13g2_nand2_2  u_intov_p     (.Y(intov), .A(intov_begin), .B(intov_end));
 
     // shares in make of the odd slots
     sg13g2_and2_1   u_share12_sel (.X(share12_sel), .A(next_run), .B(next0));
@@ -104,10 +120,10 @@ module clock_generator (
     sg13g2_nor2_1   u_valid     (.Y(valid), .A(run_b), .B(valid_b));
     sg13g2_nor2_1   u_valid_b   (.Y(valid_b), .A(set_valid), .B(valid));
 
-    // true phases, each from an inverter that feeds its driver
-    sg13g2_inv_1    u_int1    (.Y(int1), .A(int1_b));
-    sg13g2_inv_1    u_int2    (.Y(int2), .A(int2_b));
-    sg13g2_inv_1    u_intov   (.Y(intov), .A(intov_b));
+    // the other output of each phase, from an inverter that feeds its driver
+    sg13g2_inv_2    u_int1_b  (.Y(int1_b), .A(int1));
+    sg13g2_inv_2    u_int2_b  (.Y(int2_b), .A(int2));
+    sg13g2_inv_2    u_intov_b (.Y(intov_b), .A(intov));
     sg13g2_inv_2    u_share1  (.Y(share1), .A(share1_b));
     sg13g2_inv_2    u_share2  (.Y(share2), .A(share2_b));
     sg13g2_inv_2    u_share12 (.Y(share12), .A(share12_b));

@@ -81,7 +81,7 @@ def test_unset_kit_fails(tmp_path):
 
 @pytest.mark.parametrize("case, says", [
     ("unknown_cell", ["Unknown module type: sg13g2_inv_3", "phase-order: compile failed"]),
-    ("implicit_net", ["rtl/clock_generator.v:46: warning: implicit definition of wire 'slot_0'",
+    ("implicit_net", ["rtl/clock_generator.v:55: warning: implicit definition of wire 'slot_0'",
                       "phase-order: compiler warnings in rtl/"]),
 ])
 def test_netlist_that_does_not_compile_cleanly_fails(tmp_path, case, says):
@@ -119,10 +119,10 @@ def test_missing_pass_line_fails(tmp_path):
 
 @pytest.mark.parametrize("case, says", [
     ("strobe_after_shares", "order at falling edge: share12 fell (change 4 of the step) while strobe was high"),
-    ("strobe_after_shares", "order at falling edge: strobe fell (change 8 of the step) after share1 changed (change 3)"),
+    ("strobe_after_shares", "order at falling edge: strobe fell (change 6 of the step) after share1 changed (change 3)"),
     ("reset_from_clk", "pair: share2 and reset12 high together"),
     ("reset_from_clk", "order at falling edge: share12 fell (change 8 of the step) after reset12 rose (change 4)"),
-    ("intov_early", "order at rising edge: int1 fell (change 8 of the step) after intov rose (change 2)"),
+    ("intov_early", "order at rising edge: reset12 fell (change 8 of the step) after intov rose (change 1)"),
     ("async_reset", "change between clk edges: reset1 changed 125 ps after the edge"),
     ("share_cut_by_reset", "strobe: strobe fell without a whole share under it"),
     ("single_stage_release", "phase table: reset1 is 0, expected 1 (reset, slot 3, low half)"),
