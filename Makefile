@@ -13,7 +13,7 @@ export PIP_CACHE_DIR := $(CURDIR)/$(BUILD)/cache/pip
 export XDG_CACHE_HOME := $(CURDIR)/$(BUILD)/cache
 
 .PHONY: all install cells checks rings signoff figures sizing sizing-fixtures gm-stage phase-order clock-count \
-	clock-gaps clock-protocol cost drivers test clean
+	clock-wiring clock-gaps clock-protocol cost drivers test clean
 
 all: signoff gm-stage drivers
 
@@ -110,6 +110,10 @@ clock-count: $(STAMP)
 # transistor-level runs on signoff's extracted cells (make signoff first)
 EXTRACTED := $(BUILD)/signoff/sampler/netlists
 WORKERS   ?= 2
+
+# wiring capacitance of each net of the extracted clock generator
+clock-wiring: $(STAMP)
+	$(PY) -m havsampler.measure.net_capacitance $(EXTRACTED)/clock_generator.spice --netlist rtl/clock_generator.v
 
 clock-gaps: $(STAMP)
 	$(PY) -m havsampler.measure.clock_runs --extracted $(EXTRACTED) --folder $(BUILD)/clock/runs \

@@ -318,37 +318,58 @@ and ends with PHASE ORDER PASS.
 
 The layout is drawn by ``havsampler.blocks.clock_layout`` from the netlist
 and from the kit's stdcell GDS and LEF, which are read from ``$PDK_ROOT`` at
-build time. The cells stand in two rows in the netlist's order, balanced in
-width, and the upper row is mirrored so that the two rows share the vddd
-rail. Fill cells of the kit align the row ends and part cells whose pins
-would otherwise find no wiring column. The figures of the layout, written by
-``make cells`` to build/facts/clock_generator.json, are given in the
-following table.
+build time. The cells stand in eight rows, and every odd row is mirrored so
+that neighbouring rows share a rail. Fill cells of the kit align the row
+ends.
+
+The placement is a function of the netlist alone. The cells start in the
+netlist's order, cut into eight rows of balanced width. Simulated annealing
+then moves them, a swap of two cells, a cell taken to any place or a cell
+taken beside one it shares a net with. No row may grow past 3 % over an
+even share of the cell width, and a row of the start that is longer pays
+for its excess, so that it shrinks. The cost is the sum over the nets of
+the length that the router draws for each net, raised to the power 1.5 so
+that long nets are shortened first. Eight runs of 20000 moves each, with
+the fixed seeds 1 to 8 and a temperature falling from 20 to 0.05 um, take
+about 2 s, and the run of the least cost is kept. The half-perimeter
+wirelength, with the ports at the ring's outer sides, falls from 1111.3 um
+in the netlist's order to 743.4 um. The figures of the layout, written by ``make cells`` to
+build/facts/clock_generator.json, are given in the following table.
 
 =====================  =====================================================
 Item                   Value
 =====================  =====================================================
-Rows                   2, each 82.56 um (172 sites) long
-Cells                  51 netlist cells and 42 fill cells (24.96 um of fill)
-Area                   1339.9 um2, 88.62 by 15.12 um
+Rows                   8, each 24.00 um (50 sites) long
+Cells                  63 netlist cells and 4 fill cells
+Metal3 tracks          55, holding 129 trunks
+Metal4 risers          35
+Area                   1044.3 um2, 30.06 by 34.74 um
 Ring                   ptap, 1 um wide, on vss, around the whole block
 =====================  =====================================================
 
 Every pin takes a Via1 on its own Metal1 and a Metal2 vertical to a Metal3
-track of its net, with a Via2 between. A vertical keeps the Metal2 pitch
-from every other, with two exceptions. A pin in the row that holds most of
-its net's pins may share a column with a pin of the other row, and then its
-vertical and its net's track stay in its own row's half (48 pins). The two
-input pins of the or2 cell share a column, one going down and the other up.
-The A pin of the nand4 cell, too small for a via, takes a Metal1 pad. The
-layers are given in the following table.
+trunk of its net in its own row, with a Via2 between. The vertical stays
+inside its own row, clear of the row's edges, so that pins of different
+rows may share a column, and keeps the Metal2 pitch from every other
+vertical of its row. Where no pin of another row shares its column, the
+vertical may run on to a track beyond its row. A net with pins in several rows has one trunk in each of them, joined
+by a Metal4 riser with a Via3 on each trunk, at the column where the trunks
+need the least extension. The trunks take their tracks from the left edge
+first, and then in two passes, longest first, each moves to the free track
+where its verticals and its runs beside the trunks of the neighbouring
+tracks add up least. A long trunk so keeps a free track on either side
+where the row leaves room, and runs at more than the least Metal3 space.
+The two input pins of the or2 cell share a column, one going down and the
+other up. The A pin of the nand4 cell, too small for a via, takes a Metal1
+pad. The layers are given in the following table.
 
 =========  ================================================================
 Layer      Use
 =========  ================================================================
 Metal1     cell pins and rails, vss rails out to the ring, vddd rail end
-Metal2     one vertical for each of the 145 pins, vddd strap at the left
-Metal3     27 horizontal tracks, from -0.62 to 10.04 um over the rows
+Metal2     one vertical for each of the 185 pins, vddd strap at the left
+Metal3     129 horizontal trunks on 55 tracks, one for each net and row
+Metal4     35 vertical risers, each joining the trunks of one net
 =========  ================================================================
 
 The ports are given in the following table. Each leaves the block on its
@@ -363,8 +384,8 @@ vddd, vss                       Metal1    left end of the rows
 ==============================  ========  ==================================
 
 The layout and the facts of the ring check are built by ``make cells``, and
-the ring is checked by ``make rings``. The sign-off runs the following
-command, from the project root.
+the ring is checked by ``make rings``, which prints RINGS PASS. The sign-off
+runs the following command, from the project root.
 
 ::
 
@@ -372,22 +393,59 @@ command, from the project root.
 
 Its result for the clock generator is given in the following table. The
 extracted netlist, build/signoff/sampler/netlists/clock_generator.spice,
-holds 300 transistors.
+holds 436 devices, one for each finger of the 382 transistors.
 
 =====  ======  ===============================================================
 Check  Result  Note
 =====  ======  ===============================================================
 drc    pass    no violation of the kit's KLayout deck, its extra rules
                included
-lvs    pass    300 devices and 24 ports match
-pex    pass    494.1 fF of wiring capacitance, no resistance extracted
+lvs    pass    382 devices and 24 ports match
+pex    pass    261.1 fF of wiring capacitance, no resistance extracted
 =====  ======  ===============================================================
+
+``make clock-wiring`` runs ``python -m havsampler.measure.net_capacitance``
+on the extracted netlist. It sums for each net of the netlist the C
+elements that touch it, both terminals of a C element counting for their
+nets, and lists the nets from the largest. It fails on a missing file, a C
+line it cannot read and a net of the netlist that no C element touches. The
+fifteen largest nets are given in the following table, beside their values
+in the earlier layout of two rows in the netlist's order (121.74 by
+17.99 um), extracted and measured the same way. No other net passes 5.2 fF.
+
+==========  =============  =============
+Net         Eight rows     Two rows
+            placed (fF)    in order (fF)
+==========  =============  =============
+next_run    16.59          51.97
+hold        15.72          44.01
+make        15.60          42.84
+next0       11.04          44.95
+run         10.77          38.84
+slot0       10.39          37.08
+slot1       10.35          29.17
+clk         7.73           37.76
+int1_now    7.19           48.45
+next1       7.04           41.36
+int1_next   6.94           48.97
+intov_b     5.86           45.37
+int1_b      5.62           47.01
+odd3_b      5.20           20.61
+intov_next  5.19           50.68
+All C       261.14         816.21
+==========  =============  =============
 
 tests/test_clock_layout.py builds the layout of the netlist, of a four-cell
 netlist in one row and in three rows, and checks that every pin lies on
 its net's wiring and on no other net, that every port is labelled at its
-edge, that the ring is whole and that the Metal2 and Metal3 wires keep
-their width and space. It also checks the refusals of a cell or a pin that
-the kit lacks, a net of one pin that is no port, a port that reaches no
-pin, a garbled or missing netlist, a kit other than ihp-sg13g2 and the
-limits of the parameters.
+edge, that the ring is whole and that the Metal2, Metal3 and Metal4 wires
+keep their width, space and least area. It checks that two placements of
+the netlist are the same, and that the half-perimeter wirelength of the
+placement, counted from the kit's pin labels, is less than three quarters
+of that of the netlist's order. It also checks that the annealing keeps
+every row within its limit, the routed length of a net on three rows, and
+the refusals of a cell or a pin that the kit lacks, a net of one pin that
+is no port, a port that reaches no pin, a garbled or missing netlist, a kit
+other than ihp-sg13g2 and the limits of the parameters.
+tests/test_net_capacitance.py checks the sums and the refusals of the
+measure.

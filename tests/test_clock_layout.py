@@ -28,6 +28,8 @@ ROW = clock_layout.ROW / 1000
     (replace(SMALL, rows=0), ["rows = 0", "at least 1"]),
     (replace(SMALL, rows=True), ["rows = True", "whole number"]),
     (replace(SMALL, snake=1), ["snake = 1", "True or False"]),
+    (replace(SMALL, moves=-1), ["moves = -1", "at least 0"]),
+    (replace(SMALL, moves=True), ["moves = True", "whole number"]),
     (replace(SMALL, spread_limit=-1), ["spread_limit = -1", "at least 0"]),
     (replace(SMALL, ring_margin=0.495), ["ring_margin = 0.495 um", "below 0.5 um"]),
     (replace(SMALL, ring_margin=1.002), ["ring_margin = 1.002 um", "off the 0.005 um grid"]),
@@ -81,6 +83,84 @@ def test_balanced_rows():
     assert clock_layout.balanced_rows([5], 2) == [(0, 1)]
 
 
+def test_widened():
+    assert clock_layout.widened((1, 1), 3) == (1, 2)
+    assert clock_layout.widened((1, 2), 3) == (0, 2)
+    assert clock_layout.widened((0, 2), 3) is None
+
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+
+ROW_NM = clock_layout.ROW
+
+
+@pytest.mark.parametrize("port, right, length", [
+    (None, 8000, 2000 + 3000 + ROW_NM),                  # trunks 2.0 and 0 um, 3.0 um to the riser
+    ("output", 8000, 2000 + 2900 + 3000 + ROW_NM),       # the upper trunk on to the right edge
+    ("input", 8000, 2100 + 3000 + ROW_NM),               # the lower trunk from the left edge at 0
+])
+def test_routed_length(port, right, length):
+    pins = ((0, 100), (1, 100), (2, 100))
+    x, rows = [0, 2000, 5000], [0, 0, 1]
+    assert clock_layout.routed_length(pins, port, x, rows, 0, right) == length
+
+
+@pytest.mark.parametrize("start", [
+    [[0, 3], [1, 4], [2, 5]],           # the chain scattered over three rows
+    [[0, 1, 3], [2], [4, 5]],           # the first row 1.44 um past the limit
+])
+def test_anneal_keeps_rows_within_the_limit(start):
+    # a chain of six instances
+    widths = (960, 1920, 960, 1920, 960, 1920)
+    nets = tuple(((first, 0), (first + 1, 0)) for first in range(5))
+    wiring = clock_layout.Wiring(widths, nets, (None,) * 5)
+    limit = 3360
+    found = clock_layout.anneal(wiring, start, limit, 0, limit, moves=2000, seed=3)
+    assert found == clock_layout.anneal(wiring, start, limit, 0, limit, moves=2000, seed=3)
+    assert sorted(sum(found, [])) == list(range(6))
+    assert all(run and sum(widths[instance] for instance in run) <= limit for run in found)
+    assert clock_layout.wirelength(wiring, found, 0, limit) < clock_layout.wirelength(wiring, start, 0, limit)
+
+
+def _half_perimeter(placement, netlist, labels, outputs):
+    """Half-perimeter wirelength in um, pins at their kit labels, inputs at x = 0, outputs at the row end."""
+    points = {}
+    for row, slot in placement.slots():
+        if slot.instance is not None:
+            for pin, net in slot.instance.pins.items():
+                points.setdefault(net, []).append((slot.x / 1000 + labels[(slot.instance.cell, pin)][0], row))
+    total = 0
+    for net, found in points.items():
+        xs, rows = [x for x, _ in found], [row for _, row in found]
+        if net in netlist.ports:
+            xs.append(placement.width / 1000 if net in outputs else 0)
+        total += max(xs) - min(xs) + (max(rows) - min(rows)) * ROW
+    return total
+
+
+def test_placement_repeats_and_shortens_the_nets():
+    kit = clock_layout.Kit(pdk.KIT)
+    netlist, nets = clock_layout.read_netlist(cells.CLOCK, kit)
+    placed = [clock_layout.place(cells.CLOCK, kit, netlist, nets) for _ in range(2)]
+    order = clock_layout.place(replace(cells.CLOCK, moves=0), kit, netlist, nets)
+    names = [[[slot.instance.name for slot in run if slot.instance is not None] for run in placement.rows]
+             for placement in placed]
+    assert names[0] == names[1]
+    assert sorted(sum(names[0], [])) == sorted(instance.name for instance in netlist.instances)
+    assert len(names[0]) == cells.CLOCK.rows
+
+    directions = clock_layout.read_directions(pdk.kit_root() / clock_layout.KIT_LEF)
+    outputs = {net for instance in netlist.instances for pin, net in instance.pins.items()
+               if directions[instance.cell][pin] == "OUTPUT"}
+    labels = _kit_labels()
+    ordered = _half_perimeter(order, netlist, labels, outputs)
+    assert _half_perimeter(placed[0], netlist, labels, outputs) < 0.75 * ordered
+    assert order.length == order.start_length == placed[0].start_length
+    assert placed[0].length < order.length
+
+
 # ------------------------------------------------------------------------------
 # Layouts
 # ------------------------------------------------------------------------------
@@ -122,17 +202,18 @@ def _top_labels(layout, metal):
 
 
 def _connectivity(path):
-    """Flat Metal1 to Metal3 connectivity of a built layout and its probe layers."""
+    """Flat Metal1 to Metal4 connectivity of a built layout and its probe layers."""
     layout = kdb.Layout()
     layout.read(str(path))
     top = layout.top_cell()
     layout.flatten(top.cell_index(), -1, True)
     extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
     layers = {name: extractor.make_layer(layout.layer(*pdk.layer(name)), name)
-              for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3")}
-    for name in ("Metal1", "Metal2", "Metal3"):
+              for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")}
+    for name in ("Metal1", "Metal2", "Metal3", "Metal4"):
         extractor.connect(layers[name])
-    for below, cut, above in (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3")):
+    for below, cut, above in (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"),
+                              ("Metal3", "Via3", "Metal4")):
         extractor.connect(layers[below], layers[cut])
         extractor.connect(layers[cut], layers[above])
     extractor.extract_netlist()
@@ -210,30 +291,33 @@ def test_ring_and_netlist(layouts, key):
 
 def test_rows_of_equal_width(layouts):
     primitive, layout, _ = layouts["library"]
-    assert primitive.facts["rows"] == 2
+    assert primitive.facts["rows"] == cells.CLOCK.rows
     assert primitive.facts["instances"] == len(clock_generator.parse_netlist(cells.CLOCK.netlist).instances)
     outline = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(189, 4))).merged()
     assert outline.count() == 1 and outline.is_box()
-    assert outline.bbox().height() * layout.dbu == pytest.approx(2 * ROW)
+    assert outline.bbox().height() * layout.dbu == pytest.approx(cells.CLOCK.rows * ROW)
 
 
-def test_spread_limit(layouts):
-    primitive, _, _ = layouts["library"]
+def test_spread_limit():
+    # four rows of the library's netlist need fill sites for pin access
+    params = replace(cells.CLOCK, rows=4)
+    primitive = clock_layout.generate(params)
     spreads = primitive.facts["spreads"]
     assert spreads > 0
     with pytest.raises(ParameterError, match=f"by {spreads - 1} fill sites"):
-        clock_layout.generate(replace(cells.CLOCK, spread_limit=spreads - 1))
-    again = clock_layout.generate(replace(cells.CLOCK, spread_limit=spreads))
+        clock_layout.generate(replace(params, spread_limit=spreads - 1))
+    again = clock_layout.generate(replace(params, spread_limit=spreads))
     assert again.facts["placement"] == primitive.facts["placement"]
 
 
 @pytest.mark.parametrize("key", list(LAYOUTS))
 def test_wires_keep_their_space(layouts, key):
     _, layout, _ = layouts[key]
-    for metal in ("Metal2", "Metal3"):
+    for metal in ("Metal2", "Metal3", "Metal4"):
         width, space = (round(value * 1000) for value in pdk.METAL_RULES[metal])
         wires = casebuild.region(layout, metal)
         assert wires.width_check(width).count() == 0, metal
         assert wires.space_check(space).count() == 0, metal
-    cuts = casebuild.region(layout, "Via1") + casebuild.region(layout, "Via2")
+        assert all(polygon.area() >= 144000 for polygon in wires.each()), metal
+    cuts = casebuild.region(layout, "Via1") + casebuild.region(layout, "Via2") + casebuild.region(layout, "Via3")
     assert all(polygon.bbox().width() == polygon.bbox().height() == 190 for polygon in cuts.each())

@@ -44,8 +44,8 @@ SOURCE_MIRROR = cascode_mirror.CascodeMirrorParams(
     name="cascode_mirror_source", kind="pmos", finger_width=2.0,
     mirror_length=1.0, cascode_length=0.5, reference_fingers=2, output_fingers=8)
 
-# the gate netlist of rtl/clock_generator.v in two rows of kit cells
-CLOCK = clock_layout.ClockLayoutParams(name="clock_generator", netlist="rtl/clock_generator.v", rows=2)
+# the gate netlist of rtl/clock_generator.v in eight rows of kit cells, placed for short nets
+CLOCK = clock_layout.ClockLayoutParams(name="clock_generator", netlist="rtl/clock_generator.v", rows=8)
 
 CELLS = {
     "cap_array_filter": (capacitor_array.generate, FILTER_ARRAY),

@@ -7,6 +7,7 @@ import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
+from random import Random
 
 import gdstk
 import klayout.db as kdb
@@ -37,12 +38,24 @@ WIRE = 200                 # Metal2 vertical and Metal3 track width
 SPACE = 210                # Metal2 and Metal3 space
 PITCH = WIRE + SPACE       # between verticals and between tracks
 METAL1_SPACE = 180
-MIN_LENGTH = 720           # Metal2 and Metal3 minimum area 0.144 um2 at the wire width
+MIN_LENGTH = 720           # Metal2 to Metal4 minimum area 0.144 um2 at the wire width
 PAIR_GAP = VIA + 2 * END + SPACE   # via centres of two pins sharing a column
 BAND_EDGE = SPACE // 2 + VIA // 2 + END   # via centre to the edge of its row's band
 
 BUDGET = 4000              # steps of the column search before a row is spread
 BRANCHES = 3               # pins tried at each step of the column search
+
+MOVES = 20000              # annealing moves of each start of the placement, a fixed count
+STARTS = 8                 # annealing starts, the seeds from SEED on, the least cost kept
+SEED = 1
+HEAT = 20000               # nm of wirelength, temperature of the first move
+COLD = 50                  # and of the last
+LONG_NETS = 1.5            # power of each net's routed length in the annealing's cost
+SCALE = 10000              # nm, length that the power leaves as it is
+ROW_SLACK = 1.03           # longest row over an even share of the cell width
+OVERFLOW = 10              # cost of each nm that a row runs past its limit
+COUPLING = 1               # weight of a run beside a neighbouring track, against a vertical's length
+PASSES = 2                 # of the track assignment after the left edge
 
 # The margin counts from the cells' outline, n-wells included, so any margin
 # keeps the ring's substrate tie the 0.24 um of NW.f (SG13G2 layout rules)
@@ -62,7 +75,8 @@ class ClockLayoutParams:
     netlist       structural Verilog of sg13g2_stdcell cells
     kit           ihp-sg13g2 only
     rows          count of cell rows, at least 1
-    snake         odd rows run from right to left, so that the netlist's order turns at the row ends
+    snake         odd rows start from right to left, so that the netlist's order turns at the row ends
+    moves         annealing moves of the placement, 0 for the netlist's order
     spread_limit  times the router may push a cell one site to the right for pin access
     ring_margin   um, ring opening to the cells and wires inside
     ring_width    um, ptap ring width
@@ -73,6 +87,7 @@ class ClockLayoutParams:
     kit: str = pdk.KIT
     rows: int = 2
     snake: bool = False
+    moves: int = MOVES
     spread_limit: int = 200
     ring_margin: float = 1.0
     ring_width: float = 1.0
@@ -83,6 +98,8 @@ class ClockLayoutParams:
                                  f"from {pdk.KIT} cells")
         if not isinstance(self.rows, int) or isinstance(self.rows, bool) or self.rows < 1:
             raise ParameterError(f"{self.name}: rows = {self.rows!r} must be a whole number of at least 1")
+        if not isinstance(self.moves, int) or isinstance(self.moves, bool) or self.moves < 0:
+            raise ParameterError(f"{self.name}: moves = {self.moves!r} must be a whole number of at least 0")
         if not isinstance(self.spread_limit, int) or self.spread_limit < 0:
             raise ParameterError(f"{self.name}: spread_limit = {self.spread_limit!r} must be a whole number "
                                  f"of at least 0")
@@ -313,18 +330,224 @@ def fill_run(kit, width):
     return slots
 
 
-class Placement:
-    """Rows of abutted cells in the netlist's order; even rows upright from y = row * ROW, odd rows mirrored
-    to share the rails. With SNAKE the odd rows run from right to left."""
+@dataclass(frozen=True)
+class Wiring:
+    """The netlist as numbers, for the wirelength of a placement.
 
-    def __init__(self, kit, netlist, rows, snake=False):
+    widths  nm, of each instance in the netlist's order
+    nets    of each net, its pins as (instance, x of the pin in its cell)
+    ports   of each net, None, "input" (left edge) or "output" (right edge)
+    """
+
+    widths: tuple
+    nets: tuple
+    ports: tuple
+
+
+def wiring(kit, netlist, nets):
+    index = {instance.name: number for number, instance in enumerate(netlist.instances)}
+    cells = [kit.cell(instance.cell) for instance in netlist.instances]
+
+    def offset(name, pin):
+        cell = cells[index[name]]
+        box = (cell.access[pin] if not cell.access[pin].is_empty() else cell.pins[pin]).bbox()
+        return (box.left + box.right) // 2
+
+    return Wiring(tuple(cell.width for cell in cells),
+                  tuple(tuple((index[name], offset(name, pin)) for name, pin in net.pins) for net in nets.values()),
+                  tuple(net.port for net in nets.values()))
+
+
+def row_positions(wiring, rows):
+    """Left edge and row of each instance, the rows of instance numbers abutted from x = 0."""
+    x, row_of = [0] * len(wiring.widths), [0] * len(wiring.widths)
+    for row, run in enumerate(rows):
+        left = 0
+        for instance in run:
+            x[instance], row_of[instance] = left, row
+            left += wiring.widths[instance]
+    return x, row_of
+
+
+def half_perimeter(pins, port, x, row_of, left, right):
+    """Half perimeter of one net in nm, a port reaching to its edge."""
+    xs = [x[instance] + offset for instance, offset in pins]
+    ys = [row_of[instance] for instance, _ in pins]
+    if port == "input":
+        xs.append(left)
+    elif port == "output":
+        xs.append(right)
+    return max(xs) - min(xs) + (max(ys) - min(ys)) * ROW
+
+
+def routed_length(pins, port, x, row_of, left, right):
+    """Length in nm of the wires that the router draws for one net, its pins' own verticals left out.
+
+    A trunk in each row spans the net's pins there, the trunk of a port
+    nearest its edge reaches the edge, and a riser joins the trunks where
+    they need the least extension, at a median of their ends.
+    """
+    spans = {}
+    for instance, offset in pins:
+        place, row = x[instance] + offset, row_of[instance]
+        span = spans.get(row)
+        if span is None:
+            spans[row] = [place, place]
+        elif place < span[0]:
+            span[0] = place
+        elif place > span[1]:
+            span[1] = place
+    if port == "input":
+        min(spans.values(), key=lambda span: span[0])[0] = left
+    elif port == "output":
+        max(spans.values(), key=lambda span: span[1])[1] = right
+    if len(spans) == 1:
+        low, high = next(iter(spans.values()))
+        return high - low
+    ends = sorted(end for span in spans.values() for end in span)
+    riser = ends[len(ends) // 2]
+    length = (max(spans) - min(spans)) * ROW
+    for low, high in spans.values():
+        length += high - low + (low - riser if low > riser else riser - high if riser > high else 0)
+    return length
+
+
+def placement_cost(pins, port, x, row_of, left, right):
+    """Routed length of one net raised to LONG_NETS, against a length of SCALE, so that the annealing
+    shortens long nets first."""
+    return SCALE * (routed_length(pins, port, x, row_of, left, right) / SCALE) ** LONG_NETS
+
+
+def wirelength(wiring, rows, left, right, measure=half_perimeter):
+    """Total wirelength in nm of ROWS of instance numbers by MEASURE, ports at LEFT and RIGHT."""
+    x, row_of = row_positions(wiring, rows)
+    return sum(measure(pins, port, x, row_of, left, right) for pins, port in zip(wiring.nets, wiring.ports))
+
+
+def anneal(wiring, rows, limit, left, right, moves=MOVES, seed=SEED, measure=placement_cost):
+    """ROWS of instance numbers reordered by annealing their wirelength by MEASURE.
+
+    A move swaps two instances, takes one to any place of any row, or takes
+    one beside an instance that shares a net with it. A row never grows
+    past LIMIT nm nor empties, and each nm that a row of the start runs
+    past LIMIT costs OVERFLOW, so that the row shrinks. The temperature
+    falls geometrically from HEAT to COLD over a fixed count of MOVES drawn
+    from SEED, so the result depends on the netlist alone.
+    """
+    rows = [list(run) for run in rows]
+    count = len(wiring.widths)
+    by_instance = [[] for _ in range(count)]
+    for net, pins in enumerate(wiring.nets):
+        for instance in sorted({instance for instance, _ in pins}):
+            by_instance[instance].append(net)
+    neighbours = [sorted({other for net in by_instance[instance] for other, _ in wiring.nets[net]} - {instance})
+                  for instance in range(count)]
+    x, row_of = row_positions(wiring, rows)
+    lengths = [measure(pins, port, x, row_of, left, right) for pins, port in zip(wiring.nets, wiring.ports)]
+    filled = [sum(wiring.widths[instance] for instance in run) for run in rows]
+
+    random = Random(seed)
+    for step in range(moves):
+        temperature = HEAT * (COLD / HEAT) ** (step / moves)
+        first = random.randrange(count)
+        first_row = row_of[first]
+        first_place = rows[first_row].index(first)
+        kind = random.random()
+        if kind < 1 / 3:
+            second = random.randrange(count)
+            if second == first:
+                continue
+            second_row = row_of[second]
+            second_place = rows[second_row].index(second)
+            change = wiring.widths[second] - wiring.widths[first]
+            if first_row != second_row and (change > 0 and filled[first_row] + change > limit
+                                            or change < 0 and filled[second_row] - change > limit):
+                continue
+            rows[first_row][first_place], rows[second_row][second_place] = second, first
+
+            def undo():
+                rows[first_row][first_place], rows[second_row][second_place] = first, second
+        else:
+            near = neighbours[first][random.randrange(len(neighbours[first]))] \
+                if kind >= 2 / 3 and neighbours[first] else None
+            second_row = random.randrange(len(rows)) if near is None else row_of[near]
+            width = wiring.widths[first]
+            if second_row != first_row and (filled[second_row] + width > limit or len(rows[first_row]) == 1):
+                continue
+            rows[first_row].pop(first_place)
+            if near is None:
+                second_place = random.randrange(len(rows[second_row]) + 1)
+            else:
+                second_place = rows[second_row].index(near) + random.randrange(2)
+            rows[second_row].insert(second_place, first)
+            change = -width
+
+            def undo():
+                rows[second_row].pop(second_place)
+                rows[first_row].insert(first_place, first)
+
+        # only the instances from the first place changed onwards move
+        if first_row == second_row:
+            starts = {first_row: min(first_place, second_place)}
+        else:
+            starts = {first_row: first_place, second_row: second_place}
+        before = []
+        for row, start in starts.items():
+            position = sum(wiring.widths[instance] for instance in rows[row][:start])
+            for instance in rows[row][start:]:
+                before.append((instance, x[instance], row_of[instance]))
+                x[instance], row_of[instance] = position, row
+                position += wiring.widths[instance]
+        moved = sorted({net for instance, place, row in before if (x[instance], row_of[instance]) != (place, row)
+                        for net in by_instance[instance]})
+        fresh = [measure(wiring.nets[net], wiring.ports[net], x, row_of, left, right) for net in moved]
+        delta = sum(fresh) - sum(lengths[net] for net in moved)
+        if first_row != second_row:
+            delta += OVERFLOW * (max(0, filled[first_row] + change - limit) - max(0, filled[first_row] - limit)
+                                 + max(0, filled[second_row] - change - limit) - max(0, filled[second_row] - limit))
+        if delta <= 0 or random.random() < math.exp(-delta / temperature):
+            for net, length in zip(moved, fresh):
+                lengths[net] = length
+            if first_row != second_row:
+                filled[first_row] += change
+                filled[second_row] -= change
+        else:
+            undo()
+            for instance, place, row in before:
+                x[instance], row_of[instance] = place, row
+    return rows
+
+
+class Placement:
+    """Rows of abutted cells; even rows upright from y = row * ROW, odd rows mirrored to share the rails.
+
+    The cells start in the netlist's order, cut into rows of balanced width
+    (with SNAKE the odd rows run from right to left). STARTS runs of MOVES
+    annealing moves each then shorten the nets, each row kept within
+    ROW_SLACK of an even share, and the run of the least cost is kept.
+    LENGTH and START_LENGTH are the half-perimeter wirelength of the rows
+    kept and of the netlist's order.
+    """
+
+    def __init__(self, kit, netlist, nets, rows, snake=False, moves=MOVES, edges=(0, 0)):
         self.kit = kit
         instances = list(netlist.instances)
-        widths = [kit.cell(instance.cell).width for instance in instances]
-        self.rows = []
-        for index, (start, end) in enumerate(balanced_rows(widths, rows)):
-            run = [Slot(kit.cell(instance.cell), instance) for instance in instances[start:end]]
-            self.rows.append(run[::-1] if snake and index % 2 else run)
+        self.wiring = wiring(kit, netlist, nets)
+        widths = self.wiring.widths
+        bounds = balanced_rows(widths, rows)
+        order = [list(range(start, end)) for start, end in bounds]
+        order = [run[::-1] if snake and index % 2 else run for index, run in enumerate(order)]
+        self.limit = max(max(widths), int(sum(widths) / len(bounds) * ROW_SLACK))
+        self.left, self.right = edges[0], self.limit + edges[1]
+        self.start_length = wirelength(self.wiring, order, self.left, self.right)
+        if moves:
+            tried = []
+            for seed in range(SEED, SEED + STARTS):
+                found = anneal(self.wiring, order, self.limit, self.left, self.right, moves, seed)
+                tried.append((wirelength(self.wiring, found, self.left, self.right, placement_cost), seed, found))
+            order = min(tried)[2]
+        self.length = wirelength(self.wiring, order, self.left, self.right)
+        self.rows = [[Slot(kit.cell(instances[number].cell), instances[number]) for number in run] for run in order]
         self.inserted = 0
         self.arrange()
 
@@ -420,7 +643,7 @@ class Pin:
     y: int = None
     direction: str = None   # "up" or "down" when the column is shared with a pin of the same cell
     partner: object = None
-    lane: int = None        # row whose band holds the whole vertical, or None for a column of its own
+    reach: tuple = None     # first and last row whose bands hold the vertical, None for a column of its own
 
     @property
     def name(self):
@@ -445,19 +668,26 @@ def pad_centres(metal, others):
     return (metal - keep_out).merged()
 
 
-def band(row, rows):
-    """Via centre heights whose verticals stay inside the band of ROW, the outer rows' bands open outwards."""
-    low = row * ROW + BAND_EDGE if row > 0 else -10 ** 9
-    high = (row + 1) * ROW - BAND_EDGE if row < rows - 1 else 10 ** 9
+def band(reach, rows):
+    """Via centre heights whose verticals stay inside the bands of the rows of REACH, the outer rows' bands
+    open outwards."""
+    first, last = reach
+    low = first * ROW + BAND_EDGE if first > 0 else -10 ** 9
+    high = (last + 1) * ROW - BAND_EDGE if last < rows - 1 else 10 ** 9
     return low, high
 
 
-def access(placement, nets, bands):
+def overlap(one, other):
+    return one is None or other is None or (one[0] <= other[1] and other[0] <= one[1])
+
+
+def access(placement, nets, reaches):
     """Every pin of the netlist with its placed Metal1 and the via centres that reach it.
 
-    A pin in the row of its net's band (BANDS) whose via fits in that band
-    keeps its vertical there, and so shares its column with pins of the
-    other rows.
+    A pin whose via fits in the bands of the rows that REACHES gives for
+    its net and row, by default its own row, keeps its vertical there, and
+    so shares its column with pins of the other rows. None in REACHES
+    leaves the pins a column of their own.
     """
     instances = placement.where()
     everything = placement.metal()
@@ -472,13 +702,12 @@ def access(placement, nets, bands):
             if pad:
                 window = kdb.Region(metal.bbox().enlarged(2000, 2000))
                 centres = pad_centres(metal, (everything & window) - metal)
-            lane = None
-            if bands.get(net.name) == row:
-                low, high = band(row, len(placement.rows))
+            reach = reaches.get((net.name, row), (row, row))
+            if reach is not None:
+                low, high = band(reach, len(placement.rows))
                 inside = centres & kdb.Region(kdb.Box(-10 ** 9, low, 10 ** 9, high))
-                if not inside.is_empty():
-                    centres, lane = inside, row
-            pins.append(Pin(name, slot.cell.name, pin, net.name, metal, centres, pad, lane=lane))
+                centres, reach = (inside, reach) if not inside.is_empty() else (centres, None)
+            pins.append(Pin(name, slot.cell.name, pin, net.name, metal, centres, pad, reach=reach))
     return pins
 
 
@@ -546,21 +775,24 @@ class Column:
         self.deadline = max((high for _, high in self.spans), default=-math.inf)
         self.release = min((low for low, _ in self.spans), default=math.inf)
         self.key = (self.release, self.name)
-        self.lane = pins[0].lane if len(pins) == 1 else None
+        self.reach = pins[0].reach if all(pin.reach == pins[0].reach for pin in pins) else None
+        self.lanes = None if self.reach is None else range(self.reach[0], self.reach[1] + 1)
 
     def begins(self, starts):
         """Where the column may go, after the columns that it must keep PITCH from."""
-        return max(starts.values()) if self.lane is None else starts[self.lane]
+        if self.lanes is None:
+            return max(starts.values())
+        return max(starts[lane] for lane in self.lanes)
 
     def moves(self, starts, x):
         """STARTS once the column is at X."""
         after = x + self.width + PITCH
-        if self.lane is None:
+        if self.lanes is None:
             return {lane: after for lane in starts}
-        return {**starts, self.lane: after}
+        return {**starts, **{lane: after for lane in self.lanes}}
 
     def clashes(self, pin):
-        return self.lane is None or pin.lane is None or pin.lane == self.lane
+        return overlap(self.reach, pin.reach)
 
     def next_x(self, start):
         start = _ceil(start)
@@ -685,7 +917,7 @@ def assign_columns(columns, pairing=False, budget=BUDGET):
             give_back(column)
         return False
 
-    lanes = {column.lane for column in columns} | {None}
+    lanes = {lane for column in columns if column.lanes is not None for lane in column.lanes} | {None}
     try:
         found = search({lane: -math.inf for lane in lanes})
     except Exhausted:
@@ -708,7 +940,6 @@ def cell_columns(pins):
             columns.append(Column([pin]))
         elif pin.name not in seen:
             seen.update((pin.name, pin.partner.name))
-            pin.lane = pin.partner.lane = None
             columns.append(Column([pin, pin.partner]))
     return columns
 
@@ -720,106 +951,216 @@ def cell_columns(pins):
 @dataclass
 class Trunk:
     net: Net
+    row: int                # row of its pins
+    reach: tuple            # rows whose bands its pins' verticals keep to, None for columns of their own
     pins: list
     low: int                # x span of the Metal3 wire
     high: int
     floor: int = -math.inf  # y range its track may take
     ceiling: int = math.inf
+    port: str = None        # "input" or "output" where the trunk reaches the block's edge
     y: int = None
 
 
+@dataclass
+class Riser:
+    net: Net
+    x: int
+    trunks: list            # of the net, one in each row it touches
+    rows: tuple = None      # first and last row whose bands hold its Metal4
+
+
 class TrackError(Exception):
-    def __init__(self, net):
+    def __init__(self, net, row):
         super().__init__(net)
-        self.net = net
+        self.net, self.row = net, row
+
+
+class RiserError(Exception):
+    pass
 
 
 def trunk_range(net, pins, rows):
-    """Track heights that NET may take: between its pins sharing a column, and inside its band if it has one."""
+    """Track heights that a trunk of NET over PINS may take: between its pins sharing a column, and inside
+    the bands of their rows."""
     floor, ceiling = _bounds(net, pins)
-    lanes = {pin.lane for pin in pins if pin.net == net and pin.lane is not None}
-    for lane in lanes:
-        low, high = band(lane, rows)
+    reaches = {pin.reach for pin in pins if pin.net == net and pin.reach is not None}
+    for reach in reaches:
+        low, high = band(reach, rows)
         floor, ceiling = max(floor, low), min(ceiling, high)
     return floor, ceiling
 
 
-def trunks(nets, pins, rows, left_edge, right_edge):
-    by_net = {}
+def by_row(pins, rows_of):
+    """PINS of each net in each row, as {(net, row): pins}."""
+    groups = {}
     for pin in pins:
-        by_net.setdefault(pin.net, []).append(pin)
-    found = []
+        groups.setdefault((pin.net, rows_of[pin.instance]), []).append(pin)
+    return groups
+
+
+def _extension(trunk, x):
     half = VIA // 2 + END
+    return max(0, trunk.low + half - x, x - trunk.high + half)
+
+
+def place_risers(risers, rows, width):
+    """Metal4 column of each riser, over the rows of cells WIDTH long: where its trunks need the least
+    extension, PITCH from the risers whose rows it shares. Nets with the most trunks go first."""
+    placed = []
+    for riser in sorted(risers, key=lambda riser: (-len(riser.trunks), riser.net.name)):
+        reaches = [trunk.reach or (0, rows - 1) for trunk in riser.trunks]
+        rows_taken = min(first for first, _ in reaches), max(last for _, last in reaches)
+        half = VIA // 2 + END
+        blocking = [other.x for other, span in placed if span[0] <= rows_taken[1] and rows_taken[0] <= span[1]]
+        candidates = {_ceil(trunk.low + half) for trunk in riser.trunks}
+        candidates |= {_floor(trunk.high - half) for trunk in riser.trunks}
+        candidates |= {x + step for x in blocking for step in (-PITCH, PITCH)}
+        fitting = [x for x in sorted(candidates) if half <= x <= width - half
+                   and all(abs(x - other) >= PITCH for other in blocking)]
+        if not fitting:
+            raise RiserError(riser.net.name)
+        riser.x = min(fitting, key=lambda x: (sum(_extension(trunk, x) for trunk in riser.trunks), x))
+        for trunk in riser.trunks:
+            trunk.low, trunk.high = min(trunk.low, riser.x - half), max(trunk.high, riser.x + half)
+        riser.rows = rows_taken
+        placed.append((riser, rows_taken))
+    return risers
+
+
+def trunks(nets, pins, rows, rows_of, reaches, width, left_edge, right_edge):
+    """A Metal3 trunk for the pins of each net in each row, and a Metal4 riser joining the trunks of a net
+    that touches more than one row. A port's trunk nearest its edge reaches the edge."""
+    half = VIA // 2 + END
+    groups = by_row(pins, rows_of)
+    found, risers = [], []
     for net in nets.values():
-        members = by_net[net.name]
-        low = min(pin.x for pin in members) - half
-        high = max(pin.x for pin in members) + half
+        own = []
+        for row in range(rows):
+            members = groups.get((net.name, row))
+            if members:
+                own.append(Trunk(net, row, reaches.get((net.name, row), (row, row)), members,
+                                 min(pin.x for pin in members) - half,
+                                 max(pin.x for pin in members) + half, *trunk_range(net.name, members, rows)))
         if net.port == "input":
-            low = left_edge
+            edge = min(own, key=lambda trunk: (trunk.low, trunk.row))
+            edge.low, edge.port = left_edge, net.port
         elif net.port == "output":
-            high = right_edge
-        if high - low < MIN_LENGTH:
-            grow = _ceil((MIN_LENGTH - (high - low)) // 2 + 1)
-            low, high = low - grow, high + grow
-        found.append(Trunk(net, members, low, high, *trunk_range(net.name, members, rows)))
-    return sorted(found, key=lambda trunk: (trunk.low, trunk.net.name))
+            edge = min(own, key=lambda trunk: (-trunk.high, trunk.row))
+            edge.high, edge.port = right_edge, net.port
+        if len(own) > 1:
+            # trunks joined by a riser keep to the bands of their reach, so
+            # that risers of rows apart keep the Metal4 space
+            for trunk in own:
+                if trunk.reach is not None:
+                    low, high = band(trunk.reach, rows)
+                    trunk.floor, trunk.ceiling = max(trunk.floor, low), min(trunk.ceiling, high)
+            risers.append(Riser(net, None, own))
+        found += own
+    place_risers(risers, rows, width)
+    for trunk in found:
+        if trunk.high - trunk.low < MIN_LENGTH:
+            grow = _ceil((MIN_LENGTH - (trunk.high - trunk.low)) // 2 + 1)
+            trunk.low, trunk.high = trunk.low - grow, trunk.high + grow
+    return sorted(found, key=lambda trunk: (trunk.low, trunk.net.name, trunk.row)), risers
 
 
-def assign_tracks(trunks, top):
-    """Left-edge assignment of Metal3 tracks, PITCH apart, over the rows first and then above or below them.
+def _shared(one, other):
+    return max(0, min(one[1], other[1]) - max(one[0], other[0]))
 
-    Each trunk takes the free track within its range that keeps its
-    verticals shortest. Returns the heights of the tracks in use; raises
-    TrackError with the net of a trunk that finds no track.
+
+def assign_tracks(trunks, top, risers=(), first=()):
+    """Metal3 tracks, PITCH apart, over the rows first and then above or below them.
+
+    Left-edge assignment first: each trunk in turn from the left, those of
+    the nets in FIRST before all others, takes the free track within its
+    range that keeps its verticals shortest. Then in PASSES over the
+    trunks, longest first, each moves to the free track where its verticals
+    and COUPLING times the runs it shares with the trunks on the tracks on
+    either side add up least, so that long trunks keep a free track beside
+    them where there is room. A riser counts as a vertical to the middle of
+    the range of each other trunk of its net. Returns the heights of the
+    tracks in use; raises TrackError with the net and row of a trunk that
+    finds no track.
     """
     tracks = {index: [] for index in range((top - 2 * WIRE) // PITCH + 1)}
+    joined = {}
+    for riser in risers:
+        for trunk in riser.trunks:
+            joined[id(trunk)] = [other for other in riser.trunks if other is not trunk]
 
     def height(index):
         return WIRE + index * PITCH
 
-    for trunk in trunks:
+    def middle(trunk):
+        if math.isfinite(trunk.floor) and math.isfinite(trunk.ceiling):
+            return (trunk.floor + trunk.ceiling) // 2
+        return trunk.row * ROW + ROW // 2
+
+    def choose(trunk, beside):
+        span = trunk.low, trunk.high
+        targets = [pin.y for pin in trunk.pins] + [middle(other) for other in joined.get(id(trunk), [])]
+
         def free(index):
             if not trunk.floor <= height(index) <= trunk.ceiling:
                 return False
-            return all(trunk.high + SPACE <= low or high + SPACE <= trunk.low for low, high in tracks.get(index, []))
+            return all(span[1] + SPACE <= low or high + SPACE <= span[0] for low, high in tracks.get(index, []))
 
         def cost(index):
-            return sum(abs(height(index) - pin.y) for pin in trunk.pins), index
+            shared = sum(_shared(span, other) for near in (index - 1, index + 1) for other in tracks.get(near, []))
+            return sum(abs(height(index) - y) for y in targets) + beside * shared, index
 
         choices = [index for index in tracks if free(index)]
         if not choices:
             choices = [index for index in (max(tracks) + 1, min(tracks) - 1) if free(index)]
         if not choices:
-            raise TrackError(trunk.net.name)
+            raise TrackError(trunk.net.name, trunk.row)
         index = min(choices, key=cost)
-        tracks.setdefault(index, []).append((trunk.low, trunk.high))
+        tracks.setdefault(index, []).append(span)
         trunk.y = height(index)
+
+    for trunk in sorted(trunks, key=lambda trunk: (trunk.net.name not in first, trunk.low, trunk.net.name, trunk.row)):
+        choose(trunk, 0)
+    for _ in range(PASSES):
+        for trunk in sorted(trunks, key=lambda trunk: (trunk.low - trunk.high, trunk.low, trunk.net.name, trunk.row)):
+            tracks[(trunk.y - WIRE) // PITCH].remove((trunk.low, trunk.high))
+            choose(trunk, COUPLING)
     return sorted(height(index) for index, used in tracks.items() if used)
 
 
-def choose_bands(nets, where, free):
-    """The row that holds most pins of each net, the lowest on a tie, for the nets not in FREE."""
-    bands = {}
-    for net in nets.values():
-        if net.name not in free:
-            rows = [where[name][0] for name, _ in net.pins]
-            bands[net.name] = max(sorted(set(rows)), key=rows.count)
-    return bands
+def place(params, kit, netlist, nets):
+    """The placement of the netlist, its ports at the ring's outer sides."""
+    reach = _nm(params.ring_margin) + _nm(params.ring_width)
+    return Placement(kit, netlist, nets, params.rows, params.snake, params.moves, (-STRAP_ZONE - reach, reach))
+
+
+def widened(reach, rows):
+    """REACH with one more row, above where there is one, else below; None where it holds all rows."""
+    first, last = reach
+    if last + 1 < rows:
+        return first, last + 1
+    if first > 0:
+        return first - 1, last
+    return None
 
 
 def route(params, kit, netlist, nets):
-    """Placement, pin columns and tracks.
+    """Placement, pin columns, tracks and risers.
 
-    Each net first keeps its trunk in the band of the row that holds most of
-    its pins, and loses the band where the band leaves no track. Where a
-    column finds no place, Placement.spread parts the cells in its way.
-    Returns the placement, the pins, the trunks and the track heights.
+    Every pin first keeps its vertical in the band of its own row. A trunk
+    that finds no track goes first in the next assignment, and then widens
+    the reach of its pins by a row at a time; a net whose trunk finds no
+    room between its pins sharing a column loses the bands of all its pins.
+    Where a column finds no place, Placement.spread parts the cells in its
+    way. Returns the placement, the pins, the trunks, the risers and the
+    track heights.
     """
-    placement = Placement(kit, netlist, params.rows, params.snake)
+    placement = place(params, kit, netlist, nets)
     rows = len(placement.rows)
-    free = set()
+    reaches, first = {}, []
     while True:
-        pins = access(placement, nets, choose_bands(nets, placement.where(), free))
+        rows_of = {name: row for name, (row, _) in placement.where().items()}
+        pins = access(placement, nets, reaches)
         by_instance = {}
         for pin in pins:
             by_instance.setdefault(pin.instance, []).append(pin)
@@ -836,15 +1177,15 @@ def route(params, kit, netlist, nets):
                 raise ParameterError(f"{params.name}: pin {pin.pin} of instance {name} ({pin.cell}) finds no "
                                      f"Metal2 column apart from the other pins of its cell") from None
 
-        squeezed = [net for net in nets if (lambda floor, ceiling: ceiling - floor < PITCH)(
-            *trunk_range(net, pins, rows))]
+        squeezed = sorted({net for (net, _), members in by_row(pins, rows_of).items()
+                           if (lambda floor, ceiling: ceiling - floor < PITCH)(*trunk_range(net, members, rows))})
         if squeezed:
-            banded = [net for net in squeezed if any(pin.lane is not None for pin in pins if pin.net == net)]
+            banded = [net for net in squeezed if any(pin.reach is not None for pin in pins if pin.net == net)]
             if not banded:
                 floor, ceiling = _bounds(squeezed[0], pins)
                 raise ParameterError(f"{params.name}: net {squeezed[0]} has pins whose shared columns leave no "
                                      f"track between {_um(floor)} and {_um(ceiling)} um")
-            free.update(banded)
+            reaches.update({(net, row): None for net in banded for row in range(rows)})
             continue
 
         try:
@@ -864,18 +1205,25 @@ def route(params, kit, netlist, nets):
 
         # a pin sharing its column with no pin of another row leaves its band
         for pin in pins:
-            if pin.lane is not None and not any(other.lane not in (None, pin.lane) and abs(other.x - pin.x) < PITCH
+            if pin.reach is not None and not any(not overlap(other.reach, pin.reach) and abs(other.x - pin.x) < PITCH
                                                 for other in pins):
-                pin.lane = None
+                pin.reach = None
 
         left_edge, right_edge = placement.edges(params)
-        routes = trunks(nets, pins, rows, left_edge, right_edge)
         try:
-            return placement, pins, routes, assign_tracks(routes, placement.height)
+            routes, risers = trunks(nets, pins, rows, rows_of, reaches, placement.width, left_edge, right_edge)
+        except RiserError as error:
+            raise ParameterError(f"{params.name}: net {error} finds no Metal4 column for its riser") from None
+        try:
+            return placement, pins, routes, risers, assign_tracks(routes, placement.height, risers, first)
         except TrackError as error:
-            if not any(pin.lane is not None for pin in pins if pin.net == error.net):
+            if error.net not in first:
+                first.append(error.net)
+                continue
+            key = error.net, error.row
+            if reaches.get(key, (error.row, error.row)) is None:
                 raise ParameterError(f"{params.name}: net {error.net} finds no Metal3 track") from None
-            free.add(error.net)
+            reaches[key] = widened(reaches.get(key, (error.row, error.row)), rows)
 
 
 # ------------------------------------------------------------------------------
@@ -894,18 +1242,32 @@ def _draw_pin(cell, pin, track, limits):
     if pin.pad:
         _box(cell, "Metal1", pin.x - half - SIDE, pin.y - half - END, pin.x + half + SIDE, pin.y + half + END)
 
-    # vertical, stretched to the minimum area away from a pin sharing its column and inside its band
+    # vertical, stretched to the minimum area inside its band, away from a pin sharing its column
     low, high = min(pin.y, track) - half - END, max(pin.y, track) + half + END
     short = _ceil(max(0, MIN_LENGTH - (high - low)))
-    if limits is not None:
-        room = limits[1] + half + END - high
-        high += min(short, room)
-        low -= short - min(short, room)
-    elif pin.direction == "down":
-        low -= short
-    else:
-        high += short
-    _box(cell, "Metal2", pin.x - WIRE // 2, low, pin.x + WIRE // 2, high)
+    bottom, top = (-math.inf, math.inf) if limits is None else (limits[0] - half - END, limits[1] + half + END)
+    up = {"down": 0, "up": short}.get(pin.direction, min(short, top - high))
+    down = short - up if pin.direction != "up" else 0
+    if high + up > top or low - down < bottom:
+        raise ParameterError(f"the Metal2 vertical of pin {pin.name} ({pin.cell}) finds no room for its minimum "
+                             f"area inside the band of its row")
+    _box(cell, "Metal2", pin.x - WIRE // 2, low - down, pin.x + WIRE // 2, high + up)
+
+
+def _draw_riser(cell, riser, rows):
+    """Via3 on each trunk of the riser's net and the Metal4 vertical between the lowest and the highest,
+    stretched to the minimum area inside the bands of its rows."""
+    half = VIA // 2
+    heights = [trunk.y for trunk in riser.trunks]
+    for y in heights:
+        _box(cell, "Via3", riser.x - half, y - half, riser.x + half, y + half)
+    low, high = min(heights) - half - END, max(heights) + half + END
+    short = _ceil(max(0, MIN_LENGTH - (high - low)))
+    bottom, top = band(riser.rows, rows)
+    up = min(short, top + half + END - high)
+    if low - (short - up) < bottom - half - END:
+        raise ParameterError(f"the riser of net {riser.net.name} finds no room for its minimum area")
+    _box(cell, "Metal4", riser.x - WIRE // 2, low - (short - up), riser.x + WIRE // 2, high + up)
 
 
 def _draw_power(cell, placement, ring_left, ring_right):
@@ -931,7 +1293,7 @@ def generate(params):
     params.check()
     kit = Kit(params.kit)
     netlist, nets = read_netlist(params, kit)
-    placement, pins, routes, heights = route(params, kit, netlist, nets)
+    placement, pins, routes, risers, heights = route(params, kit, netlist, nets)
     rows = len(placement.rows)
 
     # frame: strap zone left of the rows, ring around all
@@ -945,8 +1307,10 @@ def generate(params):
         cell.add(gdstk.Reference(slot.cell.drawing, origin, x_reflection=bool(row % 2)))
     for trunk in routes:
         for pin in trunk.pins:
-            _draw_pin(cell, pin, trunk.y, band(pin.lane, rows) if pin.lane is not None else None)
+            _draw_pin(cell, pin, trunk.y, band(pin.reach, rows) if pin.reach is not None else None)
         _box(cell, "Metal3", trunk.low, trunk.y - WIRE // 2, trunk.high, trunk.y + WIRE // 2)
+    for riser in risers:
+        _draw_riser(cell, riser, rows)
 
     # ring around the rows, the strap and the tracks
     cells_box = cell.bounding_box()
@@ -959,8 +1323,8 @@ def generate(params):
 
     # ports on Metal3 at the ring's outer edge
     for trunk in routes:
-        if trunk.net.port:
-            edge = trunk.low if trunk.net.port == "input" else trunk.high - ring_width
+        if trunk.port:
+            edge = trunk.low if trunk.port == "input" else trunk.high - ring_width
             routing.pin(cell, "Metal3", trunk.net.name, _um(edge), _um(trunk.y - WIRE // 2),
                         _um(edge + ring_width), _um(trunk.y + WIRE // 2))
 
@@ -978,6 +1342,8 @@ def generate(params):
         "fills": placement.fill_count,
         "spreads": placement.inserted,
         "tracks": len(heights),
+        "risers": len(risers),
+        "wirelength_um": {"netlist_order": _um(placement.start_length), "placed": _um(placement.length)},
         "placement": [[slot.instance.name, slot.cell.name, _um(slot.x), row]
                       for row, slot in placement.slots() if slot.instance is not None],
         "rings": [guard_ring.expected(ring, _um(inner_left), _um(inner_bottom))],
