@@ -49,7 +49,7 @@ no share is cut short.
 Each integration phase is a NAND (sg13g2_nand2_2) of its beginning and its
 end. The beginning is its value in the next slot gated by make, and the end
 its value in the current slot gated by hold or kept by the next value where
-the phase goes on across an edge (sg13g2_a21oi_1). The shares are make gated
+the phase goes on across an edge (sg13g2_a21oi_2). The shares are make gated
 by a select of the next slot (sg13g2_nand2_2), and the resets are hold gated
 by the current slot (sg13g2_a21oi_2). The resets are also on whenever run is
 low, and a reset that is on when an assertion is taken stays on across the
@@ -185,8 +185,7 @@ own, so the fingers are the device instances the block adds.
 ===============  =========  ===========  =======
 Cell             Instances  Transistors  Fingers
 ===============  =========  ===========  =======
-sg13g2_a21oi_1   3          18           18
-sg13g2_a21oi_2   3          18           36
+sg13g2_a21oi_2   6          36           72
 sg13g2_and2_1    4          24           24
 sg13g2_and3_1    2          16           16
 sg13g2_buf_1     2          8            8
@@ -204,7 +203,7 @@ sg13g2_nor2b_1   7          42           42
 sg13g2_or2_1     1          6            6
 sg13g2_tiehi     1          4            4
 sg13g2_xnor2_1   1          10           10
-Total            73         406          490
+Total            73         406          508
 ===============  =========  ===========  =======
 
 The figures come from ``make clock-count``, which runs
@@ -338,18 +337,18 @@ the length that the router draws for each net, raised to the power 1.5 so
 that long nets are shortened first. Eight runs of 20000 moves each, with
 the fixed seeds 1 to 8 and a temperature falling from 20 to 0.05 um, take
 about 2 s, and the run of the least cost is kept. The half-perimeter
-wirelength, with the ports at the ring's outer sides, falls from 1111.3 um
-in the netlist's order to 743.4 um. The figures of the layout, written by ``make cells`` to
+wirelength, with the ports at the ring's outer sides, falls from 1342.0 um
+in the netlist's order to 896.2 um. The figures of the layout, written by ``make cells`` to
 build/facts/clock_generator.json, are given in the following table.
 
 =====================  =====================================================
 Item                   Value
 =====================  =====================================================
 Rows                   8, each 24.00 um (50 sites) long
-Cells                  63 netlist cells and 4 fill cells
-Metal3 tracks          55, holding 129 trunks
-Metal4 risers          35
-Area                   1044.3 um2, 30.06 by 34.74 um
+Cells                  73 netlist cells and 4 fill cells
+Metal3 tracks          58
+Metal4 risers          38
+Area                   1144.3 um2, 32.94 by 34.74 um
 Ring                   ptap, 1 um wide, on vss, around the whole block
 =====================  =====================================================
 
@@ -374,8 +373,8 @@ Layer      Use
 =========  ================================================================
 Metal1     cell pins and rails, vss rails out to the ring, vddd rail end
 Metal2     one vertical for each of the 185 pins, vddd strap at the left
-Metal3     129 horizontal trunks on 55 tracks, one for each net and row
-Metal4     35 vertical risers, each joining the trunks of one net
+Metal3     horizontal trunks on 58 tracks, one for each net and row
+Metal4     38 vertical risers, each joining the trunks of one net
 =========  ================================================================
 
 The ports are given in the following table. Each leaves the block on its
@@ -399,15 +398,16 @@ runs the following command, from the project root.
 
 Its result for the clock generator is given in the following table. The
 extracted netlist, build/signoff/sampler/netlists/clock_generator.spice,
-holds 436 devices, one for each finger of the 382 transistors.
+holds 508 devices for the 406 transistors, because the extraction writes
+every finger as a device of its own.
 
 =====  ======  ===============================================================
 Check  Result  Note
 =====  ======  ===============================================================
 drc    pass    no violation of the kit's KLayout deck, its extra rules
                included
-lvs    pass    382 devices and 24 ports match
-pex    pass    261.1 fF of wiring capacitance, no resistance extracted
+lvs    pass    406 devices and 24 ports match
+pex    pass    311.7 fF of wiring capacitance, no resistance extracted
 =====  ======  ===============================================================
 
 ``make clock-wiring`` runs ``python -m havsampler.measure.net_capacitance``
@@ -415,31 +415,31 @@ on the extracted netlist. It sums for each net of the netlist the C
 elements that touch it, both terminals of a C element counting for their
 nets, and lists the nets from the largest. It fails on a missing file, a C
 line it cannot read and a net of the netlist that no C element touches. The
-fifteen largest nets are given in the following table, beside their values
-in the earlier layout of two rows in the netlist's order (121.74 by
-17.99 um), extracted and measured the same way. No other net passes 5.2 fF.
+fifteen largest nets are given in the following table. An earlier netlist of 63 cells
+placed in two rows in the netlist's order (121.74 by 17.99 um) gave 816 fF
+in all, with most signal nets between 40 and 52 fF, and its integration
+phases opened after the next ones had closed at tt.
 
-==========  =============  =============
-Net         Eight rows     Two rows
-            placed (fF)    in order (fF)
-==========  =============  =============
-next_run    16.59          51.97
-hold        15.72          44.01
-make        15.60          42.84
-next0       11.04          44.95
-run         10.77          38.84
-slot0       10.39          37.08
-slot1       10.35          29.17
-clk         7.73           37.76
-int1_now    7.19           48.45
-next1       7.04           41.36
-int1_next   6.94           48.97
-intov_b     5.86           45.37
-int1_b      5.62           47.01
-odd3_b      5.20           20.61
-intov_next  5.19           50.68
-All C       261.14         816.21
-==========  =============  =============
+==========  ============
+Net         Wiring (fF)
+==========  ============
+next_run    19.97
+hold        16.75
+make        15.44
+run         15.33
+slot0       12.47
+next0       12.08
+slot1       8.32
+next1       8.05
+odd3_b      7.31
+share1_b    7.15
+reset12_b   7.07
+int1_now    6.81
+int2        6.41
+held12      6.22
+tie         5.74
+All C       311.74
+==========  ============
 
 tests/test_clock_layout.py builds the layout of the netlist, of a four-cell
 netlist in one row and in three rows, and checks that every pin lies on

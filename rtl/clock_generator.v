@@ -78,13 +78,13 @@ module clock_generator (
     sg13g2_and2_1   u_int2_kept  (.X(int2_kept), .A(int2_next), .B(int2_now));
     sg13g2_and2_1   u_intov_kept (.X(intov_kept), .A(intov_next), .B(intov_now));
     sg13g2_nand2_2  u_int1_begin (.Y(int1_begin), .A(int1_next), .B(make));
-    sg13g2_a21oi_1  u_int1_end   (.Y(int1_end), .A1(int1_now), .A2(hold), .B1(int1_kept));
+    sg13g2_a21oi_2  u_int1_end   (.Y(int1_end), .A1(int1_now), .A2(hold), .B1(int1_kept));
     sg13g2_nand2_2  u_int1_p     (.Y(int1), .A(int1_begin), .B(int1_end));
     sg13g2_nand2_2  u_int2_begin (.Y(int2_begin), .A(int2_next), .B(make));
-    sg13g2_a21oi_1  u_int2_end   (.Y(int2_end), .A1(int2_now), .A2(hold), .B1(int2_kept));
+    sg13g2_a21oi_2  u_int2_end   (.Y(int2_end), .A1(int2_now), .A2(hold), .B1(int2_kept));
     sg13g2_nand2_2  u_int2_p     (.Y(int2), .A(int2_begin), .B(int2_end));
     sg13g2_nand2_2  u_intov_begin (.Y(intov_begin), .A(intov_next), .B(make));
-    sg13g2_a21oi_1  u_intov_end   (.Y(intov_end), .A1(intov_now), .A2(hold), .B1(intov_kept));
+    sg13g2_a21oi_2  u_intov_end   (.Y(intov_end), .A1(intov_now), .A2(hold), .B1(intov_kept));
     sg13g2_nand2_2  u_intov_p     (.Y(intov), .A(intov_begin), .B(intov_end));
 
     // shares in make of the odd slots

@@ -47,6 +47,35 @@ def test_first_window_shortened_by_the_release(late, fails):
     assert any("first intov window" in problem for problem in problems) == fails, problems
 
 
+@pytest.mark.parametrize("early, fails", [(90e-12, False), (110e-12, True)])
+def test_first_intov_window_longer_than_a_slot(early, fails):
+    spans = clockwaves.protocol_spans(TIMES)
+    first = next(index for index, span in enumerate(spans["S3"]) if span[0] > TIMES["release"])
+    begin, end = spans["S3"][first]
+    spans["S3"][first] = (begin - early, end)
+    problems = judged(spans)["problems"]
+    assert any("more than 100 ps longer" in problem for problem in problems) == fails, problems
+
+
+@pytest.mark.parametrize("late, fails", [(130e-12, False), (150e-12, True)])
+def test_first_cs1_window_cut_short(late, fails):
+    # reset1 releasing Cs1 late shortens the first Cs1 window; it starts one
+    # 40 ps gap longer than a settled one, so 140 ps late is the limit
+    spans = clockwaves.protocol_spans(TIMES)
+    begin, end = spans["S7"][0]
+    spans["S7"][0] = (begin, end + late)
+    problems = judged(spans)["problems"]
+    assert any("first cs1 window" in problem for problem in problems) == fails, problems
+
+
+def test_longer_first_cs1_window_passes():
+    # the first window of Cs1 begins as S7 opens with S1 already closed
+    spans = clockwaves.protocol_spans(TIMES)
+    begin, end = spans["S7"][0]
+    spans["S7"][0] = (begin, end - 150e-12)
+    assert not any("cs1" in problem for problem in judged(spans)["problems"])
+
+
 @pytest.mark.parametrize("cut, fails", [(90e-12, False), (110e-12, True)])
 def test_share_cut_short(cut, fails):
     spans = clockwaves.protocol_spans(TIMES)

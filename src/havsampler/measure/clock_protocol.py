@@ -169,9 +169,16 @@ def judge(result):
     window = result["release"]
     for name in ("intov", "cs1"):
         first, settled = window[f"{name}_first"], window[f"{name}_settled"]
-        if abs(first - settled) > LIMIT:
+        if first < settled - LIMIT:
             problems.append(f"the first {name} window lasts {first * 1e12:.0f} ps against {settled * 1e12:.0f} ps "
-                            f"settled, more than {LIMIT * 1e12:g} ps apart")
+                            f"settled, cut short by more than {LIMIT * 1e12:g} ps")
+    # Cs1 leaves the reset state with S1 already closed, so its first window
+    # starts as S7 opens and may be longer than a settled one by about a gap;
+    # intov closes in slot 0 like in every frame and must last a whole slot
+    first, settled = window["intov_first"], window["intov_settled"]
+    if first > settled + LIMIT:
+        problems.append(f"the first intov window lasts {first * 1e12:.0f} ps against {settled * 1e12:.0f} ps "
+                        f"settled, more than {LIMIT * 1e12:g} ps longer")
     share = result["shares"]
     for switch, start, length in share["short"]:
         problems.append(f"{switch} conducts for {length * 1e12:.0f} ps from {start * 1e9:.3f} ns, cut short "
