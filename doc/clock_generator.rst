@@ -484,3 +484,142 @@ and strobe_margin_ps, and signoff holds them with the rows clock_gap_min
 The 10 ps print step was compared with a 2 ps one on the schematic cells at
 the three corners. The figures differed by at most 0.2 ps for the gaps and
 0.7 ps for the strobe margin, and the run took 25 s instead of 90 s at tt.
+
+The gaps on signoff's extraction of every cell of the testbench are given in
+the following table, in ps, as the least value of each pair over the two
+frames. They come from ``signoff run signoff/sampler.toml`` (bench clock) and
+are repeated by ``make clock-gaps``, which runs the same testbench on the same
+netlists.
+
+====  ========  =========  ======  ======  ======
+Edge  Opens     Closes     tt      ss      ff
+====  ========  =========  ======  ======  ======
+rise  int1      int2       65.5    80.6    45.9
+rise  int2      int1       52.9    64.2    35.9
+rise  intov     share1     92.0    109.3   70.1
+rise  intov     share12    80.4    94.3    60.8
+rise  intov     share2     82.2    96.8    62.1
+rise  reset1    int1       67.1    83.0    47.0
+rise  reset12   intov      22.2    26.3    11.5
+rise  reset2    int2       83.6    103.6   59.0
+fall  share1    reset1     22.4    20.2    13.3
+fall  share1    reset12    48.8    54.2    35.3
+fall  share12   reset1     37.2    39.7    24.8
+fall  share12   reset12    58.7    67.1    42.7
+fall  share12   reset2     37.7    40.3    25.1
+fall  share2    reset12    55.8    63.0    40.4
+fall  share2    reset2     34.7    36.1    22.8
+====  ========  =========  ======  ======  ======
+
+The figures of the rows are given in the following table. No pair conducts
+together at any corner. The largest gap passes 100 ps at ss, 125 °C, where
+intov opens 109.3 ps before share1 closes and reset2 103.6 ps before int2
+closes, so clock_gap_max is not met at ss and stands in signoff/pending with
+its figure.
+
+===========================  ======  ======  ======  =========
+Figure                       tt      ss      ff      Limit
+===========================  ======  ======  ======  =========
+clock.gap_min_ps             22.16   20.23   11.54   above 0
+clock.gap_max_ps             91.97   109.35  70.10   at most 100
+clock.strobe_margin_ps       263.83  334.42  211.52  above 0
+===========================  ======  ======  ======  =========
+
+The gaps move with the wiring of the layout. On the same netlist, a placement
+that left 40 to 52 fF on most nets gave overlaps of int1 and int2 and a
+largest gap of 255 ps at ss, and small changes of the gates move the
+placement and the gaps by 20 to 40 ps. The gaps at the switch gates of the
+extracted top, with its phase lines, are not measured yet.
+
+
+10  Reset protocol at transistor level
+--------------------------------------
+
+``make clock-protocol`` runs the testbench of section 9 eight times at tt on
+signoff's extraction, one thread a run, with rst_n released at
+(2k + 1) × 125 ps after a rising edge of clk (k = 0 to 7) and asserted at
+the same offset into slot 3 of the second frame, which holds share1 and its
+strobe in the high half and reset1 in the low half. The command is
+``python -m havsampler.measure.clock_protocol``, and its checks are given in
+the following table.
+
+===========================  ================================================
+Check                        Fails when
+===========================  ================================================
+slot 0                       intov does not first close in the high half
+                             after the planned rising edge
+first window of intov        it is more than 100 ps shorter or longer than
+                             the settled one of the later frames
+first window of Cs1          it is more than 100 ps shorter than a settled
+                             one (from the opening of S7 to the opening of
+                             S1, against S1 closing to S1 opening)
+shares                       a share switch conducts more than 100 ps less
+                             than the median share of the run
+strobe                       strobe falls with no share under it, on a share
+                             cut short, after a share starts to open, or
+                             first on share2
+reset state                  at the end of the run any switch but S1, S7, S8
+                             and S9 conducts, or one of them does not
+===========================  ================================================
+
+rst_n is sampled at the rise of hold, about 0.2 ns after the fall of clk at
+tt, so a release up to 0.125 ns after a fall is still taken at it. The plan
+of each run takes that sampling point, and a run whose slot 0 begins
+elsewhere fails. The first window of Cs1 begins as S7 opens, because S1 is
+already closed in the reset state, so it may be longer than a settled one by
+about the gap from S7 to S1. The results are given in the following table.
+
+=======  =======  ======  ===============  ===============  ======  ======  ======
+Offset   Release  Slot 0  intov first /    Cs1 first /      Shares  Marked  Margin
+(ps)     (ns)     (ns)    settled (ps)     settled (ps)                     (ps)
+=======  =======  ======  ===============  ===============  ======  ======  ======
+125      4.625    7.098   1919 / 1923      4013 / 3937      8       3       264
+375      4.875    7.098   1919 / 1923      4013 / 3937      8       3       264
+625      5.125    7.098   1919 / 1923      4013 / 3937      8       3       264
+875      5.375    7.098   1919 / 1923      4013 / 3937      8       3       264
+1125     5.625    7.098   1919 / 1923      4013 / 3937      8       3       264
+1375     5.875    9.098   1919 / 1921      4013 / 3937      8       3       264
+1625     6.125    9.098   1919 / 1921      4013 / 3937      8       3       264
+1875     6.375    9.098   1919 / 1921      4013 / 3937      8       3       264
+=======  =======  ======  ===============  ===============  ======  ======  ======
+
+Every run passes. The first window of slot 0 lasts a whole slot within 4 ps
+of the settled one, no share is cut short by an assertion at any of the
+eight offsets, strobe marks only whole shares (the first being share1) and
+the outputs end in the reset state. The first output is not simulated,
+because the gm-stage and the capacitors are not in this testbench, so the
+rule that it lies within 3 % of its settled value is not checked yet.
+tests/test_clock_protocol.py checks the command on drawn waveforms, with
+cases just inside and just past each 100 ps limit.
+
+
+11  Simulation cost
+-------------------
+
+``make cost`` (``python -m havsampler.measure.cost``) times one 100 ns
+transient of benches/standin.cir, a stand-in of the block with the clock
+generator, its 18 drivers, the ten switch pairs and the capacitor array
+from signoff's extraction and the gm-stage schematic of ``make gm-stage``,
+at tt on one thread, at a 10 ps and a 50 ps print step. It counts the
+device instances of the netlists it simulates and projects the run inventory
+of the architecture's budget (9.45 simulated µs in 54 runs) to CI minutes on
+2 cores at 1.85 times the throughput of one, plus 6 minutes of build and
+checks. The figures are given in the following table.
+
+==========================  ========  ========  ========
+Figure                      10 ps     50 ps     Budget
+==========================  ========  ========  ========
+Device instances            873       873       500
+Seconds per simulated µs    1566      669       500
+CPU minutes of the runs     247       105
+CI minutes on 2 cores       139       63        45
+==========================  ========  ========  ========
+
+The instances are 508 in the clock generator, 156 in the switch pairs, 92 in
+the drivers, 69 in the gm-stage and 48 in the capacitor array. The clock
+generator alone is over the whole budget, because its 73 kit cells hold 406
+transistors and 508 fingers. Both the instance budget and the rate budget
+are missed, and each stands in signoff/pending. The times come from a run
+with the machine otherwise idle. The same command run beside the signoff run
+and the protocol runs gave 1707 and 618 s/µs, so the times vary by about
+10 % from run to run.

@@ -58,9 +58,13 @@ The nine findings of the plan review are listed in the following table.
        generator is kept lean and extraction stays at ``c``.
      - A timed run of a stand-in of the block, repeated on the first
        extracted block.
-     - Not built yet. The stand-in (clock generator netlist, 20 transmission
-       gates and the gm-stage) needs the clock generator, and the stand-in
-       rate run does not exist.
+     - Covered by ``make cost`` (in CI), which times 100 ns of a stand-in
+       (extracted clock generator, 18 drivers, ten switch pairs and
+       capacitor array, gm-stage schematic) on one thread at tt. It runs at
+       about 1570 s/µs at a 10 ps print step and 670 s/µs at 50 ps
+       (doc/clock_generator.rst, section 11), over the 500 s/µs budget, and
+       the miss is listed as ``miss:budget:simulation_rate``. The first
+       extracted block does not exist yet.
    * - R3
      - A reset of half a slot leaves a residue that no budget holds.
      - A 515 Ω transmission gate on 1.2 pF keeps r = 0.27 after 0.8 ns of
@@ -137,8 +141,12 @@ The nine findings of the plan review are listed in the following table.
        test and the clock bench row.
      - Partly built. Both phase faults are ``[[fault]]`` entries that the
        Icarus phase-order test catches (``make phase-order``,
-       doc/clock_generator.rst). The dead-path figure and the clock bench
-       do not exist yet.
+       doc/clock_generator.rst). The clock bench of signoff (bench clock)
+       measures every gap at the switch gates of the extracted clock
+       generator, drivers and switch pairs at tt, ss and ff: the least gap
+       is 11.5 ps (ff) and the largest 109.4 ps (ss), over the 100 ps of
+       clock_gap_max, which stands in signoff/pending. The dead-path figure
+       does not exist yet.
    * - R7
      - In the reset state the gm-stage integrates and rails.
      - With rst_n low the counter rests in slot 0 and int1 and intov stay
@@ -225,7 +233,10 @@ in the following table.
        against 160 ps (doc/switch_sizing.rst, section 5). The phase-order
        test (``make phase-order``, in CI) checks at every falling edge that
        strobe falls before the shares open, in the gate order of a zero-delay
-       run. The strobe_margin row at the switch gates is not built yet.
+       run. The clock bench of signoff holds the strobe margin at the switch
+       gates of the extracted clock generator and drivers above 0 ps
+       (clock_strobe_margin, 211.5 ps at ff, 263.8 ps at tt, 334.4 ps at ss).
+       The row on the extracted top is not built yet.
    * - R11
      - The dead-path test flags a correct path.
      - Against the ideal closed form a correct path sits 2.4 dB low at tt and
@@ -269,13 +280,15 @@ in the following table.
        non-overlap stage, so no share is cut short. Assertions and releases
        at eight offsets are tested in Icarus and at transistor level.
      - The phase-order test and the transistor-level reset run.
-     - Partly built. The clock generator samples rst_n at the falling edge
-       of clk and releases it through two stages. The phase-order test
-       (``make phase-order``, in CI, at 45, 50 and 55 % duty) asserts rst_n
-       at eight offsets in each slot of the frame and releases it at eight
-       offsets over one period, and finds no share cut short and no strobe on
-       a cut-short share (doc/clock_generator.rst). The transistor-level reset
-       run is not built yet.
+     - Covered. The clock generator samples rst_n at the rise of hold after
+       a falling edge of clk and releases it through two stages. The
+       phase-order test (``make phase-order``, in CI, at 45, 50 and 55 %
+       duty) asserts rst_n at eight offsets in each slot of the frame and
+       releases it at eight offsets over one period. ``make clock-protocol``
+       (in CI) releases and asserts rst_n at eight offsets on the extracted
+       clock generator, drivers and switch pairs at tt, and finds no share cut
+       short and no strobe on a cut-short share (doc/clock_generator.rst,
+       section 10).
    * - R15
      - The measured simulation cost breaks the CI budget.
      - A stand-in of the block ran at 530 s per simulated µs, and at
@@ -294,8 +307,11 @@ in the following table.
        single-finger transistors in 51 kit cells (``make clock-count``), so
        these parts alone reach 548 instances, over the 500 of the budget
        before the gm-stage and the capacitor array are counted. The miss is
-       listed as ``miss:budget:device_instances``. The extracted top and its
-       rate run do not exist yet.
+       listed as ``miss:budget:device_instances``. The clock generator now
+       holds 406 transistors in 73 kit cells and extracts as 508 devices,
+       and a stand-in of the block holds 873 (``make cost``). Its rate is
+       listed as ``miss:budget:simulation_rate``. The extracted top does not
+       exist yet.
 
 
 3  Cases of the second review
@@ -339,8 +355,12 @@ table.
      - The sampling switch of the benches is driven by the block's own
        strobe output with a stated load. The clock bench adds a figure that
        requires strobe to fall before reset starts at every corner.
-     - Not built yet. Kept as ``miss:review:strobe_timing``, with the rule in
-       ``unbuilt:bench:tone_sweep`` and ``unbuilt:check:clock_gaps``.
+     - Partly built. The clock bench of signoff (bench clock, rows
+       clock_strobe_margin, clock_gap_min and clock_gap_max) holds strobe
+       falling before any share switch starts to open and every reset closing
+       after the shares have opened, on the extracted clock generator with its
+       drivers and switch pairs at three corners. No output bench samples from
+       strobe yet, so the case is kept as ``miss:review:strobe_timing``.
    * - 3
      - The gaps are measured on a clock generator without its switch loads.
        An unloaded gap of 30 ps meets a complement of int1 that is 50 ps late
@@ -350,7 +370,11 @@ table.
      - Break-before-make gaps are measured at the switch gates in the
        extracted top, on true and complement phases, from a top-level run
        that is made anyway.
-     - Not built yet. Kept as ``miss:review:loaded_gaps``, with the rule in
+     - Partly built. The clock bench measures the gaps at the switch gates,
+       true and complement, with the drivers and switch pairs each phase
+       carries, on the extracted cells at three corners. The gaps at the
+       switch gates of the extracted top are not measured yet, so the case is
+       kept as ``miss:review:loaded_gaps``, with the rule in
        ``unbuilt:check:clock_gaps``.
    * - 4
      - model_agreement can be met by giving the model the circuit's defects.
@@ -374,11 +398,14 @@ table.
      - The release of rst_n is synchronised to clk inside the clock
        generator, so the first slot is a full window. Releases spread over
        one clk period are tested at transistor level.
-     - Partly built. The clock generator synchronises the release, and the
-       Icarus phase-order test releases rst_n at eight offsets over one clk
-       period (``make phase-order``). The transistor-level run is not built,
-       so the case is kept as ``miss:review:reset_release``, with the rule in
-       ``unbuilt:block:clock_generator``.
+     - Covered at the switch gates. The clock generator synchronises the
+       release, the Icarus phase-order test releases rst_n at eight offsets
+       over one clk period (``make phase-order``), and ``make clock-protocol``
+       does the same on the extracted clock generator with its drivers and
+       switch pairs at tt. The first intov window lasts 1919 ps against 1923
+       ps settled at every offset (doc/clock_generator.rst, section 10). The
+       first output against its settled value needs the gm-stage and the
+       array, which the run does not hold yet.
 
 
 4  Keeping the tables

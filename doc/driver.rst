@@ -9,7 +9,8 @@ Switch drivers
 Every on line (the NMOS gates of a switch pair) and every off line (the PMOS
 gates) is driven by an inverter driver of the project's own. The clock
 generator gives each phase and its complement at logic level from kit cells
-on vddd, and an sg13g2_inv_1 of the clock generator feeds each driver. A
+on vddd, and a kit cell of the clock generator (an inverter, a NAND or an
+AOI gate, doc/clock_generator.rst) feeds each driver. A
 driver is two inverter stages in one cell, drawn with a few wide fingers,
 because signoff's extraction writes every finger as a device of its own and
 the extracted sampler may hold at most 500 device instances. The layout and
