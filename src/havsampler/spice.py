@@ -14,6 +14,29 @@ from pathlib import Path
 from . import pdk
 
 NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
+VALUE = re.compile(r"^((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([a-zA-Z]?)$")
+SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def value(text, error=RuntimeError, suffixes="afpnum", what="value"):
+    """A SPICE value that is not negative: a plain number or one with a scale letter out of SUFFIXES."""
+    match = VALUE.match(str(text).strip())
+    if not match or match.group(2).lower() not in ("", *suffixes):
+        raise error(f"cannot read the {what} {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+def lines(text, error=RuntimeError, where="netlist"):
+    """(line number, line) of a SPICE text with continuation lines joined to the line they continue."""
+    joined = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        if raw.startswith("+"):
+            if not joined:
+                raise error(f"{where}:{number}: a continuation line opens the file")
+            joined[-1][1] += " " + raw[1:]
+        else:
+            joined.append([number, raw])
+    return [tuple(entry) for entry in joined]
 
 
 def parse(text, names, error=RuntimeError, trailing=False):

@@ -126,19 +126,24 @@ def _cross(times, values, index, level):
     return times[index - 1] + fraction * (times[index] - times[index - 1])
 
 
+def conducts(waves, switch, index):
+    """Whether a switch conducts at sample INDEX: its on line above LOW or its off line below HIGH."""
+    _, on_name, off_name = SWITCHES[switch]
+    return waves[on_name][index] > LOW or waves[off_name][index] < HIGH
+
+
 def conduction_events(waves, switch):
     """(time, closes) of every change of a switch between off and conducting.
 
-    A switch conducts while its on line is above LOW or its off line below
-    HIGH. It starts where its first gate enters that range and stops where its
-    last gate leaves it.
+    A switch starts to conduct where its first gate enters the conducting
+    range and stops where its last gate leaves it.
     """
     _, on_name, off_name = SWITCHES[switch]
     times, on, off = waves["time"], waves[on_name], waves[off_name]
     events = []
-    state = on[0] > LOW or off[0] < HIGH
+    state = conducts(waves, switch, 0)
     for index in range(1, len(times)):
-        now = on[index] > LOW or off[index] < HIGH
+        now = conducts(waves, switch, index)
         if now == state:
             continue
         moved = []
@@ -149,6 +154,20 @@ def conduction_events(waves, switch):
         events.append((min(moved) if now else max(moved), now))
         state = now
     return events
+
+
+def spans(waves, switch):
+    """(start, end) of every conduction of a switch; end is None where it still conducts as the run ends."""
+    found, begin = [], waves["time"][0] if conducts(waves, switch, 0) else None
+    for time, closes in conduction_events(waves, switch):
+        if closes:
+            begin = time
+        else:
+            found.append((begin, time))
+            begin = None
+    if begin is not None:
+        found.append((begin, None))
+    return found
 
 
 def leaves_on(waves, switch):
@@ -204,22 +223,10 @@ def gaps(waves, vdd, start):
 
 def overlaps(waves, start):
     """(pair, seconds) of the longest time each forbidden pair conducts together after START."""
-    intervals = {}
     stop = waves["time"][-1]
-    for switch in SWITCHES:
-        _, on_name, off_name = SWITCHES[switch]
-        conducting = waves[on_name][0] > LOW or waves[off_name][0] < HIGH
-        begin = waves["time"][0] if conducting else None
-        spans = []
-        for time, closes in conduction_events(waves, switch):
-            if closes:
-                begin = time
-            else:
-                spans.append((begin, time))
-                begin = None
-        if begin is not None:
-            spans.append((begin, stop))
-        intervals[switch] = [(max(a, start), b) for a, b in spans if b > start]
+    intervals = {switch: [(max(begin, start), stop if end is None else end) for begin, end in spans(waves, switch)
+                          if end is None or end > start]
+                 for switch in SWITCHES}
     found = []
     for first, second in FORBIDDEN:
         longest = 0.0

@@ -59,32 +59,14 @@ def plan(index):
 # Checks on one run
 # ------------------------------------------------------------------------------
 
-def intervals(waves, switch):
-    """(start, end) of every conduction of a switch; None for a side outside the run."""
-    spans, begin = [], None
-    _, on_name, off_name = clock_gaps.SWITCHES[switch]
-    if waves[on_name][0] > clock_gaps.LOW or waves[off_name][0] < clock_gaps.HIGH:
-        begin = waves["time"][0]
-    for time, closes in clock_gaps.conduction_events(waves, switch):
-        if closes:
-            begin = time
-        else:
-            spans.append((begin, time))
-            begin = None
-    if begin is not None:
-        spans.append((begin, None))
-    return spans
-
-
-def _whole(spans, after, before=None):
-    return [(start, end) for start, end in spans
-            if start is not None and end is not None and start > after and (before is None or end < before)]
+def _whole(spans, after):
+    return [(start, end) for start, end in spans if start is not None and end is not None and start > after]
 
 
 def release_window(waves, times):
     """First windows after the release against the settled ones; fails when slot 0 starts off plan."""
     release, slot0 = times["release"], times["slot0"]
-    intov = _whole(intervals(waves, "S3"), release)
+    intov = _whole(clock_gaps.spans(waves, "S3"), release)
     if len(intov) < 3:
         raise ProtocolError(f"intov conducts {len(intov)} whole times after the release, at least 3 expected")
     first_start, first_end = intov[0]
@@ -94,11 +76,11 @@ def release_window(waves, times):
     settled = statistics.median(end - start for start, end in intov[1:])
 
     # Cs1 is held by reset1 until slot 0, so its first window opens with S7
-    opened = [end for start, end in intervals(waves, "S7") if end is not None and end > release]
-    int1 = _whole(intervals(waves, "S1"), release)
+    opened = [end for start, end in clock_gaps.spans(waves, "S7") if end is not None and end > release]
+    int1 = _whole(clock_gaps.spans(waves, "S1"), release)
     if not opened or not int1:
         raise ProtocolError("reset1 never opens or int1 never conducts a whole window after the release")
-    int1_end = [end for start, end in intervals(waves, "S1") if end is not None and end > opened[0]]
+    int1_end = [end for start, end in clock_gaps.spans(waves, "S1") if end is not None and end > opened[0]]
     if not int1_end:
         raise ProtocolError("int1 never opens after reset1 has released Cs1")
     first_cs1 = int1_end[0] - opened[0]
@@ -115,7 +97,7 @@ def shares(waves, times, vdd):
     release = times["release"]
     found = {}
     for switch in clock_gaps.SHARES:
-        spans = [(start, end) for start, end in intervals(waves, switch) if start is not None and start > release]
+        spans = [(start, end) for start, end in clock_gaps.spans(waves, switch) if start is not None and start > release]
         if any(end is None for _, end in spans):
             raise ProtocolError(f"{switch} still conducts at the end of the run")
         found[switch] = spans
@@ -153,11 +135,7 @@ def shares(waves, times, vdd):
 
 def reset_state(waves):
     """Switches conducting at the end of the run, which must be the reset state's."""
-    conducting = set()
-    for switch, (_, on_name, off_name) in clock_gaps.SWITCHES.items():
-        if waves[on_name][-1] > clock_gaps.LOW or waves[off_name][-1] < clock_gaps.HIGH:
-            conducting.add(switch)
-    return conducting
+    return {switch for switch in clock_gaps.SWITCHES if clock_gaps.conducts(waves, switch, -1)}
 
 
 RESET_STATE = {"S1", "S7", "S8", "S9"}

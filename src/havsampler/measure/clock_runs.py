@@ -49,10 +49,7 @@ CORNERS = {
 
 def schematics():
     """Subcircuit text of every cell of the bench, as the generators write it."""
-    texts = [clock_generator.spice()]
-    texts += [driver.spice(params) for params in DRIVERS]
-    texts += [transmission_gate.spice(params) for params in SWITCHES]
-    return "\n".join(texts)
+    return extracted(schematic=CELLS)
 
 
 def extracted(folder=EXTRACTED, schematic=()):
@@ -127,11 +124,7 @@ def gaps(cells, corners=("tt", "ss", "ff"), folder=FOLDER, settings=None):
 
 
 def spice_seconds(text):
-    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    text = str(text).strip().lower()
-    if text and text[-1] in units:
-        return float(text[:-1]) * units[text[-1]]
-    return float(text)
+    return spice.value(text, RunError, suffixes="fpnum", what="time")
 
 
 def main(argv=None):

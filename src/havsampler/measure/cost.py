@@ -48,36 +48,25 @@ class CostError(RuntimeError):
 def cells(extracted=clock_runs.EXTRACTED, gm_stage=GM_STAGE, schematic=()):
     """Cells of the stand-in and where each came from: signoff's extraction, but the clock generator's
     schematic when SCHEMATIC names it."""
-    texts, sources = [], {}
-    if "clock_generator" in schematic:
-        texts.append(clock_generator.spice())
-        sources["clock_generator"] = "schematic"
-    for name in (*clock_runs.CELLS, ARRAY):
-        if name in schematic:
-            continue
-        path = Path(extracted) / f"{name}.spice"
+    try:
+        texts = [clock_runs.extracted(extracted, schematic)]
+    except clock_runs.RunError as error:
+        raise CostError(str(error)) from None
+    sources = {name: "schematic" if name in schematic else str(Path(extracted) / f"{name}.spice")
+               for name in clock_runs.CELLS}
+    for name, path, hint in ((ARRAY, Path(extracted) / f"{ARRAY}.spice", "run signoff first"),
+                             ("gm_stage", Path(gm_stage), "run make gm-stage first")):
         if not path.is_file():
-            raise CostError(f"extracted netlist {path} is missing; run signoff first")
+            raise CostError(f"netlist {path} is missing; {hint}")
         texts.append(path.read_text())
         sources[name] = str(path)
-    path = Path(gm_stage)
-    if not path.is_file():
-        raise CostError(f"gm-stage schematic {path} is missing; run make gm-stage first")
-    texts.append(path.read_text())
-    sources["gm_stage"] = str(path)
     return "\n".join(texts), sources
 
 
 def subcircuits(text):
     """Element lines (as word lists) of every subcircuit in a SPICE text, continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
     found, name = {}, None
-    for line in lines:
+    for _, line in spice.lines(text, CostError):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

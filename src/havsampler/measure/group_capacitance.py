@@ -5,7 +5,6 @@
 import argparse
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -24,15 +23,8 @@ class MeasureError(RuntimeError):
 # Netlist reading
 # ------------------------------------------------------------------------------
 
-VALUE = re.compile(r"^([0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$")
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
 def _number(text):
-    match = VALUE.match(text)
-    if not match or match.group(2).lower() not in SCALE:
-        raise MeasureError(f"cannot read the value {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
+    return spice.value(text, MeasureError, suffixes="fpnum")
 
 
 def read_subckt(path, name):

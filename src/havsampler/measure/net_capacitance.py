@@ -4,10 +4,10 @@
 
 import argparse
 import json
-import re
 import sys
 from pathlib import Path
 
+from .. import spice
 from ..blocks import clock_generator
 
 SUPPLY_PINS = ("VDD", "VSS")
@@ -21,29 +21,17 @@ class MeasureError(RuntimeError):
 # Netlist reading
 # ------------------------------------------------------------------------------
 
-VALUE = re.compile(r"^((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([a-zA-Z]?)$")
-SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12}
-
-
 def farads(text, where):
     """A capacitor value in F: a plain number or one with an a, f or p suffix."""
-    match = VALUE.match(text)
-    if not match or match.group(2).lower() not in SCALE:
-        raise MeasureError(f"{where}: cannot read the capacitor value {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
+    try:
+        return spice.value(text, MeasureError, suffixes="afp", what="capacitor value")
+    except MeasureError as error:
+        raise MeasureError(f"{where}: {error}") from None
 
 
 def lines(path):
     """Lines of a SPICE file with continuation lines joined, each with its line number."""
-    joined = []
-    for number, raw in enumerate(Path(path).read_text().splitlines(), 1):
-        if raw.startswith("+"):
-            if not joined:
-                raise MeasureError(f"{path}:{number}: a continuation line opens the file")
-            joined[-1][1] += " " + raw[1:]
-        else:
-            joined.append([number, raw])
-    return joined
+    return spice.lines(Path(path).read_text(), MeasureError, str(path))
 
 
 def read(path):
