@@ -152,8 +152,10 @@ def test_pair_primitive_limits(tables):
     with pytest.raises(gm_stage.SizingError, match="6 fingers cannot form"):
         gm_stage.check_pairs([replace(pair, fingers=6)])
     gm_stage.check_pairs([replace(pair, role="cmfb_tail", fingers=6)])
+    families = gm_stage.default_families()
+    families["source_cmfb"] = replace(families["source_cmfb"], finger=5e-6)
     with pytest.raises(gm_stage.SizingError, match="MC1a: 2 fingers cannot form"):
-        gm_stage.size(tables, choices=replace(gm_stage.Choices(), cmfb_current=5e-6))
+        gm_stage.size(tables, choices=replace(gm_stage.Choices(), cmfb_current=5e-6, families=families))
 
 
 def test_branch_current_limit():

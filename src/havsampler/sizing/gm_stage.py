@@ -15,8 +15,9 @@ from . import gmid
 GM_CORNER = "tt_27"             # where the Gm range applies
 PAIR_CORNER = "ff_m40"          # where the pair's gm/Id limit applies
 FINGER_MIN = 1.0                # um, mirror and signal devices
-FINGER_MAX = 5.0
+FINGER_MAX = 10.0
 DIODE_MIN = 1.0                 # um, narrower devices leave the tables behind
+DIODE_MAX = 5.0
 PAIR_STEP = 4                   # pair fingers per side come in ABBA groups of four
 PAIR_FINGER_MIN = differential_pair.MIN_WIDTH
 PAIR_ROLES = ("pair", "cmfb_pair")  # drawn as differential pair primitives
@@ -98,14 +99,20 @@ class Family:
 
 
 def default_families():
-    # The CMFB pairs are drawn as differential pair primitives, which take fingers in
-    # groups of four, so their 5 uA per side is split into 1.25 uA fingers.
+    # A family's finger current is the largest that divides the current of each of its
+    # devices, so every mirror ratio is a whole number of fingers and the extracted
+    # netlist holds as few devices as the ratios allow. The CMFB pairs are drawn as
+    # differential pair primitives, which take fingers in groups of four, so their
+    # 5 uA per side is split into 1.25 uA fingers. The CMFB sources are shorter than
+    # the branch sources because their gates load the CMFB diode, whose pole sets the
+    # loop's phase margin.
     return {
         "tail":        Family("pmos", 1.0, 13.0, "ss_m40", 5e-6),
         "sink":        Family("nmos", 1.0, 9.5, "ss_125", 5e-6),
         "ncascode":    Family("nmos", 0.5, 15.0, "ss_125", 5e-6),
         "source":      Family("pmos", 1.0, 11.0, "tt_27", 5e-6),
-        "pcascode":    Family("pmos", 0.25, 15.0, "ss_125", 2.5e-6),
+        "source_cmfb": Family("pmos", 0.5, 11.0, "tt_27", 10e-6),
+        "pcascode":    Family("pmos", 0.25, 15.0, "ss_125", 5e-6),
         "cmfb_pair":   Family("nmos", 1.0, 20.0, "tt_27", 1.25e-6),
         "cmfb_tail":   Family("nmos", 1.0, 16.0, "ss_m40", 5e-6),
         "boost_pair":  Family("pmos", 0.5, 8.0, "tt_27", 5e-6),
@@ -251,8 +258,8 @@ def size(tables, targets=Targets(), choices=Choices()):
         member("M5b", "pcascode", branch, ("voutp", "vbpc", "pb", "vdda")),
         member("M6a", "source", branch - steered, ("pa", "vbs", "vdda", "vdda")),
         member("M6b", "source", branch - steered, ("pb", "vbs", "vdda", "vdda")),
-        member("M7a", "source_cmfb", steered, ("pa", "vcmfb", "vdda", "vdda"), "source"),
-        member("M7b", "source_cmfb", steered, ("pb", "vcmfb", "vdda", "vdda"), "source"),
+        member("M7a", "source_cmfb", steered, ("pa", "vcmfb", "vdda", "vdda")),
+        member("M7b", "source_cmfb", steered, ("pb", "vcmfb", "vdda", "vdda")),
 
         # cascode regulation
         member("MA1a", "boost_pair", boost / 2, ("da", "xn", "sa", "sa")),
@@ -273,9 +280,9 @@ def size(tables, targets=Targets(), choices=Choices()):
         member("MC2b", "cmfb_pair", cmfb / 2, ("vcmfb", "vcm", "cb", "vss")),
         member("MCTa", "cmfb_tail", cmfb, ("ca", "vbt", "vss", "vss")),
         member("MCTb", "cmfb_tail", cmfb, ("cb", "vbt", "vss", "vss")),
-        member("MD1", "cmfb_load", cmfb, ("y3", "csense", "vdda", "vdda"), "source"),
+        member("MD1", "cmfb_load", cmfb, ("y3", "csense", "vdda", "vdda"), "source_cmfb"),
         member("MD1c", "cmfb_load", cmfb, ("csense", "vbpc", "y3", "vdda"), "pcascode"),
-        member("MD2", "cmfb_load", cmfb, ("y2", "vcmfb", "vdda", "vdda"), "source"),
+        member("MD2", "cmfb_load", cmfb, ("y2", "vcmfb", "vdda", "vdda"), "source_cmfb"),
         member("MD2c", "cmfb_load", cmfb, ("vcmfb", "vbpc", "y2", "vdda"), "pcascode"),
 
         # bias from ibias; the references see the drain voltages of their mirrors
@@ -395,7 +402,7 @@ class Stage:
         best = None
         for count in range(1, DIODE_LEGS + 1):
             for length in self.tables[(kind, self.corners[0])].lengths:
-                for width in np.geomspace(DIODE_MIN, FINGER_MAX, SEARCH):
+                for width in np.geomspace(DIODE_MIN, DIODE_MAX, SEARCH):
                     diode = Device(name, "bias", kind, length, _snap(width), 1, count * leg, nets)
                     try:
                         least = min(self.window(corner, name, diode) for corner in self.corners)
@@ -407,7 +414,7 @@ class Stage:
                     if best is None or least > best[0] + toll:
                         best = (least, diode)
         if best is None:
-            raise SizingError(f"{name}: no diode from {DIODE_MIN} to {FINGER_MAX} um lies inside the tables")
+            raise SizingError(f"{name}: no diode from {DIODE_MIN} to {DIODE_MAX} um lies inside the tables")
         return best[1]
 
     def place_diodes(self):
