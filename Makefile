@@ -8,6 +8,7 @@ VENV    := $(BUILD)/venv
 PY      := $(VENV)/bin/python
 STAMP   := $(VENV)/.installed
 ARRAYS  := cap_array_filter cap_array_pair
+RECORD  := $(BUILD)/sizing/record.json
 
 export PIP_CACHE_DIR := $(CURDIR)/$(BUILD)/cache/pip
 export XDG_CACHE_HOME := $(CURDIR)/$(BUILD)/cache
@@ -33,7 +34,8 @@ $(STAMP): pyproject.toml
 # Layouts, netlists and the project's own checks
 # ------------------------------------------------------------------------------
 
-cells: $(STAMP)
+# the gm-stage is drawn from the sizing record
+cells: $(STAMP) $(RECORD)
 	$(PY) -m havsampler.cells --out $(BUILD)
 
 # every cell of the library carries a guard ring
@@ -64,7 +66,10 @@ figures: $(STAMP)
 sizing: $(STAMP)
 	$(PY) -m havsampler.sizing --folder $(BUILD)/sizing
 
-gm-stage: sizing
+$(RECORD): $(STAMP) $(wildcard src/havsampler/sizing/*.py)
+	$(PY) -m havsampler.sizing --folder $(BUILD)/sizing
+
+gm-stage: $(RECORD)
 	$(PY) -m havsampler.blocks.gm_stage --record $(BUILD)/sizing/record.json --out $(BUILD)/netlist/gm_stage.spice
 	$(PY) -m havsampler.measure.gm_stage_bench --record $(BUILD)/sizing/record.json --folder $(BUILD)/gmbench/runs \
 		--devices $(BUILD)/gmbench/devices --json $(BUILD)/figures/gm_stage.json

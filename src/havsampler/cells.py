@@ -47,6 +47,14 @@ SOURCE_MIRROR = cascode_mirror.CascodeMirrorParams(
 # the gate netlist of rtl/clock_generator.v in eight rows of kit cells, placed for short nets
 CLOCK = clock_layout.ClockLayoutParams(name="clock_generator", netlist="rtl/clock_generator.v", rows=8)
 
+
+def gm_stage(record, device_folder="build/devices"):
+    """The gm-stage from its sizing record."""
+    # imported here because the gm-stage's schematic writer reads the pair cells above
+    from .blocks import gm_stage_layout
+    return gm_stage_layout.generate(gm_stage_layout.GmStageLayoutParams(record=record), device_folder=device_folder)
+
+
 CELLS = {
     "cap_array_filter": (capacitor_array.generate, FILTER_ARRAY),
     "cap_array_pair":   (capacitor_array.generate, PAIR_ARRAY),
@@ -63,16 +71,19 @@ CELLS = {
     "driver_reset":            (driver.generate, driver_edge.RESET),
     "driver_reset_double":     (driver.generate, driver_edge.RESET_DOUBLE),
     "clock_generator":         (clock_layout.generate, CLOCK),
+    "gm_stage":                (gm_stage, "build/sizing/record.json"),
 }
 
 
-def build(names, folder):
+def build(names, folder, params_of=None):
+    """Build NAMES into FOLDER; PARAMS_OF replaces the parameters of some cells."""
     folder = Path(folder)
     built = {}
     for name in names:
         if name not in CELLS:
             raise SystemExit(f"unknown cell {name}; known: {', '.join(CELLS)}")
         generator, params = CELLS[name]
+        params = (params_of or {}).get(name, params)
         if "device_folder" in inspect.signature(generator).parameters:
             primitive = generator(params, device_folder=folder / "devices")
         else:
