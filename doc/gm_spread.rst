@@ -10,9 +10,9 @@ The gm-stage takes every bias current from the ibias port through its
 mirrors, so its Gm follows ibias at each corner. The bench of
 doc/gm_stage.rst sinks a fixed 10 µA, and the sizing code's stage check
 (``make sizing``) then reads a Gm of 0.5877, 0.4875, 0.6835 and 0.6621 mS at
-tt_27, ss_125, ff_m40 and ss_m40. The range is 0.5
-to 0.7 mS and the stage, CMFB and bias may draw at most 330 µA from vdda. This
-study finds, at each corner, the ibias that puts Gm at each end of the range,
+tt_27, ss_125, ff_m40 and ss_m40. The range is 0.5 to 0.7 mS and the
+stage, CMFB and bias may draw at most 330 µA from vdda. This study finds, at
+each corner, the ibias that puts Gm at each end of the range,
 decides whether one fixed ibias serves every corner, and simulates a
 constant-gm reference built from kit devices in place of the fixed current.
 Nothing of it enters the gm-stage subcircuit.
