@@ -13,7 +13,7 @@ RECORD  := $(BUILD)/sizing/record.json
 export PIP_CACHE_DIR := $(CURDIR)/$(BUILD)/cache/pip
 export XDG_CACHE_HOME := $(CURDIR)/$(BUILD)/cache
 
-.PHONY: all install cells checks rings signoff figures sizing sizing-fixtures gm-stage phase-order clock-count \
+.PHONY: all install cells checks rings signoff figures sizing sizing-fixtures gm-stage gm-spread phase-order clock-count \
 	clock-wiring clock-gaps clock-protocol cost drivers test clean
 
 all: signoff gm-stage drivers
@@ -73,6 +73,11 @@ gm-stage: $(RECORD)
 	$(PY) -m havsampler.blocks.gm_stage --record $(BUILD)/sizing/record.json --out $(BUILD)/netlist/gm_stage.spice
 	$(PY) -m havsampler.measure.gm_stage_bench --record $(BUILD)/sizing/record.json --folder $(BUILD)/gmbench/runs \
 		--devices $(BUILD)/gmbench/devices --json $(BUILD)/figures/gm_stage.json
+
+# Gm window against ibias over the corners and a constant-gm reference (a study)
+gm-spread: $(RECORD)
+	$(PY) -m havsampler.measure.gm_spread --record $(RECORD) --folder $(BUILD)/gm_spread/runs \
+		--devices $(BUILD)/gm_spread/devices --json $(BUILD)/figures/gm_spread.json
 
 sizing-fixtures: $(STAMP)
 	$(PY) -m havsampler.sizing --tables-only --step 0.02 --folder $(BUILD)/sizing/fixture --tables tests/cases/sizing

@@ -78,12 +78,12 @@ M3a     sink         NMOS  37.38   1     21  1.78    105   fa      vbn     vss  
 M3b     sink         NMOS  37.38   1     21  1.78    105   fb      vbn     vss     vss
 M4a     ncascode     NMOS  30.52   0.5   8   3.815   40    voutn   ga      fa      vss
 M4b     ncascode     NMOS  30.52   0.5   8   3.815   40    voutp   gb      fb      vss
-M5a     pcascode     PMOS  43.04   0.25  16  2.69    40    voutn   vbpc    pa      vdda
-M5b     pcascode     PMOS  43.04   0.25  16  2.69    40    voutp   vbpc    pb      vdda
+M5a     pcascode     PMOS  43.04   0.25  8   5.38    40    voutn   vbpc    pa      vdda
+M5b     pcascode     PMOS  43.04   0.25  8   5.38    40    voutp   vbpc    pb      vdda
 M6a     source       PMOS  8.85    1     2   4.425   10    pa      vbs     vdda    vdda
 M6b     source       PMOS  8.85    1     2   4.425   10    pb      vbs     vdda    vdda
-M7a     source_cmfb  PMOS  26.55   1     6   4.425   30    pa      vcmfb   vdda    vdda
-M7b     source_cmfb  PMOS  26.55   1     6   4.425   30    pb      vcmfb   vdda    vdda
+M7a     source_cmfb  PMOS  13.89   0.5   3   4.63    30    pa      vcmfb   vdda    vdda
+M7b     source_cmfb  PMOS  13.89   0.5   3   4.63    30    pb      vcmfb   vdda    vdda
 MA1a    boost_pair   PMOS  1.1     0.5   1   1.1     5     da      xn      sa      sa
 MA2a    boost_pair   PMOS  1.1     0.5   1   1.1     5     ga      fa      sa      sa
 MATa    boost_tail   PMOS  9.44    1     2   4.72    10    sa      ibias   vdda    vdda
@@ -100,28 +100,28 @@ MC1b    cmfb_pair    NMOS  7.24    1     4   1.81    5     csense  voutn   cb   
 MC2b    cmfb_pair    NMOS  7.24    1     4   1.81    5     vcmfb   vcm     cb      vss
 MCTa    cmfb_tail    NMOS  4.02    1     2   2.01    10    ca      vbt     vss     vss
 MCTb    cmfb_tail    NMOS  4.02    1     2   2.01    10    cb      vbt     vss     vss
-MD1     cmfb_load    PMOS  8.85    1     2   4.425   10    y3      csense  vdda    vdda
-MD1c    cmfb_load    PMOS  10.76   0.25  4   2.69    10    csense  vbpc    y3      vdda
-MD2     cmfb_load    PMOS  8.85    1     2   4.425   10    y2      vcmfb   vdda    vdda
-MD2c    cmfb_load    PMOS  10.76   0.25  4   2.69    10    vcmfb   vbpc    y2      vdda
+MD1     cmfb_load    PMOS  4.63    0.5   1   4.63    10    y3      csense  vdda    vdda
+MD1c    cmfb_load    PMOS  10.76   0.25  2   5.38    10    csense  vbpc    y3      vdda
+MD2     cmfb_load    PMOS  4.63    0.5   1   4.63    10    y2      vcmfb   vdda    vdda
+MD2c    cmfb_load    PMOS  10.76   0.25  2   5.38    10    vcmfb   vbpc    y2      vdda
 MB1     bias         PMOS  9.44    1     2   4.72    10    y1      ibias   vdda    vdda
-MB1c    bias         PMOS  10.76   0.25  4   2.69    10    ibias   vbpc    y1      vdda
+MB1c    bias         PMOS  10.76   0.25  2   5.38    10    ibias   vbpc    y1      vdda
 MB2     bias         PMOS  4.72    1     1   4.72    5     y4      ibias   vdda    vdda
-MB2c    bias         PMOS  5.38    0.25  2   2.69    5     vbn     vbpc    y4      vdda
+MB2c    bias         PMOS  5.38    0.25  1   5.38    5     vbn     vbpc    y4      vdda
 MB3c    bias         NMOS  3.815   0.5   1   3.815   5     vbn     vbnc    xn      vss
 MB3     bias         NMOS  1.78    1     1   1.78    5     xn      vbn     vss     vss
 MB6     bias         PMOS  4.72    1     1   4.72    5     y6      ibias   vdda    vdda
-MB6c    bias         PMOS  5.38    0.25  2   2.69    5     vbt     vbpc    y6      vdda
+MB6c    bias         PMOS  5.38    0.25  1   5.38    5     vbt     vbpc    y6      vdda
 MB7     bias         NMOS  2.01    1     1   2.01    5     vbt     vbt     vss     vss
 MB8c    bias         NMOS  3.815   0.5   1   3.815   5     vbs     vbnc    x8      vss
 MB8     bias         NMOS  1.78    1     1   1.78    5     x8      vbn     vss     vss
-MB9c    bias         PMOS  5.38    0.25  2   2.69    5     vbs     vbpc    xp      vdda
+MB9c    bias         PMOS  5.38    0.25  1   5.38    5     vbs     vbpc    xp      vdda
 MB9     bias         PMOS  4.425   1     1   4.425   5     xp      vbs     vdda    vdda
 MB5     bias         NMOS  1       0.13  1   1       15    vbnc    vbnc    vss     vss
-MB11    bias         PMOS  1.16    0.5   1   1.16    10    vbpc    vbpc    vdda    vdda
+MB11    bias         PMOS  1.015   0.25  1   1.015   15    vbpc    vbpc    vdda    vdda
 MB4     bias         PMOS  14.16   1     3   4.72    15    vbnc    ibias   vdda    vdda
-MB10c   bias         NMOS  7.63    0.5   2   3.815   10    vbpc    vbnc    x10     vss
-MB10    bias         NMOS  3.56    1     2   1.78    10    x10     vbn     vss     vss
+MB10c   bias         NMOS  11.445  0.5   3   3.815   15    vbpc    vbnc    x10     vss
+MB10    bias         NMOS  5.34    1     3   1.78    15    x10     vbn     vss     vss
 ======  ===========  ====  ======  ====  ==  ======  ====  ======  ======  ======  ====
 
 The pair cell takes its fingers in groups of four and needs fingers of at
