@@ -330,3 +330,276 @@ def test_render_refusals():
         bench.render("gm_stage_none.cir")
     with pytest.raises(bench.MeasureError, match="does not fill"):
         bench.render("gm_stage_dc.cir", corner="tt_27")
+
+
+# ------------------------------------------------------------------------------
+# Extracted netlist
+# ------------------------------------------------------------------------------
+
+def element_lines(text, name):
+    block = text.split(f".subckt {name} ")[1].split(f".ends {name}")[0]
+    return [line.split() for line in block.splitlines()[1:] if line.strip()]
+
+
+def header(text, name):
+    return next(line.split()[2:] for line in text.splitlines() if line.startswith(f".subckt {name} "))
+
+
+def gates_on(lines, net):
+    return sorted(words[0] for words in lines if words[0].startswith("X") and len(words) > 5 and words[2] == net)
+
+
+def test_reordered_ports_get_a_wrapper(record, tmp_path):
+    plain, probed, moved = bench.extracted_netlists(CASES / "extracted.spice", record, tmp_path)
+    text = plain.read_text()
+    assert plain.name == "gm_stage.spice" and probed.name == "gm_stage_probe.spice"
+    assert header(text, "gm_stage_extracted") == "vdda vss vinp vinn voutp voutn vcm ibias".split()
+    assert header(text, "gm_stage") == list(bench.schematic.PORTS)
+    assert "Xextracted vdda vss vinp vinn voutp voutn vcm ibias gm_stage_extracted" in text
+    assert len(element_lines(text, "gm_stage_extracted")) == 20
+    assert moved == {"M7a": 3, "M7b": 3}
+    assert text.startswith(f"* gm_stage: written by {bench.COMMAND} from the extracted netlist ")
+
+
+def test_ports_in_order_need_no_wrapper(record, tmp_path):
+    plain, _, _ = bench.extracted_netlists(CASES / "extracted_in_order.spice", record, tmp_path)
+    text = plain.read_text()
+    assert "gm_stage_extracted" not in text
+    assert header(text, "gm_stage") == list(bench.schematic.PORTS)
+
+
+def test_probe_moves_every_m7_finger_and_leaves_md2(record, tmp_path):
+    _, probed, _ = bench.extracted_netlists(CASES / "extracted.spice", record, tmp_path)
+    text = probed.read_text()
+    lines = element_lines(text, "gm_stage_probe_extracted")
+    assert header(text, "gm_stage_probe") == [*bench.schematic.PORTS, "vcmfb", "vcmfb_probe"]
+    assert header(text, "gm_stage_probe_extracted") == [*"vdda vss vinp vinn voutp voutn vcm ibias".split(), "vcmfb",
+                                                         "vcmfb_probe"]
+
+    # drain and source exchanged on X1 and X3, MD2 (X6) stays on the diode side
+    assert gates_on(lines, "vcmfb_probe") == ["X0", "X1", "X2", "X3", "X4", "X5"]
+    assert gates_on(lines, "vcmfb") == ["X6"]
+    assert ["X1", "vdda", "vcmfb_probe", "pa", "vdda"] == next(words[:5] for words in lines if words[0] == "X1")
+    assert ["X12", "vcmfb", "vcm", "ca", "vss"] == next(words[:5] for words in lines if words[0] == "X12")
+    assert ["Cw0", "vcmfb", "vdda", "2.41736e-15"] in lines
+    assert ["Cw1", "pa", "vcmfb", "3.1207e-16"] in lines
+
+
+def test_continuation_line_is_joined(record, tmp_path):
+    plain, _, _ = bench.extracted_netlists(CASES / "extracted.spice", record, tmp_path)
+    line = next(words for words in element_lines(plain.read_text(), "gm_stage_extracted") if words[0] == "X2")
+    assert line[-3:] == ["w=4.63u", "l=0.5u", "pre_layout=0"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("extracted_unlabelled.spice", r"M7a: net pa is not in the extracted gm_stage"),
+    ("extracted_short.spice", r"M7b: 2 extracted devices match it .* the record gives 3 fingers"),
+    ("extracted_garbled.spice", r"extracted_garbled.spice:20: a capacitor or resistor reads name, two nets"),
+    ("extracted_other_cell.spice", r"no subcircuit gm_stage; it holds gm_stage_core"),
+    ("absent.spice", r"is missing"),
+])
+def test_extracted_refusals(record, tmp_path, case, message):
+    with pytest.raises(bench.MeasureError, match=message):
+        bench.extracted_netlists(CASES / case, record, tmp_path)
+
+
+def edited(tmp_path, change):
+    path = tmp_path / "edited.spice"
+    path.write_text(change((CASES / "extracted.spice").read_text()))
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("X5 vdda vcmfb pb",
+                               "X5 vdda vcmfb pb vdda sg13_lv_pmos w=4.63u l=0.5u\nX5b vdda vcmfb pb"),
+     r"M7b: 4 extracted devices match it"),
+    (lambda text: text.replace("X4 pb vcmfb vdda vdda", "X4 pb vcmfb vdda"), r":8: a sg13_lv_pmos has 4 terminals"),
+    (lambda text: text.replace("X4 pb vcmfb vdda vdda sg13_lv_pmos", "X4 pb vcmfb vdda vdda sg13_hv_pmos"),
+     r"model sg13_hv_pmos is not one of"),
+    (lambda text: text.replace("w=4.63u l=0.5u pre_layout=0\nX5", "w=4.63u l=0.5u m=2\nX5"), r"m=2: one kit device"),
+    (lambda text: text.replace("Rsubstrate untied_substrate 0 1m", "Rsubstrate untied_substrate 0 lots"),
+     r"cannot read the value of Rsubstrate"),
+    (lambda text: text.replace("Cw3 voutn vss", "Lw3 voutn vss"), r"an element other than"),
+    (lambda text: text.replace(".ends gm_stage\n", ""), r"not closed by .ends"),
+    (lambda text: text.replace("vcm ibias\n", "vcm\n", 1), r"missing ibias"),
+    (lambda text: text.replace("vcm ibias\n", "vcm ibias vcmfb\n", 1), r"extra vcmfb"),
+    (lambda text: text.replace("vcm ibias\n", "vcm vcm ibias\n", 1), r"names a port twice"),
+    (lambda text: text.replace("X6 y2 vcmfb", "X6 vcmfb_probe vcmfb"), r"vcmfb_probe exists already"),
+    (lambda text: text.replace("X4 pb vcmfb vdda vdda sg13_lv_pmos ad", "X4 pb vcmfb vdda vdda sg13_lv_pmos w=5u ad"),
+     r"M7b: extracted finger X4 \(line 8\) is w=5u"),
+    (lambda text: text + ".subckt gm_stage_core a b\n.ends gm_stage_core\n", r"holds gm_stage alone"),
+    (lambda text: text + "Xstray a b c d sg13_lv_pmos w=1u l=1u\n", r"a line outside every subcircuit"),
+    (lambda text: text.replace("Cw0", ".param x=1\nCw0"), r"a control line inside"),
+])
+def test_edited_extraction_refusals(record, tmp_path, change, message):
+    with pytest.raises(bench.MeasureError, match=message):
+        bench.extracted_netlists(edited(tmp_path, change), record, tmp_path / "runs")
+
+
+def test_probe_devices_must_be_told_apart(record):
+    twin = json.loads(json.dumps(record))
+    for entry in twin["devices"]:
+        if entry["name"] == "M6a":
+            entry["nets"] = {"d": "pa", "g": "vcmfb", "s": "vdda", "b": "vdda"}
+    with pytest.raises(bench.MeasureError, match="M7a and M6a have the same model and nets"):
+        bench.probe_devices(twin)
+    with pytest.raises(bench.MeasureError, match="gate on vcmfb, not on vbs|has its gate on vbs"):
+        bench.probe_devices(record, bench.schematic.Probe("vcmfb", ("M6a",)))
+
+
+def flatten(text, ports):
+    """The schematic netlist in the extractor's form: one device a finger, drain and source exchanged on every
+    second finger, PORTS as the subcircuit's port order."""
+    cells, name, body = {}, None, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            name, body = words[1], []
+            cells[name] = (words[2:], body)
+        elif words[0] == ".ends":
+            name = None
+        elif name:
+            body.append(words)
+
+    def fingers(nets, model, parameters):
+        values = dict(word.split("=") for word in parameters)
+        count = int(values.get("ng", 1))
+        width = float(values["w"].removesuffix("u")) / count
+        for index in range(count):
+            drain, gate, source, bulk = nets
+            if index % 2:
+                drain, source = source, drain
+            yield f"{drain} {gate} {source} {bulk} {model} w={width:.6g}u l={values['l']} pre_layout=0"
+
+    lines = []
+    for words in cells["gm_stage"][1]:
+        if words[-1] in cells:
+            inner_ports, inner = cells[words[-1]]
+            mapping = dict(zip(inner_ports, words[1:-1]))
+            for device in inner:
+                lines += fingers([mapping[net] for net in device[1:5]], device[5], device[6:])
+        else:
+            lines += fingers(words[1:5], words[5], words[6:])
+    devices = [f"X{index} {line}" for index, line in enumerate(lines)]
+    return "\n".join(["* gm_stage schematic in the extractor's form", f".subckt gm_stage {' '.join(ports)}",
+                      *devices, "Cw0 vcmfb vdda 1e-15", ".ends gm_stage"]) + "\n"
+
+
+def test_flattened_schematic(record, tmp_path):
+    from havsampler.blocks import gm_stage
+
+    text = gm_stage.netlist(record, gm_stage.primitives(tmp_path / "devices"))
+    path = tmp_path / "flat.spice"
+    path.write_text(flatten(text, list(reversed(gm_stage.PORTS))))
+    plain, probed, moved = bench.extracted_netlists(path, record, tmp_path / "runs")
+    assert moved == {"M7a": 3, "M7b": 3}
+    total = sum(device["fingers"] for device in record["devices"])
+    lines = element_lines(probed.read_text(), "gm_stage_probe_extracted")
+    assert len([words for words in lines if words[0].startswith("X")]) == total
+    assert len(gates_on(lines, "vcmfb_probe")) == 6
+    assert len(gates_on(lines, "vcmfb")) == 1
+
+
+# ------------------------------------------------------------------------------
+# Common-mode step
+# ------------------------------------------------------------------------------
+
+START, LEVEL, STEP = 20e-9, 0.6, 0.01
+
+
+def drawn_step(response, step=STEP, stop=220e-9, points=220001):
+    times = np.linspace(0, stop, points)
+    after = np.clip(times - START, 0, None)
+    return times, LEVEL + step * np.where(times > START, response(after), 0.0)
+
+
+def second_order(zeta=0.4, natural=2 * np.pi * 30e6):
+    damped = natural * math.sqrt(1 - zeta ** 2)
+    return lambda t: 1 - np.exp(-zeta * natural * t) * (np.cos(damped * t)
+                                                        + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * t))
+
+
+def first_order(tau=5e-9):
+    return lambda t: 1 - np.exp(-t / tau)
+
+
+@pytest.mark.parametrize("step", [STEP, -STEP])
+def test_second_order_overshoot(step):
+    zeta, natural = 0.4, 2 * np.pi * 30e6
+    found = bench.step_response(*drawn_step(second_order(zeta, natural), step), START)
+    assert found.overshoot == pytest.approx(math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), rel=1e-4)
+    assert found.overshoot == pytest.approx(0.2538, abs=1e-4)
+    assert found.change == pytest.approx(step, rel=1e-6)
+
+    # 1 % settling lies within half a ringing period before the envelope reaches the band
+    envelope = math.log(100 / math.sqrt(1 - zeta ** 2)) / (zeta * natural)
+    half_period = math.pi / (natural * math.sqrt(1 - zeta ** 2))
+    assert envelope - half_period < found.settling <= envelope
+
+
+@pytest.mark.parametrize("step", [STEP, -STEP])
+def test_first_order_settling(step):
+    found = bench.step_response(*drawn_step(first_order(5e-9), step), START)
+    assert found.overshoot == 0.0
+    assert found.settling == pytest.approx(5e-9 * math.log(100), rel=1e-4)
+    assert found.settling == pytest.approx(23.03e-9, rel=1e-3)
+    assert found.change == pytest.approx(step, rel=1e-6)
+
+
+def test_unsettled_step_refused():
+    times, values = drawn_step(first_order(60e-9))
+    with pytest.raises(bench.MeasureError, match="not settled: the last 10 % of the record strays 1.4"):
+        bench.step_response(times, values, START)
+    bench.step_response(*drawn_step(first_order(40e-9)), START)
+
+
+def test_step_refusals():
+    times, values = drawn_step(first_order())
+    with pytest.raises(bench.MeasureError, match="not finite"):
+        bench.step_response(times, np.where(times > 100e-9, np.nan, values), START)
+    with pytest.raises(bench.MeasureError, match="had not settled"):
+        bench.step_response(times, values + np.where(times < START, 2e-4 * times / START, 0), START)
+    with pytest.raises(bench.MeasureError, match="no step"):
+        bench.step_response(times, np.full_like(times, LEVEL), START)
+    with pytest.raises(bench.MeasureError, match="outside the record"):
+        bench.step_response(times, values, 300e-9)
+    with pytest.raises(bench.MeasureError, match="differ in length"):
+        bench.step_response(times, values[:-1], START)
+    with pytest.raises(bench.MeasureError, match="does not rise"):
+        bench.step_response(times[::-1], values, START)
+
+
+def stepped(change, static, name="ff_m40"):
+    return {"corners": {name: {"step": {"change_mv": change, "dc_change_mv": static, "step_mv": 10.0}}}}
+
+
+@pytest.mark.parametrize("change, missed", [(10.49, False), (10.51, True), (9.51, False), (9.49, True)])
+def test_step_tracking_just_past_the_limit(change, missed):
+    found = bench.step_misses(stepped(change, change))
+    assert bool(found) == missed
+    if missed:
+        assert found[0].startswith("step at ff_m40: the output common mode moved")
+
+
+@pytest.mark.parametrize("static, missed", [(10.19, False), (10.21, True), (9.81, False), (9.79, True)])
+def test_step_against_the_dc_bench_just_past_the_limit(static, missed):
+    found = bench.step_misses(stepped(10.0, static))
+    assert bool(found) == missed
+    if missed:
+        assert "the DC bench" in found[0]
+
+
+def test_step_deck_is_filled(record):
+    input_cm, load = bench.conditions(record)
+    deck = bench.step_deck(FF, "gm_stage.spice", input_cm, load)
+    assert "$" not in deck and "set num_threads=1" in deck and f"set rndseed={bench.SEED}" in deck
+    assert ".lib cornerMOSlv.lib mos_ff\n" in deck and ".lib cornerCAP.lib cap_bcs\n" in deck
+    assert "Vcm   vcm  0 pwl(0 0.6 2e-08 0.6 2.001e-08 0.61)" in deck
+    assert "tran 2e-11 2.2e-07 0 2e-11" in deck
+    assert "Vinp  vinp 0 0.4" in deck and "Vinn  vinn 0 0.4" in deck
+    assert deck.count("cap_cmim w=14.09u l=14.09u") == 8
+    assert "let cm = (v(voutp) + v(voutn)) / 2" in deck
+    assert "step" in bench.BENCH_RUNS
+    assert "Vcm   vcm  0 0.61\n" in bench.dc_deck(FF, "gm_stage.spice", input_cm, 0.61)
