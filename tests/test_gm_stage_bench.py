@@ -603,3 +603,12 @@ def test_step_deck_is_filled(record):
     assert "let cm = (v(voutp) + v(voutn)) / 2" in deck
     assert "step" in bench.BENCH_RUNS
     assert "Vcm   vcm  0 0.61\n" in bench.dc_deck(FF, "gm_stage.spice", input_cm, 0.61)
+
+
+def test_table_carries_the_step():
+    row = {"dc": {"gm_ms": 0.6, "supply_ua": 304.5}, "step": {"overshoot_pct": 1.104, "settling_ns": 18.61,
+                                                             "change_mv": 10.5058, "dc_change_mv": 10.5057},
+           "seconds": {"total": 20.0}}
+    figures = {"corners": {"tt_27": row}, "units": 4, "unit_side_um": 14.09, "seconds": 20.0}
+    line = bench.table(figures, {}).splitlines()[1]
+    assert line.split()[-5:] == ["1.10", "18.6", "10.506", "10.506", "20.0"]

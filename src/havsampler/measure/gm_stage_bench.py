@@ -830,7 +830,7 @@ def misses(rows, limits=AGREEMENT):
 def table(figures, rows):
     lines = [f"{'corner':8} {'Gm rec':>7} {'Gm':>7} {'I rec':>6} {'I uA':>6} {'HD3 rec':>7} {'HD3 %':>6} "
              f"{'curve':>6} {'CM mV':>6} {'Rout k':>7} {'PM deg':>7} {'fc MHz':>7} {'SNR dB':>7} {'OS %':>6} "
-             f"{'ts ns':>6} {'dCM mV':>7} {'s':>5}"]
+             f"{'ts ns':>6} {'dCM mV':>7} {'DC dCM':>7} {'s':>5}"]
     for name, row in figures["corners"].items():
         compared = rows.get(name, {})
         dc, hd3, loop, step = row.get("dc", {}), row.get("hd3", {}), row.get("loop", {}), row.get("step", {})
@@ -846,12 +846,14 @@ def table(figures, rows):
             cell(dc.get("hd3_curve_pct"), 6, 3), cell(dc.get("cm_error_mv"), 6, 2),
             cell(dc.get("rout_kohm"), 7, 0), cell(loop.get("pm_deg"), 7, 1), cell(loop.get("crossing_mhz"), 7, 1),
             cell(dc.get("snr_db"), 7, 2), cell(step.get("overshoot_pct"), 6, 2), cell(step.get("settling_ns"), 6, 1),
-            cell(step.get("change_mv"), 7, 3), cell(row["seconds"]["total"], 5, 1)]))
+            cell(step.get("change_mv"), 7, 3), cell(step.get("dc_change_mv"), 7, 3),
+            cell(row["seconds"]["total"], 5, 1)]))
     lines.append(f"tone {tone_frequency() / 1e6:.4f} MHz ({CYCLES}/{SAMPLES} of 500 MHz), {AMPLITUDE * 1e3:g} mV peak, "
                  f"Cs {figures['units']} x {figures['unit_side_um']:g} um per side; Rout is each output to ground; "
                  f"total {figures['seconds']:.1f} s")
     lines.append(f"step of vcm by {CM_STEP * 1e3:g} mV: overshoot of the output common mode in % of its change, "
-                 f"settling to {100 * BAND:g} % of the change")
+                 f"settling to {100 * BAND:g} % of the change, the change by transient and by the DC bench at both "
+                 f"levels of vcm")
     if "extracted" in figures:
         fingers = ", ".join(f"{device} {count}" for device, count in figures["extracted"]["probe_fingers"].items())
         lines.append(f"extracted netlist {figures['extracted']['netlist']}; probe fingers moved: {fingers}")
