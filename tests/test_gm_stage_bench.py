@@ -612,3 +612,18 @@ def test_table_carries_the_step():
     figures = {"corners": {"tt_27": row}, "units": 4, "unit_side_um": 14.09, "seconds": 20.0}
     line = bench.table(figures, {}).splitlines()[1]
     assert line.split()[-5:] == ["1.10", "18.6", "10.506", "10.506", "20.0"]
+
+
+def test_measure_on_an_extracted_netlist_writes_both_views(tmp_path):
+    figures, _ = bench.measure(CASES / "record.json", tmp_path, corners=(), benches=(),
+                               extracted=CASES / "extracted.spice")
+    assert figures["extracted"] == {"netlist": str(CASES / "extracted.spice"), "probe_fingers": {"M7a": 3, "M7b": 3}}
+    assert (tmp_path / "gm_stage.spice").is_file() and (tmp_path / "gm_stage_probe.spice").is_file()
+
+
+def test_main_refuses_a_bad_extraction(tmp_path, capsys):
+    status = bench.main(["--record", str(CASES / "record.json"), "--folder", str(tmp_path),
+                         "--extracted", str(CASES / "extracted_short.spice"), "--json", str(tmp_path / "out.json")])
+    assert status == 2
+    assert capsys.readouterr().out.startswith("ERROR M7b: 2 extracted devices match it")
+    assert not (tmp_path / "out.json").exists()
