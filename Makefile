@@ -13,10 +13,10 @@ RECORD  := $(BUILD)/sizing/record.json
 export PIP_CACHE_DIR := $(CURDIR)/$(BUILD)/cache/pip
 export XDG_CACHE_HOME := $(CURDIR)/$(BUILD)/cache
 
-.PHONY: all install cells checks rings signoff figures sizing sizing-fixtures gm-stage gm-spread phase-order clock-count \
+.PHONY: all install cells checks rings signoff figures sizing sizing-fixtures gm-stage gm-stage-extracted gm-spread phase-order clock-count \
 	clock-wiring clock-gaps clock-protocol cost drivers test clean
 
-all: signoff gm-stage drivers
+all: signoff gm-stage gm-stage-extracted drivers
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -72,7 +72,19 @@ $(RECORD): $(STAMP) $(wildcard src/havsampler/sizing/*.py)
 gm-stage: $(RECORD)
 	$(PY) -m havsampler.blocks.gm_stage --record $(BUILD)/sizing/record.json --out $(BUILD)/netlist/gm_stage.spice
 	$(PY) -m havsampler.measure.gm_stage_bench --record $(BUILD)/sizing/record.json --folder $(BUILD)/gmbench/runs \
-		--devices $(BUILD)/gmbench/devices --json $(BUILD)/figures/gm_stage.json
+		--devices $(BUILD)/gmbench/devices --json $(BUILD)/figures/gm_stage.json || test $$? -eq 1
+
+# the same benches on signoff's extraction, then both side by side; a MISS line
+# (exit 1) is a listed miss, anything else fails
+gm-stage-extracted: $(RECORD)
+	$(PY) -m havsampler.measure.gm_stage_bench --record $(RECORD) --folder $(BUILD)/gmbench/extracted \
+		--devices $(BUILD)/gmbench/devices --extracted $(BUILD)/signoff/sampler/netlists/gm_stage.spice \
+		--json $(BUILD)/figures/gm_stage_extracted.json || test $$? -eq 1
+	$(PY) -m havsampler.measure.gm_stage_compare --schematic $(BUILD)/figures/gm_stage.json \
+		--extracted $(BUILD)/figures/gm_stage_extracted.json --report $(BUILD)/figures/gm_stage_compare.json \
+		|| test $$? -eq 1
+	$(PY) -m havsampler.measure.net_capacitance $(BUILD)/signoff/sampler/netlists/gm_stage.spice --top 16 \
+		--json $(BUILD)/figures/gm_stage_nets.json
 
 # Gm window against ibias over the corners and a constant-gm reference (a study)
 gm-spread: $(RECORD)

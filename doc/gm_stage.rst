@@ -199,25 +199,43 @@ exact for a loop without reverse transmission. The phase margin is 180° plus
 the phase of T where the magnitude of T falls through unity, and the least
 one counts if it does so more than once.
 
+The step bench (benches/gm_stage_step.cir) loads each output with Cs and
+holds the inputs at their common mode. It starts from the operating point,
+holds it for 20 ns and then raises vcm by 10 mV in 10 ps, and it records the
+output common mode (voutp + voutn)/2 for 200 ns after the step. The
+overshoot is the largest excursion beyond the final change, in percent of
+that change, and the settling time runs from the step to the last instant
+outside a band of 1 % of the change. The final change must lie within 5 % of
+the step and within 2 % of the change that the DC bench gives at vcm = 0.60 V
+and 0.61 V, which is the second simulation of this figure. A record whose
+last 10 % leaves the band is refused rather than measured.
+
+Every bench also runs on the extracted gm-stage (section 11). The bench then
+reads signoff's extracted subcircuit, puts its ports in the order of
+section 2 and, for the loop bench, moves the gates of the six extracted M7
+fingers (those with the gate on vcmfb and the drain or source on pa or pb)
+to the probe node. It refuses an extraction whose ports, probe fingers or
+lines it cannot read.
+
 
 5  Predicted and simulated figures
 ----------------------------------
 
-The sizing record's predictions are set against the benches in the following
-table. The predicted Gm and HD3 come from the record's pair bench (ideal
-tail, drains at the simulated fold node) and the predicted current is the sum
-of the sized drain currents from vdda. The bench HD3 is the transient one.
-The limits are 10 % for Gm and current and 20 % for HD3.
+The sizing record's predictions are set against the benches of the schematic
+in the following table. The predicted Gm and HD3 come from the record's pair
+bench (ideal tail, drains at the simulated fold node) and the predicted
+current is the sum of the sized drain currents from vdda. The bench HD3 is
+the transient one. The limits are 10 % for Gm and current and 20 % for HD3.
 
 ======  ======  ======  =====  ======  ======  =====  ======  ======  =====
 Corner  Gm      Gm      Gap    I       I       Gap    HD3     HD3     Gap
         record  bench          record  bench          record  bench
         (mS)    (mS)    (%)    (µA)    (µA)    (%)    (%)     (%)     (%)
 ======  ======  ======  =====  ======  ======  =====  ======  ======  =====
-tt_27   0.5895  0.5882  −0.2   300.0   299.6   −0.1   0.528   0.501   −5.2
-ss_125  0.4948  0.4872  −1.5   300.0   299.1   −0.3   0.386   0.366   −5.3
-ff_m40  0.6779  0.6854  +1.1   300.0   300.8   +0.3   0.677   0.633   −6.6
-ss_m40  0.6682  0.6641  −0.6   300.0   297.5   −0.8   0.652   0.606   −7.1
+tt_27   0.5895  0.5877  −0.3   305.0   304.5   −0.1   0.528   0.501   −5.1
+ss_125  0.4948  0.4875  −1.5   305.0   304.2   −0.3   0.386   0.365   −5.4
+ff_m40  0.6779  0.6835  +0.8   305.0   305.5   +0.2   0.677   0.635   −6.3
+ss_m40  0.6682  0.6621  −0.9   305.0   302.3   −0.9   0.652   0.609   −6.6
 ======  ======  ======  =====  ======  ======  =====  ======  ======  =====
 
 Every figure agrees with the record within its limit at every corner. The
@@ -233,10 +251,10 @@ Corner  CM error    CM error    Rout, each   Rout,         Supply,
         free (mV)   sampled     output (kΩ)  differential  outputs held
                     (mV)                     (kΩ)          (µA)
 ======  ==========  ==========  ===========  ============  ============
-tt_27   +1.54       0.64        1655         3310          300.4
-ss_125  −2.74       0.70        1531         3062          298.0
-ff_m40  +7.02       3.32        1494         2987          305.4
-ss_m40  −8.74       3.10        1588         3175          292.3
+tt_27   +1.18       0.51        1482         2963          305.2
+ss_125  −2.38       0.62        1375         2751          303.3
+ff_m40  +6.04       2.85        1365         2730          309.5
+ss_m40  −9.96       3.52        1454         2908          296.3
 ======  ==========  ==========  ===========  ============  ============
 
 The output resistance stays above the 500 kΩ target and the free common-mode
@@ -254,40 +272,83 @@ percent at 80 mV peak differential.
 Corner  Pair bench  Stage curve  Stage curve  Transient  Transient  Gap to
         (record)    (record)     (bench)      raw        corrected  record
 ======  ==========  ===========  ===========  =========  =========  =======
-tt_27   0.528       0.523        0.523        0.498      0.501      −5.2
-ss_125  0.386       0.380        0.380        0.364      0.366      −5.3
-ff_m40  0.677       0.668        0.668        0.630      0.633      −6.6
-ss_m40  0.652       0.639        0.639        0.603      0.606      −7.1
+tt_27   0.528       0.524        0.524        0.499      0.501      −5.1
+ss_125  0.386       0.380        0.380        0.364      0.365      −5.4
+ff_m40  0.677       0.670        0.670        0.632      0.635      −6.3
+ss_m40  0.652       0.642        0.642        0.606      0.609      −6.6
 ======  ==========  ===========  ===========  =========  =========  =======
 
-The transient reads 3.9 to 5.2 % below the stage's DC curve and 5.2 to 7.1 %
-below the record's prediction at every corner, well within the 20 % limit. The worst corner is ff_m40 in both methods, with
-0.63 % against the block's 2 % THD row.
+The transient reads 4.3 to 5.2 % below the stage's DC curve and 5.1 to 6.6 %
+below the record's prediction at every corner, well within the 20 % limit.
+The worst corner is ff_m40 in both methods, with 0.64 % against the block's
+2 % THD row.
 
 
 7  CMFB loop
 ------------
 
-The CMFB loop gain with Cs on each output is given in the following table.
+The CMFB loop gain with Cs on each output is given in the following table
+for the schematic and the extracted cell.
 
-======  ========  =========  =====
-Corner  DC gain   Crossover  Phase
-        (dB)      (MHz)      margin
-======  ========  =========  =====
-tt_27   53.3      24.9       47.1°
-ss_125  49.9      18.2       53.6°
-ff_m40  55.0      32.2       40.5°
-ss_m40  53.3      26.8       48.7°
-======  ========  =========  =====
+======  ========  =========  =========  ======  =========
+Corner  DC gain   Crossover  Crossover  Phase   Phase
+        (dB)      schematic  extracted  margin  margin
+                  (MHz)      (MHz)      schem.  extracted
+======  ========  =========  =========  ======  =========
+tt_27   52.2      30.1       29.1       70.3°   68.0°
+ss_125  48.9      20.9       20.3       74.5°   72.7°
+ff_m40  54.1      41.2       39.4       65.4°   62.7°
+ss_m40  52.4      31.9       31.0       71.6°   69.5°
+======  ========  =========  =========  ======  =========
 
-The least margin is 40.5° at ff_m40, below the 45° that such a loop is
-usually held to, and the pending list keeps it as
-``miss:gm_stage:cmfb_phase_margin``. Cs is the lightest load of normal operation. In slots 0 and 2 the
+The least margin is 62.7° at ff_m40 on the extracted cell, above the 45°
+that such a loop is held to, at every corner. The margin was 40.5° at
+ff_m40 in the first sizing, where the CMFB sources M7a and M7b and the
+diodes MD1 and MD2 had 1 µm gates. The diode node vcmfb then carried the
+gate capacitance of six 4.4 µm fingers of 1 µm per side and set a
+non-dominant pole near the crossover. The sizing now draws these devices at
+0.5 µm (family source_cmfb), which halves their gate area and moves that
+pole out, and the margin rose by 25° at ff_m40. Gm stayed within 1 % of its
+earlier value at every corner, the supply current rose by 1.6 % (the vbpc
+leg now carries 15 µA) and the output resistance fell by 8 to 11 %, still
+2.7 times the 500 kΩ target. Cs is the lightest load of normal operation. In slots 0 and 2 the
 outputs carry 2 Cs, and only in the break-before-make gaps of at most 100 ps
 do they carry less than Cs.
 
 
-8  Noise budget
+8  Common-mode step
+-------------------
+
+The response of the output common mode to a 10 mV step of vcm is given in
+the following table, for the schematic and the extracted cell.
+
+======  =========  =========  =========  =========  ==========
+Corner  Overshoot  Overshoot  Settling   Settling   Final
+        schematic  extracted  to 1 %,    to 1 %,    change
+        (%)        (%)        schematic  extracted  (mV)
+                              (ns)       (ns)
+======  =========  =========  =========  =========  ==========
+tt_27   1.10       1.67       18.6       19.9       10.506
+ss_125  0.20       0.31       21.8       21.9       10.581
+ff_m40  3.90       5.76       16.3       16.7       10.434
+ss_m40  0.61       0.71       12.5       12.0       10.546
+======  =========  =========  =========  =========  ==========
+
+At ff_m40 the extracted cell overshoots by 5.8 % and settles to 1 % in
+16.7 ns. The final change is
+the same on both netlists and equals the DC bench's to 0.1 µV at every
+corner. It exceeds the step by 4.3 to 5.8 %, because the CMFB tails MCTa and
+MCTb have no cascode, so their current, and with it the common-mode error,
+rises with vcm. This is outside the bench's 5 % tracking limit at tt_27,
+ss_125 and ss_m40 and is listed as ``miss:gm_stage:cm_step_tracking``. vcm
+is a fixed reference in the sampler, so the figure costs no accuracy in
+normal operation, and the free common-mode error of section 5 is the figure
+that the specification bounds. The settling time is read where the response
+last leaves the band, so a response whose overshoot is near 1 % can move it by
+several nanoseconds, and it carries no limit.
+
+
+9  Noise budget
 ---------------
 
 Cs is four units of 14.09 µm cap_cmim, 1200.2 fF at cap_typ. The noise of
@@ -300,34 +361,129 @@ budget with the bench's Gm and noise factor and the corner's capacitor
 section is given in the following table, with the signal at 80 mV peak
 differential.
 
-======  =======  ====  ===========  =====  =======  =====  ======  ======
-Corner  Cs       F     Integration  Reset  Readout  Total  SNR     SNR
-        (fF)           (µV)         (µV)   (µV)     (µV)   bench   record
-                                                           (dB)    (dB)
-======  =======  ====  ===========  =====  =======  =====  ======  ======
-tt_27   1200.2   4.25  146.9        58.8   9.8      158.6  50.62   50.68
-ss_125  1319.3   3.97  135.4        64.5   10.2     150.3  48.65   48.71
-ff_m40  1081.1   4.42  158.3        54.6   9.5      167.7  52.35   52.40
-ss_m40  1319.3   4.51  128.9        49.4   7.8      138.3  52.07   52.13
-======  =======  ====  ===========  =====  =======  =====  ======  ======
+======  =======  ====  ===========  =====  =======  =====  ======
+Corner  Cs       F     Integration  Reset  Readout  Total  SNR
+        (fF)           (µV)         (µV)   (µV)     (µV)   (dB)
+======  =======  ====  ===========  =====  =======  =====  ======
+tt_27   1200.2   4.24  146.6        58.8   9.8      158.2  50.64
+ss_125  1319.3   3.95  135.1        64.5   10.2     150.1  48.67
+ff_m40  1081.1   4.41  157.8        54.6   9.5      167.3  52.34
+ss_m40  1319.3   4.50  128.5        49.4   7.8      137.9  52.06
+======  =======  ====  ===========  =====  =======  =====  ======
 
-The schematic's noise factor reads 1.4 to 1.7 % above the sizing code's. The
-two netlists differ only in the input and CMFB pairs, which the sizing code
-writes as one instance of four fingers per side and the pair cells as four
-single-finger instances. Both the record and the bench take cap_wcs at
-ss_m40, the capacitor section that signoff pairs with ss.
+Both the record and the bench take cap_wcs at ss_m40, the capacitor section
+that signoff pairs with ss. On the extracted cell the noise factor at
+200 MHz reads 7.5 to 8.9 % lower (3.88 against 4.24 at tt_27) and the SNR
+0.3 dB higher. The wiring capacitance changes the stage's transfer at that
+frequency, and the cause was not studied further.
 
 
-9  Figures off target
+10  Layout
+----------
+
+The layout is drawn by ``python -m havsampler.cells gm_stage`` from the same
+sizing record as the schematic, and its netlist is the schematic itself, so
+LVS compares the drawing with the record. It measures 167.36 µm by 33.99 µm
+(5689 µm²) inside a 1 µm ptap ring on vss. Two rows face a routing channel
+between them. The PMOS devices stand in the upper row in four n-well islands,
+each in its own ntap ring: two on vdda and one each on sa and sb, the tails of
+the regulation amplifiers, whose PMOS pairs have their bulk on their common
+source. The input pair cell (differential_pair_input) stands on the axis in
+its ring on tail. The NMOS devices and the two CMFB pair cells
+(differential_pair_cmfb) stand in the lower row.
+
+Every device other than the pairs is one instance of the transistor
+primitive: the record's fingers in one diffusion, the gates joined by a poly
+bar and a Metal1 strap below it, and the sources and drains on two Metal2
+straps over the diffusion. The tail M0 is drawn as two halves of 13 fingers,
+one in each half of the row. The halves of the block are mirror images about
+the input pair's axis. Side a stands on the left, and each CMFB pair stands in
+the half whose output it does not sense, so the wiring of voutp stays in the
+right half and that of voutn in the left.
+
+Each terminal reaches the channel by its own vertical line, on Metal3 from
+the upper row and on Metal5 from the lower row, and every net has a Metal4
+track in the channel. vdda and vss have 1 µm tracks, voutn and voutp share
+the row between them, and fa and fb share the next. The ports are labelled on
+Metal5 at the upper edge, the edge that faces the switch row, and the two
+outputs and the two inputs stand at mirrored positions. The devices are
+listed in the following table with the layout's instance counts.
+
+=================================  ==========
+Quantity                           Value
+=================================  ==========
+Area                               5689 µm²
+Fingers of the record              182
+Extracted device instances         188
+Channel rows                       20
+=================================  ==========
+
+The six instances beyond the fingers are the end dummies of the three pair
+cells. The extraction writes one device per finger, so the record's unit
+fingers set the count, and the tail, the sinks and the cascodes hold 124 of
+the 182 fingers.
+
+
+11  Extracted figures
 ---------------------
 
-Gm at ss_125 is 0.4872 mS, 2.6 % under the 0.5 mS low end of the 0.5 to
+signoff extracts the cell with Magic's parasitic capacitance (``parasitics =
+"c"``, no wiring resistance) and one device per finger. The benches of
+section 4 ran on that netlist at the same four corners, and the following
+table sets it against the schematic. The limits are 5 % for Gm, 2 % for the
+supply current and 20 % for HD3, relative to the schematic.
+
+======  ======  ======  =====  ======  ======  =====  ======  ======  =====
+Corner  Gm      Gm      Gap    I       I       Gap    HD3     HD3     Gap
+        schem.  extr.          schem.  extr.          schem.  extr.
+        (mS)    (mS)    (%)    (µA)    (µA)    (%)    (%)     (%)     (%)
+======  ======  ======  =====  ======  ======  =====  ======  ======  =====
+tt_27   0.5877  0.5877  0.00   304.5   304.5   0.00   0.501   0.515   +2.6
+ss_125  0.4875  0.4875  0.00   304.2   304.2   0.00   0.365   0.378   +3.5
+ff_m40  0.6835  0.6835  0.00   305.5   305.5   0.00   0.635   0.654   +3.1
+ss_m40  0.6621  0.6621  0.00   302.3   302.3   0.00   0.609   0.620   +1.9
+======  ======  ======  =====  ======  ======  =====  ======  ======  =====
+
+Every figure agrees within its limit at every corner. The DC figures (Gm,
+supply current, common-mode error and output resistance) agree to the last
+printed digit, because capacitance does not enter a DC solution and the
+extracted fingers have the record's width and length. The extracted HD3 is
+1.9 to 3.5 % higher and the extracted fundamental 3 % lower at tt_27 (68.7 mV
+against 70.8 mV), because the wiring and junction capacitance of each output
+adds to Cs. The extracted wiring capacitance of each output, summed over
+every capacitor of the extraction on that net, is given in the following
+table. It adds to Cp of the filter.
+
+=======  ===========
+Net      Wiring (fF)
+=======  ===========
+voutp    41.94
+voutn    41.34
+fa       29.22
+fb       29.04
+vinp     9.58
+vinn     6.03
+=======  ===========
+
+The two outputs differ by 1.4 %. vinp carries more than vinn because the
+input pair cell takes its side A gates from the strap above the row, so the
+landing of vinp crosses the whole row on its way to the channel.
+
+
+12  Figures off target
+----------------------
+
+Gm at ss_125 is 0.4875 mS, 2.5 % under the 0.5 mS low end of the 0.5 to
 0.7 mS range. The range applies at tt_27 in the sizing code, and this is the
-listed miss ``miss:sizing:gm_ss_125``. Every other figure of sections 5 to 8
-meets its target or has none (the phase margin and the SNR).
+listed miss ``miss:sizing:gm_ss_125``. No fixed ibias serves all four
+corners, and a constant-gm reference meets the range within 330 µA only with
+its resistor corner tied to the MOS corner (doc/gm_spread.rst). The output
+common mode follows a step of vcm by 4.3 to 5.8 % more than the step
+(section 8, ``miss:gm_stage:cm_step_tracking``). Every other figure of
+sections 5 to 11 meets its target or has none.
 
 
-10  Reproduction
+13  Reproduction
 ----------------
 
 The record and the written schematic come from the following commands, run
@@ -341,33 +497,44 @@ gm_stage subcircuit and refuses a record as section 3 describes.
     build/venv/bin/python -m havsampler.blocks.gm_stage \
         --record build/sizing/record.json --out build/netlist/gm_stage.spice
 
-The figures of sections 4 to 8 come from the following command. It writes
-the schematic and its probed copy into the run folder, runs the three
-benches at the four corners, prints the table of figures, writes them to the
-JSON file and exits with an error when a figure leaves its agreement limit
-or a run gives no value.
+The schematic figures of sections 5 to 9 come from the following command
+(``make gm-stage``). It writes the schematic and its probed copy into the run
+folder, runs the four benches at the four corners, prints the table of
+figures and writes them to the JSON file. It exits with 1 when a figure
+leaves its agreement or tracking limit (a MISS line) and with 2 when a run
+gives no value or an input cannot be read.
 
 ::
 
     build/venv/bin/python -m havsampler.measure.gm_stage_bench \
         --record build/sizing/record.json --folder build/gmbench/runs \
-        --devices build/gmbench/devices --json build/gmbench/figures.json
+        --devices build/gmbench/devices --json build/figures/gm_stage.json
 
-CI runs the same command through ``make gm-stage``. The run times on this
-machine (two cores, one run at a time) are given in the following table, in
-seconds.
+The layout is built by ``make cells`` and signed off by ``signoff run
+signoff/sampler.toml``, which writes the extracted netlist to
+build/signoff/sampler/netlists/gm_stage.spice. The extracted figures of
+sections 7, 8 and 11 come from ``make gm-stage-extracted``, which runs the
+same command with ``--extracted`` on that netlist, sets both JSON files side
+by side with ``python -m havsampler.measure.gm_stage_compare`` and lists the
+wiring capacitance of each net with ``python -m
+havsampler.measure.net_capacitance``. The run times on this machine (two
+cores, one run at a time) are given in the following table, in seconds.
 
-======  ====  =====  ====  =====
-Corner  DC    HD3    Loop  Total
-======  ====  =====  ====  =====
-tt_27   1.0   12.9   0.6   14.5
-ss_125  0.8   11.6   0.5   12.9
-ff_m40  1.1   12.7   0.8   14.6
-ss_m40  1.5   13.6   1.0   16.1
-======  ====  =====  ====  =====
+=======  ======  ====  =====  ====  ====  =====
+Netlist  Corner  DC    HD3    Loop  Step  Total
+=======  ======  ====  =====  ====  ====  =====
+schem.   tt_27   1.0   12.2   0.6   8.5   22.4
+schem.   ss_125  1.2   11.7   0.4   8.3   21.6
+schem.   ff_m40  1.0   12.3   0.6   9.0   22.9
+schem.   ss_m40  1.1   11.4   0.6   9.3   22.4
+extr.    tt_27   2.1   36.0   1.3   24.9  64.4
+extr.    ss_125  3.4   37.1   1.5   24.3  66.3
+extr.    ff_m40  2.7   35.1   1.8   24.4  64.2
+extr.    ss_m40  2.4   31.7   1.8   24.4  60.4
+=======  ======  ====  =====  ====  ====  =====
 
-The whole set took 58.4 s with the schematic writing, and 60.5 s in an
-earlier run of the same command. The tests
-(tests/test_gm_stage_schematic.py and tests/test_gm_stage_bench.py) take
-about 6 s and hold one short ngspice run, the loop bench's two sweeps on a
-loop of ideal elements whose loop gain is known.
+The schematic set took 93.7 s and the extracted set 255.7 s with the netlist
+writing. The tests (tests/test_gm_stage_schematic.py,
+tests/test_gm_stage_bench.py, tests/test_gm_stage_compare.py and
+tests/test_gm_stage_layout.py) hold one short ngspice run, the loop bench's
+two sweeps on a loop of ideal elements whose loop gain is known.

@@ -34,12 +34,16 @@ The library's parts and their state are given in the following table. signoff/pe
 | Driver edges on the switch gate lines | src/havsampler/measure/driver_edge.py | built (`make drivers`, doc/driver.rst) |
 | Gm/Id tables, gm-stage sizing and noise budget | src/havsampler/sizing/ | built (`make sizing`) |
 | Gm-stage schematic from the sizing record and the pair cells | src/havsampler/blocks/gm_stage.py | built |
-| Gm-stage benches (Gm, current, common mode, Rout, HD3, CMFB loop) | src/havsampler/measure/gm_stage_bench.py | built (`make gm-stage`, doc/gm_stage.rst) |
+| Fingered MOS device with its terminals on Metal2 | src/havsampler/primitives/transistor.py | built |
+| Gm-stage benches (Gm, current, common mode, Rout, HD3, CMFB loop, common-mode step) | src/havsampler/measure/gm_stage_bench.py | built (`make gm-stage`, doc/gm_stage.rst); the step's tracking is a listed miss |
+| Gm-stage layout from the sizing record and the primitives | src/havsampler/blocks/gm_stage_layout.py | built, signed off in DRC, LVS and extraction (doc/gm_stage.rst) |
+| Gm-stage benches on the extracted cell, beside the schematic | src/havsampler/measure/gm_stage_compare.py | built (`make gm-stage-extracted`) |
+| Gm spread over corners against ibias and a constant-gm reference | src/havsampler/measure/gm_spread.py | a study (`make gm-spread`, doc/gm_spread.rst); Gm at ss, 125 °C stays a listed miss |
 | Clock generator gate netlist and its phase-order test | rtl/ | built (`make phase-order`, doc/clock_generator.rst) |
 | Clock generator layout from rows of kit cells | src/havsampler/blocks/clock_layout.py | built, signed off in DRC, LVS and extraction (doc/clock_generator.rst) |
 | Clock gaps, strobe margin and reset protocol at transistor level | src/havsampler/measure/clock_gaps.py, clock_protocol.py | built (bench clock in signoff, `make clock-protocol`); clock_gap_max missed at ss |
 | Simulation rate of a stand-in of the block | src/havsampler/measure/cost.py | built (`make cost`); instance and rate budgets missed |
-| Gm-stage layout, switch network, top | src/havsampler/blocks/ | not built yet |
+| Switch network, top | src/havsampler/blocks/ | not built yet |
 
 The signed-off cells are listed in the following table.
 
@@ -59,13 +63,15 @@ The signed-off cells are listed in the following table.
 | driver_share | share switch driver, PMOS/NMOS 8/4 µm and 24/12 µm (3 and 2 fingers), 7 devices |
 | driver_reset | reset switch driver, PMOS/NMOS 3/1.5 µm and 9/4.5 µm, 4 devices |
 | driver_reset_double | driver of two reset switch pairs, PMOS/NMOS 5.67/2.835 µm and 17/8.5 µm (2 PMOS fingers), 5 devices |
+| gm_stage | the gm-stage of the sizing record, 167.36 × 33.99 µm, 188 extracted device instances, ports on Metal5 at the upper edge |
 
 ## 3 Set-up
 
 The project needs Python 3.11, make, KLayout, ngspice, Magic, Netgen, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`. Two commands cover everything:
 
-    make        # installs what it needs, builds every layout and netlist, runs signoff run signoff/sampler.toml,
-                # then sizes the gm-stage, writes its schematic and runs its benches and the driver edges
+    make        # installs what it needs, sizes the gm-stage, builds every layout and netlist, runs signoff run
+                # signoff/sampler.toml, then runs the gm-stage benches on the schematic and the extraction
+                # and the driver edges
     make test   # installs what it needs and runs the tests
 
 Both install the Python packages (gdstk, numpy, klayout, pytest) into a virtual environment under build/. Every generated file goes to build/, which is never committed.
