@@ -92,7 +92,7 @@ class GmStageLayoutParams:
 
 @dataclass
 class Item:
-    """A placed cell, its terminals as (net, layer, box) in the block's frame."""
+    """A placed cell; FRAME maps a box of the cell into the block, mirrored about x = 0 if set."""
     name: str
     primitive: Primitive
     mirrored: bool = False
@@ -155,7 +155,8 @@ def _parts(device):
     return device.fingers // parts
 
 
-def _pair_terminals(item, pair, found):
+def pair_nets(pair, found):
+    """Net of each port of a pair instance, from its two record devices."""
     first, second = (found[name] for name in pair.sides)
     nets = {"inp": first.nets[1], "inn": second.nets[1], "outp": second.nets[0], "outn": first.nets[0],
             "tail": first.nets[2], pair.cell.rail: first.nets[3]}
@@ -242,7 +243,7 @@ def tile_terminals(item):
 
 def pair_terminals(item, pair, found):
     """Landings of a pair cell: gate straps on Metal1, drain and tail straps on Metal2, the ring corner."""
-    nets = _pair_terminals(item, pair, found)
+    nets = pair_nets(pair, found)
     cell = item.primitive.cell
     pins = {}
     for label in cell.labels:
@@ -372,11 +373,10 @@ def generate(params, device_folder="build/devices"):
         x = outer[2] - RING_WIDTH / 2 if outer[2] <= 0 else outer[0] + RING_WIDTH / 2
         top_stubs.append((net, "Metal1", pdk.snap(x), pdk.snap(outer[1] + RING_WIDTH / 2), 0))
     centre_ring = rings[0]["outer"]
-    top_stubs.append((_pair_terminals(centre, pairs[TOP_CENTRE][0], found)[pairs[TOP_CENTRE][0].cell.rail],
+    top_stubs.append((pair_nets(pairs[TOP_CENTRE][0], found)[pairs[TOP_CENTRE][0].cell.rail],
                       "Metal1", pdk.snap(centre_ring[0] + RING_WIDTH / 2), pdk.snap(centre_ring[1] + RING_WIDTH / 2), 0))
 
     # bottom row, halves from the axis outwards, tops level
-    row_top = None
     for side, direction in (("left", -1), ("right", 1)):
         start = pdk.snap(direction * CENTRE_GAP / 2)
         _place_row(items, list(rows["bottom"][side])[::-1], start, direction, TILE_GAP)
@@ -413,7 +413,7 @@ def generate(params, device_folder="build/devices"):
     for net, _, x, _, _ in top_stubs + bottom_stubs:
         xs.setdefault(net, []).append(x)
     return _finish(params, cell, items, rows, found, pairs, rings, top_stubs, bottom_stubs, xs, top_low, row_top,
-                   islands, record)
+                   record)
 
 
 def _extent(values):
@@ -460,8 +460,7 @@ def _free(x, centre, verticals, risers):
         all(abs(x - other) >= LANE - 1e-9 for other in risers.values())
 
 
-def _finish(params, cell, items, rows, found, pairs, rings, top_stubs, bottom_stubs, xs, top_low, row_top, islands,
-            record):
+def _finish(params, cell, items, rows, found, pairs, rings, top_stubs, bottom_stubs, xs, top_low, row_top, record):
     # ports reach the top edge on Metal5, so each port's track must reach its riser lane
     track_rows = _tracks(xs)
     widths = [POWER_TRACK if row[0][0] in POWER else TRACK for row in track_rows]
