@@ -102,10 +102,12 @@ The nine findings of the plan review are listed in the following table.
        transfer curves of the pair at four corners and holds the pair at
        gm/Id 10.6 at ff, −40 °C (HD3 0.68 % at 80 mV peak). ``make
        gm-stage`` (in CI) compares it with a coherent transient at 9.9 MHz
-       into Cs, which reads 0.501, 0.366, 0.633 and 0.606 % at tt, ss, ff
+       into Cs, which reads 0.501, 0.365, 0.635 and 0.609 % at tt, ss, ff
        and ss, −40 °C against 0.528, 0.386, 0.677 and 0.652 % predicted,
-       within the 20 % allowed. The large_signal bench of the block is not
-       built yet.
+       within the 20 % allowed. ``make gm-stage-extracted`` (in CI) runs the
+       same transient on the extracted gm-stage and reads 0.515, 0.378,
+       0.654 and 0.620 %. The large_signal bench of the block is not built
+       yet.
    * - R5
      - The kT/C budget leaves out the reset and split terms.
      - The reset of Cs1 and Cov and the split of Cov add 58.7 µV
@@ -310,8 +312,11 @@ in the following table.
        listed as ``miss:budget:device_instances``. The clock generator now
        holds 406 transistors in 73 kit cells and extracts as 508 devices,
        and a stand-in of the block holds 873 (``make cost``). Its rate is
-       listed as ``miss:budget:simulation_rate``. The extracted top does not
-       exist yet.
+       listed as ``miss:budget:simulation_rate``. The extracted gm-stage
+       holds 188 devices (``signoff run signoff/sampler.toml``), one per
+       finger of the sizing record and six pair dummies, against the 69
+       instances of its schematic in the stand-in. The extracted top does
+       not exist yet.
 
 
 3  Cases of the second review
