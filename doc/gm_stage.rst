@@ -335,7 +335,10 @@ ss_m40  0.61       0.71       12.5       12.0       10.546
 ======  =========  =========  =========  =========  ==========
 
 At ff_m40 the extracted cell overshoots by 5.8 % and settles to 1 % in
-16.7 ns. The final change is
+16.7 ns. As a hand check, a loop of two poles with the extracted margin of
+62.7° has a damping ratio of 0.66 and overshoots by 6.5 % in closed loop,
+and the margins of the other corners (68.0°, 72.7° and 69.5°) give 2.6, 0.3
+and 1.7 % against the 1.7, 0.3 and 0.7 % of the bench. The final change is
 the same on both netlists and equals the DC bench's to 0.1 µV at every
 corner. It exceeds the step by 4.3 to 5.8 %, because the CMFB tails MCTa and
 MCTb have no cascode, so their current, and with it the common-mode error,
