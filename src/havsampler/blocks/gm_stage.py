@@ -200,11 +200,16 @@ def pair_params(pair, found):
     return params
 
 
-def pair_line(pair, found):
+def pair_nets(pair, found):
+    """Net of each port of a pair instance, from its two record devices."""
     first, second = (found[name] for name in pair.sides)
     drain, gate, source, bulk = range(4)
-    nets = {"inp": first.nets[gate], "inn": second.nets[gate], "outp": second.nets[drain],
+    return {"inp": first.nets[gate], "inn": second.nets[gate], "outp": second.nets[drain],
             "outn": first.nets[drain], "tail": first.nets[source], pair.cell.rail: first.nets[bulk]}
+
+
+def pair_line(pair, found):
+    nets = pair_nets(pair, found)
     return f"{pair.instance} {' '.join(nets[port] for port in pair.cell.ports)} {pair.cell.name}"
 
 

@@ -3,10 +3,9 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import json
+import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import gdstk
 
@@ -122,7 +121,7 @@ class Item:
 
     def place(self, cell):
         if self.mirrored:
-            cell.add(gdstk.Reference(self.primitive.cell, (self.x, self.y), rotation=3.141592653589793,
+            cell.add(gdstk.Reference(self.primitive.cell, (self.x, self.y), rotation=math.pi,
                                      x_reflection=True))
         else:
             cell.add(gdstk.Reference(self.primitive.cell, (self.x, self.y)))
@@ -153,14 +152,6 @@ def _parts(device):
         raise LayoutError(f"{device.name}: {device.fingers} fingers do not split into {parts} equal parts, "
                           f"one in each half")
     return device.fingers // parts
-
-
-def pair_nets(pair, found):
-    """Net of each port of a pair instance, from its two record devices."""
-    first, second = (found[name] for name in pair.sides)
-    nets = {"inp": first.nets[1], "inn": second.nets[1], "outp": second.nets[0], "outn": first.nets[0],
-            "tail": first.nets[2], pair.cell.rail: first.nets[3]}
-    return nets
 
 
 def items_for(record, folder):
@@ -197,8 +188,7 @@ def items_for(record, folder):
         elif device.nets[3] != "vss":
             raise LayoutError(f"{name}: the NMOS row's bulk is vss, not {device.nets[3]}")
         fingers = _parts(device) if part else device.fingers
-        items[label] = Item(label, _tile(device, fingers, f"{schematic.NAME}_{label}", folder))
-        items[label].device = device
+        items[label] = Item(label, _tile(device, fingers, f"{schematic.NAME}_{label}", folder), device=device)
         placed.add(name)
         return label
 
@@ -243,7 +233,7 @@ def tile_terminals(item):
 
 def pair_terminals(item, pair, found):
     """Landings of a pair cell: gate straps on Metal1, drain and tail straps on Metal2, the ring corner."""
-    nets = pair_nets(pair, found)
+    nets = schematic.pair_nets(pair, found)
     cell = item.primitive.cell
     pins = {}
     for label in cell.labels:
@@ -289,7 +279,7 @@ def _place_row(items, names, start, direction, gap):
     edge = start
     for name in names:
         item = items[name]
-        item.mirrored = direction > 0 and not name.startswith("Xinput")
+        item.mirrored = direction > 0
         if direction < 0:
             item.at_left(pdk.snap(edge - item.width))
             edge = pdk.snap(edge - item.width - gap)
@@ -363,7 +353,7 @@ def generate(params, device_folder="build/devices"):
     rings[0]["outer"][1] = pdk.snap(rings[0]["outer"][1] + shift)
     rings[0]["outer"][3] = pdk.snap(rings[0]["outer"][3] + shift)
 
-    top_stubs, bottom_stubs, ring_points = [], [], []
+    top_stubs, bottom_stubs = [], []
     for net, opening, names in islands:
         ring = guard_ring.GuardRingParams(f"{params.name}_{net}_ring", pdk.snap(opening[2] - opening[0]),
                                           pdk.snap(opening[3] - opening[1]), width=RING_WIDTH, kind="ntap", net=net)
@@ -372,9 +362,6 @@ def generate(params, device_folder="build/devices"):
         # the ring's lower corner nearest the axis reaches down to its net
         x = outer[2] - RING_WIDTH / 2 if outer[2] <= 0 else outer[0] + RING_WIDTH / 2
         top_stubs.append((net, "Metal1", pdk.snap(x), pdk.snap(outer[1] + RING_WIDTH / 2), 0))
-    centre_ring = rings[0]["outer"]
-    top_stubs.append((pair_nets(pairs[TOP_CENTRE][0], found)[pairs[TOP_CENTRE][0].cell.rail],
-                      "Metal1", pdk.snap(centre_ring[0] + RING_WIDTH / 2), pdk.snap(centre_ring[1] + RING_WIDTH / 2), 0))
 
     # bottom row, halves from the axis outwards, tops level
     for side, direction in (("left", -1), ("right", 1)):
@@ -404,8 +391,10 @@ def generate(params, device_folder="build/devices"):
                                  pdk.snap(outer[3] - RING_WIDTH / 2), 0))
         else:
             bottom_stubs += tile_terminals(items[name])
-    terminals, _, _ = pair_terminals(centre, pairs[TOP_CENTRE][0], found)
+    terminals, rail, outer = pair_terminals(centre, pairs[TOP_CENTRE][0], found)
+    outer = centre.frame(outer)
     top_stubs += terminals
+    top_stubs.append((rail, "Metal1", pdk.snap(outer[0] + RING_WIDTH / 2), pdk.snap(outer[1] + RING_WIDTH / 2), 0))
 
     # channel tracks: nets packed left to right into rows, power on rows of their own
     top_low = min(centre.box[1], ring_bottom - guard_ring.NWELL_ENCLOSURE)
@@ -427,8 +416,9 @@ def _extent(values):
 def _tracks(xs):
     """Channel rows, top first, each a list of (net, left, right).
 
-    Power nets and each mirror pair of signal nets have rows of their own, the
-    pair's two rows next to each other; the other nets share rows left to right.
+    Power nets have rows of their own. The two nets of a mirror pair share a
+    row when their extents are apart, else take two rows next to each other.
+    The other nets share rows left to right.
     """
     power = [[(net, *_extent(xs[net]))] for net in POWER if net in xs]
     paired, mirrored = [], []
@@ -480,8 +470,7 @@ def _finish(params, cell, items, rows, found, pairs, rings, top_stubs, bottom_st
     bottom_stubs = [(net, layer, x, pdk.snap(y + shift), outward) for net, layer, x, y, outward in bottom_stubs]
 
     # track centres, top row first
-    centres, y = {}, channel_top
-    track_of = {}
+    y, track_of = channel_top, {}
     for row, width in zip(track_rows, widths):
         centre = pdk.snap(y - width / 2)
         for net, left, right in row:
