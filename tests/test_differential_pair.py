@@ -231,12 +231,13 @@ def test_ring_check_passes(drawn, params, kind):
 
 def test_straps_keep_grid_and_space_for_every_finger_width():
     from havsampler import pdk
-    from havsampler.primitives import differential_pair
+    from havsampler.primitives import differential_pair, strap_tracks
 
     space = pdk.METAL_RULES["Metal2"][1]
     for steps in range(300, 1001):
         finger = steps * pdk.GRID
-        width, centres = differential_pair._tracks(finger)
+        width, centres = strap_tracks(finger, differential_pair.TRACKS, differential_pair.TRACK_MIN,
+                                      differential_pair.TRACK_MAX)
         assert all(b - a - width >= space - 1e-9 for a, b in zip(centres, centres[1:])), finger
         assert all(pdk.on_grid(centre - width / 2) and pdk.on_grid(centre + width / 2) for centre in centres), finger
         assert centres[0] - width / 2 >= -1e-9 and centres[-1] + width / 2 <= finger + 1e-9, finger

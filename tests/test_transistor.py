@@ -7,7 +7,7 @@ import dataclasses
 import pytest
 
 from havsampler import pdk
-from havsampler.primitives import ParameterError, transistor
+from havsampler.primitives import ParameterError, strap_tracks, transistor
 
 BASE = transistor.TransistorParams(name="tile", kind="nmos", finger_width=1.78, length=1.0, fingers=3)
 
@@ -59,7 +59,7 @@ def test_limits_themselves_pass(fields):
 
 @pytest.mark.parametrize("width", [1.0, 1.1, 1.78, 3.815, 5.38, 10.0])
 def test_straps_keep_the_metal2_space(width):
-    size, (low, high) = transistor.tracks(width)
+    size, (low, high) = strap_tracks(width, 2, transistor.PAD, transistor.TRACK_MAX)
     assert size >= 0.29 - 1e-9
     assert high - low - size >= pdk.METAL_RULES["Metal2"][1] - 1e-9
     assert low - size / 2 >= 0 and high + size / 2 <= width + 1e-9

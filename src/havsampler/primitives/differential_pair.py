@@ -2,13 +2,12 @@
 # differential_pair.py    common-centroid MOS pair with end dummies
 # ------------------------------------------------------------------------------
 
-import math
 from dataclasses import dataclass
 
 import gdstk
 
 from .. import devices, pdk
-from . import ParameterError, Primitive, guard_ring, routing, subckt
+from . import ParameterError, Primitive, guard_ring, routing, strap_tracks, subckt
 
 KINDS = ("pmos", "nmos")
 MODELS = {"pmos": "sg13_lv_pmos", "nmos": "sg13_lv_nmos"}
@@ -185,7 +184,7 @@ def generate(params, device_folder="build/devices"):
         routing.box(cell, "Metal1", *straps[side])
 
     # drain and source straps on Metal2, one Via1 column per diffusion
-    track_width, track_ys = _tracks(w)
+    track_width, track_ys = strap_tracks(w, TRACKS, TRACK_MIN, TRACK_MAX)
     order = {SIDES["A"][1]: 2, TAIL: 1, SIDES["B"][1]: 0}
     left = _centre(columns[0]) - VIA_PAD / 2
     right = _centre(columns[-1]) + VIA_PAD / 2
@@ -275,18 +274,6 @@ def _gate_contact(cell, gate, w, above):
     cont_y = w + PAD_START + PAD_SIDE / 2 if above else -PAD_START - PAD_SIDE / 2
     half = pdk.CONT_SIZE / 2
     routing.box(cell, "Cont", centre - half, cont_y - half, centre + half, cont_y + half)
-
-
-def _tracks(w):
-    """Width and centres of the three Metal2 straps, low to high."""
-    # One pitch on the grid and an even-step width keep every strap edge on the
-    # grid and every gap at the Metal2 space, whatever the finger width.
-    space = pdk.METAL_RULES["Metal2"][1]
-    step = 2 * pdk.GRID
-    pitch = pdk.GRID * math.floor(w / TRACKS / pdk.GRID + 1e-9)
-    width = min(TRACK_MAX, max(TRACK_MIN, step * math.floor((pitch - space) / step + 1e-9)))
-    first = pdk.snap((w - (TRACKS - 1) * pitch) / 2)
-    return pdk.snap(width), [pdk.snap(first + index * pitch) for index in range(TRACKS)]
 
 
 def _tie_dummy(cell, columns, strap, ring_edge, outwards):

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import gdstk
 
 from .. import devices, pdk
-from . import ParameterError, Primitive, fingered_device, gate_strap, routing, subckt
+from . import ParameterError, Primitive, fingered_device, gate_strap, routing, strap_tracks, subckt
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 PORTS = ["d", "g", "s", "b"]
@@ -70,16 +70,6 @@ class TransistorParams:
                                                  "ng": str(self.fingers)}, self.kit)
 
 
-def tracks(width):
-    """Width and centres of the source and drain straps, low to high."""
-    space = pdk.METAL_RULES["Metal2"][1]
-    step = 2 * pdk.GRID
-    pitch = pdk.GRID * math.floor(width / 2 / pdk.GRID + 1e-9)
-    size = min(TRACK_MAX, step * math.floor((pitch - space) / step + 1e-9))
-    first = pdk.snap((width - pitch) / 2)
-    return pdk.snap(size), [first, pdk.snap(first + pitch)]
-
-
 def netlist(params):
     return [f"XM d g s b {params.model} w={devices.microns(params.width)} l={devices.microns(params.length)} "
             f"ng={params.fingers}"]
@@ -94,7 +84,7 @@ def generate(params, device_folder="build/devices"):
     gate = gate_strap(cell, device, lambda *box: box)
 
     # source strips to the lower strap, drain strips to the upper one
-    size, centres = tracks(params.finger_width)
+    size, centres = strap_tracks(params.finger_width, 2, PAD, TRACK_MAX)
     strips = [(strip[0] + strip[2]) / 2 for strip in device["strips"]]
     left, right = pdk.snap(strips[0] - PAD / 2), pdk.snap(strips[-1] + PAD / 2)
     least = (LANES - 1) * LANE + PAD
