@@ -8,7 +8,7 @@ import re
 
 import pytest
 
-from havsampler import cells
+from havsampler.blocks import pair_cells
 from havsampler.blocks import gm_stage
 
 import casebuild
@@ -80,16 +80,16 @@ def test_pairs_are_the_signed_off_cells(text):
     assert "Xinput vinp vinn fb fa tail tail differential_pair_input" in text
     assert "Xcmfb_a voutp vcm vcmfb csense ca vss differential_pair_cmfb" in text
     assert "Xcmfb_b voutn vcm vcmfb csense cb vss differential_pair_cmfb" in text
-    for cell in (cells.INPUT_PAIR.name, cells.CMFB_PAIR.name):
+    for cell in (pair_cells.INPUT_PAIR.name, pair_cells.CMFB_PAIR.name):
         assert text.count(f".subckt {cell} ") == 1
         assert text.index(f".subckt {cell} ") < text.index(".subckt gm_stage ")
 
 
 def test_record_sizes_match_cells(record):
     found = gm_stage.sized(record)
-    assert gm_stage.pair_params(gm_stage.PAIRS[0], found) == cells.INPUT_PAIR
-    assert gm_stage.pair_params(gm_stage.PAIRS[1], found) == cells.CMFB_PAIR
-    assert gm_stage.pair_params(gm_stage.PAIRS[2], found) == cells.CMFB_PAIR
+    assert gm_stage.pair_params(gm_stage.PAIRS[0], found) == pair_cells.INPUT_PAIR
+    assert gm_stage.pair_params(gm_stage.PAIRS[1], found) == pair_cells.CMFB_PAIR
+    assert gm_stage.pair_params(gm_stage.PAIRS[2], found) == pair_cells.CMFB_PAIR
 
 
 def test_no_multiplier(text):
@@ -218,7 +218,7 @@ def test_primitive_text_refusals(record, texts):
     with pytest.raises(gm_stage.SchematicError, match="no subcircuit differential_pair_input"):
         gm_stage.netlist(record, {})
     multiplied = dict(texts)
-    name = cells.CMFB_PAIR.name
+    name = pair_cells.CMFB_PAIR.name
     multiplied[name] = multiplied[name].replace("ng=1", "ng=1 m=2", 1)
     with pytest.raises(gm_stage.SchematicError, match="multiplier"):
         gm_stage.netlist(record, multiplied)

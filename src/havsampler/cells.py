@@ -8,7 +8,8 @@ import json
 import sys
 from pathlib import Path
 
-from .blocks import clock_layout
+from .blocks import clock_layout, gm_stage_layout
+from .blocks.pair_cells import CMFB_PAIR, INPUT_PAIR
 from .measure import driver_edge, switch_ron
 from .primitives import capacitor_array, cascode_mirror, differential_pair, driver, guard_ring, transmission_gate
 
@@ -26,14 +27,6 @@ PAIR_ARRAY = capacitor_array.CapacitorArrayParams(
 
 RING = guard_ring.GuardRingParams(name="guard_ring_ptap", inner_width=20.0, inner_height=20.0)
 
-# gm-stage input pair and CMFB pair at the sizes of the sizing record (make sizing),
-# input pair gm/Id 9.2 at 65 uA per side (tt, 27 C) and 10.6 at ff, -40 C
-INPUT_PAIR = differential_pair.DifferentialPairParams(
-    name="differential_pair_input", kind="pmos", width=4.92, length=0.5, fingers=4)
-
-CMFB_PAIR = differential_pair.DifferentialPairParams(
-    name="differential_pair_cmfb", kind="nmos", width=1.81, length=1.0, fingers=4)
-
 # folded-cascode NMOS current sink, 10 uA in and about 100 uA out
 SINK_MIRROR = cascode_mirror.CascodeMirrorParams(
     name="cascode_mirror_sink", kind="nmos", finger_width=1.0,
@@ -50,8 +43,6 @@ CLOCK = clock_layout.ClockLayoutParams(name="clock_generator", netlist="rtl/cloc
 
 def gm_stage(record, device_folder="build/devices"):
     """The gm-stage from its sizing record."""
-    # imported here because the gm-stage's schematic writer reads the pair cells above
-    from .blocks import gm_stage_layout
     return gm_stage_layout.generate(gm_stage_layout.GmStageLayoutParams(record=record), device_folder=device_folder)
 
 

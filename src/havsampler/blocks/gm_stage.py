@@ -10,8 +10,9 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .. import cells, devices, pdk
+from .. import devices, pdk
 from ..primitives import ParameterError, differential_pair
+from .pair_cells import CMFB_PAIR, INPUT_PAIR
 
 NAME = "gm_stage"
 PORTS = ("vinp", "vinn", "voutp", "voutn", "vcm", "ibias", "vdda", "vss")
@@ -43,9 +44,9 @@ class Pair:
 
 
 PAIRS = (
-    Pair("Xinput", cells.INPUT_PAIR, ("M1a", "M1b")),
-    Pair("Xcmfb_a", cells.CMFB_PAIR, ("MC1a", "MC2a")),
-    Pair("Xcmfb_b", cells.CMFB_PAIR, ("MC1b", "MC2b")),
+    Pair("Xinput", INPUT_PAIR, ("M1a", "M1b")),
+    Pair("Xcmfb_a", CMFB_PAIR, ("MC1a", "MC2a")),
+    Pair("Xcmfb_b", CMFB_PAIR, ("MC1b", "MC2b")),
 )
 
 GROUPS = (
