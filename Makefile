@@ -14,7 +14,7 @@ export PIP_CACHE_DIR := $(CURDIR)/$(BUILD)/cache/pip
 export XDG_CACHE_HOME := $(CURDIR)/$(BUILD)/cache
 
 .PHONY: all install cells checks rings signoff figures sizing sizing-fixtures gm-stage gm-stage-extracted gm-spread phase-order clock-count \
-	clock-wiring clock-gaps clock-protocol cost drivers test clean
+	clock-wiring clock-gaps clock-protocol cost cost-steps drivers test clean
 
 all: signoff gm-stage gm-stage-extracted drivers
 
@@ -145,10 +145,16 @@ clock-protocol: $(STAMP)
 	$(PY) -m havsampler.measure.clock_protocol --extracted $(EXTRACTED) --workers $(WORKERS) \
 		--folder $(BUILD)/clock/protocol --json $(BUILD)/clock/protocol.json
 
-# one thread, 100 ns of the stand-in at two print steps
-cost: $(STAMP)
-	$(PY) -m havsampler.measure.cost --extracted $(EXTRACTED) --gm-stage $(BUILD)/netlist/gm_stage.spice \
+# one thread, 100 ns of the stand-in at the 50 ps print step of the benches;
+# cost-steps adds the 10 ps run that the 50 ps one is compared with (not in CI)
+COST_OVERHEAD ?= 6
+cost: $(STAMP) $(RECORD)
+	$(PY) -m havsampler.measure.cost --extracted $(EXTRACTED) --record $(RECORD) --overhead $(COST_OVERHEAD) \
 		--folder $(BUILD)/cost --json $(BUILD)/cost/cost.json
+
+cost-steps: $(STAMP) $(RECORD)
+	$(PY) -m havsampler.measure.cost --extracted $(EXTRACTED) --record $(RECORD) --overhead $(COST_OVERHEAD) \
+		--steps 10p 50p --folder $(BUILD)/cost_steps --json $(BUILD)/cost_steps/cost.json
 
 # ------------------------------------------------------------------------------
 # Switch drivers
@@ -162,8 +168,10 @@ drivers: $(STAMP)
 # Tests
 # ------------------------------------------------------------------------------
 
+# pytest spread over the cores this process may use (taskset limits nproc)
+JOBS ?= $(shell nproc)
 test: $(STAMP)
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n $(JOBS) tests
 
 clean:
 	rm -rf $(BUILD)

@@ -10,13 +10,14 @@ standin: clock generator, drivers, switch pairs, gm-stage and capacitor array fo
 .temp 27
 .option tnom=27
 
-* supplies, reference, bias and a 10 MHz input of 80 mV peak
+* supplies, reference, bias and a 10 MHz input of 80 mV peak at the 0.40 V
+* input common mode of the gm-stage
 Vdda  vdda  0 1.2
 Vddd  vddd  0 1.2
 Vss   vss   0 0
 Vcm   vcm   0 0.6
 Ibias ibias 0 10u
-Vic   ic    0 0.75
+Vic   ic    0 0.40
 Vid   vid   0 dc 0 sin(0 80m 10meg)
 Einp  vinp ic vid 0 0.5
 Einn  vinn ic vid 0 -0.5
@@ -68,8 +69,12 @@ Cln   ron vss 0.5p
 
 .control
 set num_threads=1
-save rop ron strobe
+save rop ron strobe vdda#branch
 tran ${step} 100n
+meas tran ivdda avg i(Vdda) from=${frames_from} to=${frames_to}
+set wr_singlescale
+set wr_vecnames
+wrdata standin.txt rop ron strobe
 quit
 .endc
 .end
