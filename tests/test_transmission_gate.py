@@ -35,7 +35,14 @@ GOOD = transmission_gate.TransmissionGateParams("switch", nmos_width=8.0, pmos_w
     ({"fingers": 2.0}, "whole number"),
     ({"nmos_width": 10.0, "fingers": 3}, "off the"),
     ({"nmos_width": 3.98}, "below the 1.0 um finger"),
-    ({"pmos_width": 80.02}, "above 20.0 um"),
+    ({"pmos_width": 160.02}, "pmos_width = 160.02 um over 4 fingers gives 40.005 um, above 40.0 um"),
+    ({"nmos_width": 80.01, "fingers": 2}, "nmos_width = 80.01 um over 2 fingers gives 40.005 um, above 40.0 um"),
+    ({"pmos_width": 80.02, "strapped_ends": 1}, "strapped_ends = 1 with pmos_width = 80.02 um .* above the 20.0 um"),
+    ({"nmos_width": 40.01, "fingers": 2, "strapped_ends": 1}, "strapped_ends = 1 with nmos_width = 40.01 um"),
+    ({"strapped_ends": 0}, "strapped_ends = 0 must be 1 or 2"),
+    ({"strapped_ends": 3}, "strapped_ends = 3 must be 1 or 2"),
+    ({"strapped_ends": 2.0}, "strapped_ends = 2.0 must be 1 or 2"),
+    ({"strapped_ends": True}, "strapped_ends = True must be 1 or 2"),
     ({"kit": "nokit"}, "nokit"),
 ])
 def test_refusals(fields, message):
@@ -46,11 +53,24 @@ def test_refusals(fields, message):
 @pytest.mark.parametrize("fields", [
     {"length": 0.13},
     {"nmos_width": 4.0},
-    {"pmos_width": 80.0},
+    {"pmos_width": 160.0},
+    {"nmos_width": 80.0, "fingers": 2},
+    {"pmos_width": 80.0, "strapped_ends": 1},
+    {"nmos_width": 40.0, "pmos_width": 40.0, "fingers": 2, "strapped_ends": 1},
     {"nmos_width": 3.0, "pmos_width": 3.0, "fingers": 3},
 ])
 def test_limits_accepted(fields):
     replace(GOOD, **fields).check()
+
+
+def test_chosen_sizes():
+    for params in (switch_ron.RESET, switch_ron.INTEGRATE):
+        assert params.fingers == switch_ron.fewest_fingers(max(params.nmos_width, params.pmos_width))
+        with pytest.raises(ParameterError):
+            replace(params, fingers=params.fingers - 1).check()
+    assert switch_ron.SHARE.finger_width("nmos") == switch_ron.SHARE.finger_width("pmos") == 20.0
+    for params in (switch_ron.RESET, switch_ron.SHARE, switch_ron.INTEGRATE):
+        assert params.strapped_ends == 2
 
 
 def test_netlist_refuses_bad_parameters():
@@ -62,22 +82,30 @@ def test_netlist_refuses_bad_parameters():
 # Layout
 # ------------------------------------------------------------------------------
 
+ONE_END = replace(switch_ron.RESET, name="switch_one_end", nmos_width=20.0, pmos_width=20.0, fingers=1,
+                  strapped_ends=1)
+BUILT = ["switch_pair_reset", "switch_pair_share", "switch_pair_integrate", "switch_one_end"]
+
+
 @pytest.fixture(scope="module")
 def layouts(tmp_path_factory):
     folder = tmp_path_factory.mktemp("switch")
     built = {}
-    for params in (switch_ron.RESET, switch_ron.SHARE, switch_ron.INTEGRATE):
+    for params in (switch_ron.RESET, switch_ron.SHARE, switch_ron.INTEGRATE, ONE_END):
         primitive = transmission_gate.generate(params, device_folder=folder / "devices")
         built[params.name] = casebuild.built_layout(primitive, folder / f"{params.name}.gds")
     return built
 
 
-@pytest.mark.parametrize("name", ["switch_pair_reset", "switch_pair_share", "switch_pair_integrate"])
+@pytest.mark.parametrize("name", BUILT)
 def test_sides_are_mirrored(layouts, name):
     primitive, layout, _ = layouts[name]
     centre = round(primitive.facts["centre_x_um"] / layout.dbu)
     mirror = kdb.Trans(kdb.Trans.M90, kdb.Vector(2 * centre, 0))
-    for layer_name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "NWell", "pSD"):
+    for layer_name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "NWell", "pSD"):
+        if layer_name in ("Via2", "Metal3") and primitive.params.strapped_ends == 1:
+            assert casebuild.region(layout, layer_name).is_empty(), layer_name
+            continue
         region = casebuild.region(layout, layer_name)
         assert not region.is_empty(), layer_name
         assert (region ^ region.transformed(mirror)).is_empty(), layer_name
@@ -91,7 +119,40 @@ def test_sides_are_mirrored(layouts, name):
         assert labels[phase].x == pytest.approx(primitive.facts["centre_x_um"])
 
 
-@pytest.mark.parametrize("name", ["switch_pair_reset", "switch_pair_share", "switch_pair_integrate"])
+@pytest.mark.parametrize("name", BUILT)
+def test_gates_contacted_at_the_strapped_ends(layouts, name):
+    primitive, layout, _ = layouts[name]
+    params = primitive.params
+    activ = casebuild.region(layout, "Activ")
+    contacts = casebuild.region(layout, "Cont")
+
+    # one poly polygon per device, with a contacted bar at each strapped end
+    devices = casebuild.region(layout, "GatPoly").merged()
+    assert devices.count() == 4
+    for device in devices.each():
+        poly = kdb.Region(device)
+        channels = (poly & activ).merged()
+        assert channels.count() == params.fingers
+        span = channels.bbox()
+        cuts = [cut.bbox() for cut in (contacts & poly).each()]
+        below = [cut for cut in cuts if cut.top <= span.bottom]
+        above = [cut for cut in cuts if cut.bottom >= span.top]
+        assert len(below) + len(above) == len(cuts)
+        assert (len(below) > 0) + (len(above) > 0) == params.strapped_ends, name
+        assert device.holes() == (params.fingers - 1 if params.strapped_ends == 2 else 0), name
+
+    # two Metal3 risers on each device, each landing with one Via2 on either gate line
+    risers = casebuild.region(layout, "Metal3").merged()
+    vias = casebuild.region(layout, "Via2")
+    if params.strapped_ends == 1:
+        assert risers.is_empty() and vias.is_empty()
+        return
+    assert risers.count() == 8
+    for riser in risers.each():
+        assert (vias & kdb.Region(riser)).count() == 2
+
+
+@pytest.mark.parametrize("name", BUILT)
 def test_netlist_matches_layout(layouts, name):
     primitive, layout, _ = layouts[name]
     params = primitive.params
@@ -132,7 +193,7 @@ def test_netlist_matches_layout(layouts, name):
     assert sorted(labels) == sorted(transmission_gate.PORTS)
 
 
-@pytest.mark.parametrize("name", ["switch_pair_reset", "switch_pair_share", "switch_pair_integrate"])
+@pytest.mark.parametrize("name", BUILT)
 def test_rings_are_whole(layouts, name):
     primitive, _, path = layouts[name]
     assert [ring["kind"] for ring in primitive.facts["rings"]] == ["ptap", "ntap"]
@@ -259,7 +320,23 @@ def test_smallest_share_in_both_orders():
 
 def test_sweep_refuses_a_width_between_fingers():
     with pytest.raises(switch_ron.MeasureError, match="whole number"):
-        switch_ron._swept("switch_sweep", 50.0, 0.25)
+        switch_ron._swept("switch_sweep", 50.0, 0.25, 20.0)
+    with pytest.raises(switch_ron.MeasureError, match="off the"):
+        switch_ron._swept("switch_sweep", 160.0, 0.25, 160.0 / 6)
+    assert switch_ron._swept("switch_sweep", 160.0, 0.25, 160.0 / 5).fingers == 5
+
+
+def test_sweep_fingers_are_the_fewest_on_the_grid():
+    assert switch_ron.fewest_fingers(40.0) == 1
+    assert switch_ron.fewest_fingers(40.005) == 3
+    assert switch_ron.fewest_fingers(60.0) == 2
+    assert switch_ron.fewest_fingers(80.01) == 3
+    assert switch_ron.fewest_fingers(100.0) == 4
+    assert switch_ron._swept("switch_sweep", 160.0, 0.25).fingers == 4
+    with pytest.raises(switch_ron.MeasureError, match="no split into equal fingers"):
+        switch_ron._swept("switch_sweep", 40.045, 0.25)
+    with pytest.raises(switch_ron.MeasureError, match="no split into equal fingers"):
+        switch_ron.fewest_fingers(0.5)
 
 
 def _figures(residue, ratio, extracted=None, share=None, share_ratio=1.2, share_extracted=None):

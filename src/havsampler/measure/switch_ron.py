@@ -11,7 +11,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import pdk, spice
-from ..primitives import transmission_gate
+from ..primitives import ParameterError, transmission_gate
 from ..sizing import gm_stage as sizing
 from ..sizing import gmid, noise
 
@@ -24,11 +24,15 @@ FOLDER = Path("build/switch/runs")
 
 # The NMOS carries most of the current near vcm, and its resistance falls from
 # 0.13 um to 0.25 um (reverse short-channel effect), so every gate uses 0.25 um.
-# Fingers are the widest the generator draws, because the extraction writes
-# each finger as a device of its own.
+# The extraction writes each finger as a device of its own, so the reset and
+# integration switches use the fewest fingers the generator allows.
 RESET = transmission_gate.TransmissionGateParams(
-    name="switch_pair_reset", nmos_width=60.0, pmos_width=60.0, length=0.25, fingers=3)
+    name="switch_pair_reset", nmos_width=60.0, pmos_width=60.0, length=0.25, fingers=2)
 
+# The share switch keeps 20 um fingers. The kit's PMOS model raises the
+# threshold of fingers wider than about 15 um, and the PMOS carries the current
+# at the top of the share range, so fewer and wider fingers miss the share
+# limit by far (the finger sweep of --sweep).
 SHARE = transmission_gate.TransmissionGateParams(
     name="switch_pair_share", nmos_width=160.0, pmos_width=160.0, length=0.25, fingers=8)
 
@@ -83,10 +87,12 @@ LEVELS = tuple(round(VCM + SWING * step / 3, 4) for step in range(-3, 4))
 SHARE_STEP = 0.01       # starting difference of the simulated share
 READOUT = 0.5e-12 + noise.READOUT   # readout node with the largest receiver load
 
-# sweeps, NMOS and PMOS alike, in the widest fingers the generator draws
+# sweeps, NMOS and PMOS alike: reset widths in the fewest fingers, share widths
+# in the share switch's fingers, and the share width in fewer fingers
 SWEEP_FINGER = transmission_gate.MAX_FINGER_WIDTH
 RESET_SWEEP = (20.0, 40.0, 60.0, 80.0)
 SHARE_SWEEP = (80.0, 100.0, 120.0, 140.0, 160.0)
+SHARE_FINGER_SWEEP = (4, 5, 8)
 SWEEP_LENGTHS = (0.13, 0.18, 0.25, 0.3, 0.4)
 
 
@@ -256,12 +262,31 @@ def simulated_share(params, level, corner=SIZING_CORNER, folder=FOLDER, extracte
 # Sweeps
 # ------------------------------------------------------------------------------
 
-def _swept(prefix, width, length):
-    fingers = int(round(width / SWEEP_FINGER))
-    if fingers < 1 or abs(fingers * SWEEP_FINGER - width) > 1e-9:
-        raise MeasureError(f"swept width {width} um is not a whole number of {SWEEP_FINGER:g} um fingers")
-    return transmission_gate.TransmissionGateParams(f"{prefix}_{width:g}".replace(".", "p"), nmos_width=width,
-                                                    pmos_width=width, length=length, fingers=fingers)
+def fewest_fingers(width, largest=SWEEP_FINGER):
+    """The fewest fingers that split WIDTH into equal fingers on the grid, none wider than LARGEST."""
+    least = max(1, math.ceil(width / largest - 1e-9))
+    for fingers in range(least, int(width / transmission_gate.MIN_FINGER_WIDTH + 1e-9) + 1):
+        if pdk.on_grid(width / fingers):
+            return fingers
+    raise MeasureError(f"swept width {width} um has no split into equal fingers on the {pdk.GRID} um grid "
+                       f"between {transmission_gate.MIN_FINGER_WIDTH:g} and {largest:g} um")
+
+
+def _swept(prefix, width, length, finger=None):
+    """NMOS and PMOS of WIDTH um each, in fingers of FINGER um, or else in the fewest fingers."""
+    if finger is None:
+        fingers = fewest_fingers(width)
+    else:
+        fingers = int(round(width / finger))
+        if fingers < 1 or abs(fingers * finger - width) > 1e-9:
+            raise MeasureError(f"swept width {width} um is not a whole number of {finger:g} um fingers")
+    params = transmission_gate.TransmissionGateParams(f"{prefix}_{width:g}_{fingers}".replace(".", "p"),
+                                                      nmos_width=width, pmos_width=width, length=length,
+                                                      fingers=fingers)
+    try:
+        return params.check()
+    except ParameterError as error:
+        raise MeasureError(str(error)) from None
 
 
 def sweep(widths=RESET_SWEEP, folder=FOLDER):
@@ -275,11 +300,20 @@ def sweep(widths=RESET_SWEEP, folder=FOLDER):
     return rows
 
 
-def share_sweep(widths=SHARE_SWEEP, folder=FOLDER):
-    """Largest resistance over the levels and the share time constant for each width."""
+def share_sweep(widths=SHARE_SWEEP, folder=FOLDER, counts=None):
+    """Largest resistance over the levels and the share time constant of each swept size.
+
+    WIDTHS are drawn in the share switch's fingers, or, with COUNTS, the share
+    switch's width is drawn in each finger count.
+    """
+    finger = SHARE.finger_width("nmos")
+    if counts is None:
+        sizes = [(width, finger) for width in widths]
+    else:
+        sizes = [(SHARE.nmos_width, SHARE.nmos_width / count) for count in counts]
     rows = []
-    for width in widths:
-        params = _swept("switch_share_sweep", width, SHARE.length)
+    for width, size in sizes:
+        params = _swept("switch_share_sweep", width, SHARE.length, size)
         level, ron = highest(share_resistance(params, SIZING_CORNER, folder))
         rows.append({"nmos_width": width, "pmos_width": width, "fingers": params.fingers, "level": level,
                      "ron": ron, "time_constant": share_time_constant(ron, ron),
@@ -422,8 +456,8 @@ def main(argv=None):
             rows = sweep(folder=args.folder)
             shares = share_sweep(folder=args.folder)
             figures["sweep"] = {"rows": rows, "chosen": smallest(rows), "lengths": length_sweep(folder=args.folder),
-                                "shares": shares,
-                                "share_chosen": smallest(shares, SHARE_LIMIT, "simulated")}
+                                "shares": shares, "share_chosen": smallest(shares, SHARE_LIMIT, "simulated"),
+                                "share_fingers": share_sweep(folder=args.folder, counts=SHARE_FINGER_SWEEP)}
     except (MeasureError, pdk.KitError) as error:
         print(f"ERROR {error}")
         return 1
@@ -438,6 +472,10 @@ def main(argv=None):
                   f"{row['ron']:.1f} ohms at {row['level']:g} V, time constant {row['time_constant'] * 1e12:.1f} ps, "
                   f"simulated {row['simulated'] * 1e12:.1f} ps")
         print(f"smallest within {SHARE_LIMIT * 1e12:.0f} ps: {figures['sweep']['share_chosen']['nmos_width']:g} um")
+        for row in figures["sweep"]["share_fingers"]:
+            print(f"share finger sweep {row['nmos_width']:g}/{row['pmos_width']:g} um in {row['fingers']} fingers: "
+                  f"{row['ron']:.1f} ohms at {row['level']:g} V, time constant {row['time_constant'] * 1e12:.1f} ps, "
+                  f"simulated {row['simulated'] * 1e12:.1f} ps")
         for row in figures["sweep"]["lengths"]:
             print(f"length {row['length']:g} um at {RESET.nmos_width:g}/{RESET.pmos_width:g} um: "
                   f"{row['ron']:.1f} ohms at {SIZING_CORNER.name}")

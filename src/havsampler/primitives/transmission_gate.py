@@ -8,18 +8,24 @@ from dataclasses import dataclass
 import gdstk
 
 from .. import devices, pdk
-from . import ParameterError, Primitive, fingered_device, gate_strap, guard_ring, routing, subckt
+from . import (STRAP_HEIGHT, STRAP_SPACE, ParameterError, Primitive, fingered_device, gate_strap, guard_ring,
+               routing, subckt)
 
 PORTS = ["ap", "bp", "an", "bn", "on", "off", "vdd", "vss"]
 
 MIN_LENGTH = 0.13          # thin-oxide gate length
 MIN_FINGER_WIDTH = 1.0     # room for both source-drain buses on one finger
 
-# A 20 um finger at L = 0.25 um holds 80 squares of silicided gate poly (7 ohm
-# per square, the kit's rsil) contacted at one end, and with its gate of about
-# 16 fF/um2 its far end lags by some 20 ps (RC / 2), a fifth of the 100 ps edge
-# of the switch drivers, so no wider finger is drawn.
-MAX_FINGER_WIDTH = 20.0
+# A 20 um finger at L = 0.25 um contacted at one end holds 80 squares of
+# silicided gate poly (7 ohm per square, the kit's rsil) and about 80 fF of gate
+# (16 fF/um2), so its far end lags by RC / 2, some 20 ps, a fifth of the 100 ps
+# edge of the switch drivers. A 40 um finger contacted at both ends is two such
+# halves fed from their outer ends, so its middle lags by the same 20 ps.
+MAX_FINGER_WIDTH = 40.0
+ONE_END_FINGER_WIDTH = 20.0
+
+STRAP_REACH = STRAP_SPACE + STRAP_HEIGHT   # gate strap past the end of Activ
+RISER_WIDTH = 0.29         # Metal3 from the near gate line to the far one, one Via2 wide
 
 BUS_SPACE = 0.21           # Metal2 between the two buses on a finger
 PAD_WIDTH = 0.29           # Metal1 landing on a 0.16 um strip
@@ -38,6 +44,7 @@ class TransmissionGateParams:
     pmos_width: float
     length: float
     fingers: int = 1
+    strapped_ends: int = 2   # gate contacted at one end of the fingers, or at both
     kit: str = pdk.KIT
 
     def check(self):
@@ -45,6 +52,9 @@ class TransmissionGateParams:
             raise ParameterError(f"{self.name}: kit {self.kit!r} is not supported; switches are drawn for {pdk.KIT}")
         if not isinstance(self.fingers, int) or self.fingers < 1:
             raise ParameterError(f"{self.name}: fingers = {self.fingers} must be a whole number of at least one")
+        if not isinstance(self.strapped_ends, int) or isinstance(self.strapped_ends, bool) \
+                or self.strapped_ends not in (1, 2):
+            raise ParameterError(f"{self.name}: strapped_ends = {self.strapped_ends!r} must be 1 or 2")
         for label, value in (("nmos_width", self.nmos_width), ("pmos_width", self.pmos_width),
                              ("length", self.length)):
             if value <= 0:
@@ -64,6 +74,11 @@ class TransmissionGateParams:
             if finger > MAX_FINGER_WIDTH + 1e-9:
                 raise ParameterError(f"{self.name}: {label} = {value} um over {self.fingers} fingers gives "
                                      f"{finger:g} um, above {MAX_FINGER_WIDTH} um; use more fingers")
+            if self.strapped_ends == 1 and finger > ONE_END_FINGER_WIDTH + 1e-9:
+                raise ParameterError(f"{self.name}: strapped_ends = 1 with {label} = {value} um over "
+                                     f"{self.fingers} fingers gives {finger:g} um, above the "
+                                     f"{ONE_END_FINGER_WIDTH} um of a gate contacted at one end; strap both ends "
+                                     f"or use more fingers")
         return self
 
     def finger_width(self, device):
@@ -111,11 +126,13 @@ def _device(params, device, folder):
                            params.fingers, f"{params.name}: the {device}")
 
 
-def _draw_device(half, device, x0, y0, flip):
-    """Place a device with Activ from y0 up and draw its gate strap and buses.
+def _draw_device(half, device, x0, y0, flip, ends):
+    """Place a device with Activ from y0 up and draw its gate straps and buses.
 
-    The gate strap sits below Activ, or above it when FLIP is set. Returns the
-    extents of the a bus, b bus and phase line in the half's frame.
+    The near gate strap sits below Activ, or above it when FLIP is set, and with
+    ENDS = 2 a second one sits at the far end, joined to the near gate line by
+    Metal3 risers. Returns the extents of the a bus, b bus and near gate line in
+    the half's frame.
     """
     finger = device["finger"]
 
@@ -124,12 +141,17 @@ def _draw_device(half, device, x0, y0, flip):
             ya, yb = finger - yb, finger - ya
         return x0 + xa, y0 + ya, x0 + xb, y0 + yb
 
+    def far_frame(xa, ya, xb, yb):
+        return frame(xa, finger - yb, xb, finger - ya)
+
     if flip:
         half.add(gdstk.Reference(device["cell"], (x0, y0 + finger), x_reflection=True))
     else:
         half.add(gdstk.Reference(device["cell"], (x0, y0)))
 
     line = gate_strap(half, device, frame)
+    if ends == 2:
+        _gate_risers(half, line, gate_strap(half, device, far_frame))
 
     # source-drain landings, a strips away from the gate and b strips beside it
     middle = finger / 2
@@ -149,6 +171,21 @@ def _draw_device(half, device, x0, y0, flip):
     return buses["a"], buses["b"], line
 
 
+def _gate_risers(half, near, far):
+    """Metal3 risers over the device from the near gate line to the far one, one at each end where two fit."""
+    left, right = max(near[0], far[0]), min(near[2], far[2])
+    space = pdk.METAL_RULES["Metal3"][1]
+    if right - left >= 2 * RISER_WIDTH + space - 1e-9:
+        columns = [(left, left + RISER_WIDTH), (right - RISER_WIDTH, right)]
+    else:
+        centre = pdk.snap((left + right) / 2 - RISER_WIDTH / 2)
+        columns = [(centre, centre + RISER_WIDTH)]
+    for x0, x1 in columns:
+        routing.box(half, "Metal3", x0, min(near[1], far[1]), x1, max(near[3], far[3]))
+        for line in (near, far):
+            routing.cut_array(half, "Via2", x0, line[1], x1, line[3])
+
+
 def _draw_half(params, nmos, pmos):
     """One transmission gate (the P side) with its risers, NMOS below and PMOS above."""
     half = gdstk.Cell(f"{params.name}_half")
@@ -157,12 +194,13 @@ def _draw_half(params, nmos, pmos):
     pmos_x = pdk.snap((span - pmos["activ"][2]) / 2)
 
     # vertical stack from the NMOS Activ at y = 0
-    nmos_ring_top = nmos["finger"] + RING_MARGIN
+    far_reach = STRAP_REACH if params.strapped_ends == 2 else 0.0
+    nmos_ring_top = pdk.snap(nmos["finger"] + far_reach + RING_MARGIN)
     pmos_ring_bottom = nmos_ring_top + 2 * RING_WIDTH + RING_GAP + guard_ring.NWELL_ENCLOSURE
-    pmos_y = pdk.snap(pmos_ring_bottom + RING_MARGIN)
+    pmos_y = pdk.snap(pmos_ring_bottom + RING_MARGIN + far_reach)
 
-    nmos_a, nmos_b, on_line = _draw_device(half, nmos, nmos_x, 0.0, False)
-    pmos_a, pmos_b, off_line = _draw_device(half, pmos, pmos_x, pmos_y, True)
+    nmos_a, nmos_b, on_line = _draw_device(half, nmos, nmos_x, 0.0, False, params.strapped_ends)
+    pmos_a, pmos_b, off_line = _draw_device(half, pmos, pmos_x, pmos_y, True, params.strapped_ends)
 
     # risers: a outside on the left, b inside on the right
     a_right = -VERTICAL_GAP
@@ -236,6 +274,7 @@ def generate(params, device_folder="build/devices"):
         "centre_x_um": centre,
         "nmos_finger_um": nmos["finger"],
         "pmos_finger_um": pmos["finger"],
+        "strapped_ends": params.strapped_ends,
         "rings": rings,
     }
     return Primitive(params.name, cell, spice(params), list(PORTS), params, facts)
