@@ -494,42 +494,46 @@ netlists.
 ====  ========  =========  ======  ======  ======
 Edge  Opens     Closes     tt      ss      ff
 ====  ========  =========  ======  ======  ======
-rise  int1      int2       65.5    80.6    45.9
-rise  int2      int1       52.9    64.2    35.9
-rise  intov     share1     92.0    109.3   70.1
-rise  intov     share12    80.4    94.3    60.8
-rise  intov     share2     82.2    96.8    62.1
-rise  reset1    int1       67.1    83.0    47.0
-rise  reset12   intov      22.2    26.3    11.5
-rise  reset2    int2       83.6    103.6   59.0
-fall  share1    reset1     22.4    20.2    13.3
-fall  share1    reset12    48.8    54.2    35.3
-fall  share12   reset1     37.2    39.7    24.8
-fall  share12   reset12    58.7    67.1    42.7
-fall  share12   reset2     37.7    40.3    25.1
-fall  share2    reset12    55.8    63.0    40.4
-fall  share2    reset2     34.7    36.1    22.8
+rise  int1      int2       59.8    73.1    41.4
+rise  int2      int1       47.1    56.9    31.5
+rise  intov     share1     84.5    99.3    64.2
+rise  intov     share12    73.0    84.3    54.9
+rise  intov     share2     74.7    86.7    56.2
+rise  reset1    int1       64.1    78.7    44.5
+rise  reset12   intov      19.1    21.9    9.2
+rise  reset2    int2       80.5    99.2    56.5
+fall  share1    reset1     23.6    22.1    14.4
+fall  share1    reset12    50.1    56.1    36.4
+fall  share12   reset1     38.7    41.5    25.9
+fall  share12   reset12    60.3    69.1    43.9
+fall  share12   reset2     39.1    42.0    26.2
+fall  share2    reset12    57.3    65.0    41.7
+fall  share2    reset2     36.1    38.0    23.9
 ====  ========  =========  ======  ======  ======
 
 The figures of the rows are given in the following table. No pair conducts
-together at any corner. The largest gap passes 100 ps at ss, 125 °C, where
-intov opens 109.3 ps before share1 closes and reset2 103.6 ps before int2
-closes, so clock_gap_max is not met at ss and stands in signoff/pending with
-its figure.
+together at any corner. The largest gap is at ss, 125 °C, where intov opens
+99.3 ps before share1 closes and reset2 99.2 ps before int2 closes, so
+clock_gap_max is met with 0.7 ps to spare.
 
 ===========================  ======  ======  ======  =========
 Figure                       tt      ss      ff      Limit
 ===========================  ======  ======  ======  =========
-clock.gap_min_ps             22.16   20.23   11.54   above 0
-clock.gap_max_ps             91.97   109.35  70.10   at most 100
-clock.strobe_margin_ps       263.83  334.42  211.52  above 0
+clock.gap_min_ps             19.07   21.92   9.21    above 0
+clock.gap_max_ps             84.49   99.28   64.23   at most 100
+clock.strobe_margin_ps       264.61  335.45  212.10  above 0
 ===========================  ======  ======  ======  =========
 
 The gaps move with the wiring of the layout. On the same netlist, a placement
 that left 40 to 52 fF on most nets gave overlaps of int1 and int2 and a
 largest gap of 255 ps at ss, and small changes of the gates move the
-placement and the gaps by 20 to 40 ps. The gaps at the switch gates of the
-extracted top, with its phase lines, are not measured yet.
+placement and the gaps by 20 to 40 ps. The loads move them as well. The
+same run on the earlier switch cells (gates contacted at one end, reset pairs
+in three fingers) gave a largest gap of 109.35 ps at ss. Contacting the
+gates at both ends adds wiring to every gate line, so a switch leaves
+conduction later as it opens, and the gaps at a rising edge of clk shrink by
+about 10 ps at most. The gaps at the switch gates of the extracted top, with
+its phase lines, are not measured yet.
 
 
 10  Reset protocol at transistor level
@@ -573,14 +577,14 @@ about the gap from S7 to S1. The results are given in the following table.
 Offset   Release  Slot 0  intov first /    Cs1 first /      Shares  Marked  Margin
 (ps)     (ns)     (ns)    settled (ps)     settled (ps)                     (ps)
 =======  =======  ======  ===============  ===============  ======  ======  ======
-125      4.625    7.098   1919 / 1923      4013 / 3937      8       3       264
-375      4.875    7.098   1919 / 1923      4013 / 3937      8       3       264
-625      5.125    7.098   1919 / 1923      4013 / 3937      8       3       264
-875      5.375    7.098   1919 / 1923      4013 / 3937      8       3       264
-1125     5.625    7.098   1919 / 1923      4013 / 3937      8       3       264
-1375     5.875    9.098   1919 / 1921      4013 / 3937      8       3       264
-1625     6.125    9.098   1919 / 1921      4013 / 3937      8       3       264
-1875     6.375    9.098   1919 / 1921      4013 / 3937      8       3       264
+125      4.625    7.101   1924 / 1928      4016 / 3943      8       3       265
+375      4.875    7.101   1924 / 1928      4016 / 3943      8       3       265
+625      5.125    7.101   1924 / 1928      4016 / 3943      8       3       265
+875      5.375    7.101   1924 / 1928      4016 / 3943      8       3       265
+1125     5.625    7.101   1924 / 1928      4016 / 3943      8       3       265
+1375     5.875    9.101   1924 / 1926      4016 / 3943      8       3       265
+1625     6.125    9.101   1924 / 1926      4016 / 3943      8       3       265
+1875     6.375    9.101   1924 / 1926      4016 / 3943      8       3       265
 =======  =======  ======  ===============  ===============  ======  ======  ======
 
 Every run passes. The first window of slot 0 lasts a whole slot within 4 ps

@@ -82,8 +82,8 @@ The nine findings of the plan review are listed in the following table.
      - Switch sizing covered for the revised phases (finding R13).
        ``make figures`` runs ``python -m havsampler.measure.switch_ron`` in CI
        on the schematic and on signoff's extraction of switch_pair_reset
-       (60/60 µm, L = 0.25 µm, three 20 µm fingers), which leaves
-       r = 0.0062 (schematic) and 0.0067 (extracted) on 1319 fF after 0.7 ns
+       (60/60 µm, L = 0.25 µm, two 30 µm fingers), which leaves
+       r = 0.0045 (schematic) and 0.0051 (extracted) on 1319 fF after 0.7 ns
        at ss, −40 °C, and fails above 0.02. The passband bench with its step
        check and the ss, −40 °C crossing run are not built yet.
    * - R4
@@ -146,9 +146,8 @@ The nine findings of the plan review are listed in the following table.
        doc/clock_generator.rst). The clock bench of signoff (bench clock)
        measures every gap at the switch gates of the extracted clock
        generator, drivers and switch pairs at tt, ss and ff: the least gap
-       is 11.5 ps (ff) and the largest 109.4 ps (ss), over the 100 ps of
-       clock_gap_max, which stands in signoff/pending. The dead-path figure
-       does not exist yet.
+       is 9.2 ps (ff) and the largest 99.3 ps (ss), within the 100 ps of
+       clock_gap_max by 0.7 ps. The dead-path figure does not exist yet.
    * - R7
      - In the reset state the gm-stage integrates and rails.
      - With rst_n low the counter rests in slot 0 and int1 and intov stay
@@ -230,14 +229,14 @@ in the following table.
        the strobe_margin row at the switch gates.
      - Share sizing covered. ``python -m havsampler.measure.switch_ron``
        (``make figures`` in CI) gives 118.3 ps by the formula and 144.4 ps
-       simulated (153.7 ps on signoff's extraction) for switch_pair_share
+       simulated (154.1 ps on signoff's extraction) for switch_pair_share
        (160/160 µm, eight 20 µm fingers) at the worst level of the swing,
        against 160 ps (doc/switch_sizing.rst, section 5). The phase-order
        test (``make phase-order``, in CI) checks at every falling edge that
        strobe falls before the shares open, in the gate order of a zero-delay
        run. The clock bench of signoff holds the strobe margin at the switch
        gates of the extracted clock generator and drivers above 0 ps
-       (clock_strobe_margin, 211.5 ps at ff, 263.8 ps at tt, 334.4 ps at ss).
+       (clock_strobe_margin, 212.1 ps at ff, 264.6 ps at tt, 335.5 ps at ss).
        The row on the extracted top is not built yet.
    * - R11
      - The dead-path test flags a correct path.
@@ -269,9 +268,9 @@ in the following table.
        ss, −40 °C crossing runs at 45 % and 55 % duty.
      - The reset sizing run and the crossing run.
      - Reset sizing covered. ``python -m havsampler.measure.switch_ron``
-       (``make figures`` in CI) gives r = 0.0062 for switch_pair_reset
-       (60/60 µm, three 20 µm fingers) on 1319 fF after 0.7 ns at
-       ss, −40 °C, and 0.0067 on signoff's extraction
+       (``make figures`` in CI) gives r = 0.0045 for switch_pair_reset
+       (60/60 µm, two 30 µm fingers) on 1319 fF after 0.7 ns at
+       ss, −40 °C, and 0.0051 on signoff's extraction
        (doc/switch_sizing.rst, section 4). The crossing run is not built yet.
    * - R14
      - An asynchronous rst_n cuts a share short and strobe marks it valid.
@@ -302,16 +301,22 @@ in the following table.
        a lean clock generator, own drivers of a few wide fingers), a 50 ps
        print step and a rate of at most 500 s/µs at tt.
      - The instance count and the timed rate on each extracted top.
-     - Partly covered. Every switch uses 20 µm fingers (or one finger), so
-       the ten switch pairs (P and N side) extract as 156 devices (4 × 12 reset,
-       3 × 32 share, 3 × 4 integration). The 18 switch drivers extract as 92
-       devices (doc/driver.rst) and the clock generator holds 300
-       single-finger transistors in 51 kit cells (``make clock-count``), so
-       these parts alone reach 548 instances, over the 500 of the budget
-       before the gm-stage and the capacitor array are counted. The miss is
-       listed as ``miss:budget:device_instances``. The clock generator now
-       holds 406 transistors in 73 kit cells and extracts as 508 devices,
-       and a stand-in of the block holds 873 (``make cost``). Its rate is
+     - Partly covered. The switch gates are contacted at both ends, so the
+       reset and integration switches use the fewest fingers of at most
+       40 µm. The share switch keeps eight 20 µm fingers, because the kit's
+       PMOS model loses conductance in wider fingers (doc/switch_sizing.rst,
+       section 5). The ten switch pairs (P and N side) extract as 140 devices
+       (4 × 8 reset, 3 × 32 share, 3 × 4 integration;
+       ``signoff run signoff/sampler.toml``) against the 100 of their share.
+       The 18 switch drivers extract as 92 devices (doc/driver.rst) and the
+       clock generator held 300 single-finger transistors in 51 kit cells
+       (``make clock-count``), so these parts alone reach 532 instances,
+       over the 500 of the budget before the gm-stage and the capacitor
+       array are counted. The miss is listed as
+       ``miss:budget:device_instances``. The clock generator now holds 406
+       transistors in 73 kit cells and extracts as 508 devices, and a
+       stand-in of the block held 873 with the earlier switch pairs of 156
+       devices (``make cost``). Its rate is
        listed as ``miss:budget:simulation_rate``. The extracted gm-stage
        holds 188 devices (``signoff run signoff/sampler.toml``), one per
        finger of the sizing record and six pair dummies, against the 69

@@ -69,14 +69,14 @@ Load          Fastest edge (ps)    Output PMOS (µm)
 ============  ===================  ======================
 integrate     38.7                 6
 share         120.5                24
-reset         78.4                 13
-reset_double  107.5                18
+reset         81.5                 13
+reset_double  111.8                18
 ============  ===================  ======================
 
 A single stage cannot drive a share pair or two reset pairs within the
-100 ps limit, and on one reset pair it has no margin. The drivers therefore have two stages. The
-first stage is a third of the output stage, and never less than one 0.32 µm
-NMOS finger. The NMOS is half the PMOS in both stages, and every gate is
+100 ps limit, and on one reset pair it misses the 80 ps target of section 5.
+The drivers therefore have two stages. The first stage is a third of the
+output stage, and never less than one 0.32 µm NMOS finger. The NMOS is half the PMOS in both stages, and every gate is
 0.13 µm long.
 
 
@@ -93,14 +93,14 @@ Load          Phases                    Switch pairs on each line            On 
 ============  ========================  ===================================  ============  ============
 integrate     int1, int2, intov         one switch_pair_integrate, 10/10 µm  27.9          26.0
 share         share1, share2, share12   one switch_pair_share, 160/160 µm    331.3         372.2
-reset         reset1, reset2            one switch_pair_reset, 60/60 µm      134.2         144.6
-reset_double  reset12                   two switch_pair_reset (S9 and S10)   268.5         289.2
+reset         reset1, reset2            one switch_pair_reset, 60/60 µm      141.5         158.4
+reset_double  reset12                   two switch_pair_reset (S9 and S10)   282.9         316.7
 ============  ========================  ===================================  ============  ============
 
 The switch terminals are held at vcm = 0.6 V, so an NMOS channel forms only
 once its gate is a threshold voltage above 0.6 V. Over the measured swing the
 line capacitance is therefore smaller than the gate capacitance of the
-switches when they are on.
+switches when they are on, and it depends on their thresholds.
 
 
 4  Sizes
@@ -156,14 +156,16 @@ integrate     subcircuit  70.4     66.8      69.9     66.0      127.7    121.0
 integrate     extracted   73.8     70.6      73.3     69.2      154.2    142.3
 share         subcircuit  69.3     64.4      57.1     76.0      219.0    194.9
 share         extracted   69.8     64.9      57.8     76.6      204.4    183.5
-reset         subcircuit  75.4     69.3      64.1     80.0      159.5    148.1
-reset         extracted   76.1     69.6      64.6     80.8      159.7    146.4
-reset_double  subcircuit  78.1     68.0      62.7     82.9      194.8    174.0
-reset_double  extracted   78.5     68.0      62.9     83.4      187.3    167.1
+reset         subcircuit  78.8     74.5      66.8     86.7      161.0    151.1
+reset         extracted   79.5     74.8      67.3     87.4      161.2    149.4
+reset_double  subcircuit  81.6     73.1      65.4     89.9      196.4    177.1
+reset_double  extracted   82.1     73.2      65.7     90.4      188.9    170.1
 ============  ==========  =======  ========  =======  ========  =======  ========
 
-Every off-to-on edge is within the 80 ps target, on the subcircuit and on the
-extraction. The on line rises through the output PMOS and is the slower of
+Every off-to-on edge is within the 100 ps limit, on the subcircuit and on
+the extraction, and every one but the on line of reset_double is within the
+80 ps target, which that line passes by 1.6 ps (subcircuit) and 2.1 ps
+(extraction). The on line rises through the output PMOS and is the slower of
 the two off-to-on edges. The on-to-off edge of the off line, also pulled up
 by a PMOS, is the slowest edge of each driver and passes 80 ps on the reset
 drivers. It has no limit of its own, because the break-before-make gaps are
@@ -183,20 +185,22 @@ two lines in ps.
 Output PMOS  integrate  share   reset   reset_double
 (µm)
 ===========  =========  ======  ======  ============
-1.5          87.8       1065.7  420.7   830.4
-2            70.4       777.1   309.4   606.5
-4            42.5       366.4   154.1   297.5
-8            29.1       189.3   83.3    155.4
-9            27.7       169.6   75.4    139.4
-10           26.7       153.8   69.2    126.7
-16           22.7       98.8    47.4    82.1
-17           22.6       93.7    45.6    78.1
-20           22.4       81.6    41.4    68.4
-24           21.6       69.3    36.8    58.5
+1.5          87.8       1065.7  459.7   908.3
+2            70.4       777.1   337.6   663.0
+4            42.5       366.4   162.8   313.5
+8            29.1       189.3   87.1    163.1
+9            27.7       169.6   78.8    146.4
+10           26.7       153.8   72.3    132.9
+16           22.7       98.8    49.2    86.0
+17           22.6       93.7    47.3    81.6
+18           22.5       89.2    45.6    77.8
+20           22.4       81.6    42.8    71.4
+24           21.6       69.3    37.9    61.0
 ===========  =========  ======  ======  ============
 
 The smallest widths within 80 ps are 2 µm (integrate), 24 µm (share), 9 µm
-(reset) and 17 µm (reset_double), and the cells use them.
+(reset) and 18 µm (reset_double). The cells use the first three, and
+driver_reset_double keeps 17 µm, whose 81.6 ps is within the 100 ps limit.
 
 
 7  Hand comparison
@@ -217,19 +221,19 @@ integrate     on        27.9       5.1        0.296     66.9        70.4       1
 integrate     off       26.0       6.0        0.297     64.5        66.8       1.04
 share         on        331.3      44.3       3.470     64.9        69.3       1.07
 share         off       372.2      64.0       4.276     61.2        64.4       1.05
-reset         on        134.2      21.2       1.299     71.8        75.4       1.05
-reset         off       144.6      29.0       1.561     66.7        69.3       1.04
-reset_double  on        268.5      34.8       2.456     74.1        78.1       1.05
-reset_double  off       289.2      50.2       3.128     65.1        68.0       1.04
+reset         on        141.5      21.2       1.299     75.1        78.8       1.05
+reset         off       158.4      29.0       1.561     72.0        74.5       1.03
+reset_double  on        282.9      34.8       2.456     77.6        81.6       1.05
+reset_double  off       316.7      50.2       3.128     70.4        73.1       1.04
 ============  ========  =========  =========  ========  ==========  =========  =====
 
-For the reset on line, (134.2 + 21.2) fF × 0.6 V / 1.299 mA = 71.8 ps against
-75.4 ps simulated. The simulated edge is slightly slower because the output
+For the reset on line, (141.5 + 21.2) fF × 0.6 V / 1.299 mA = 75.1 ps against
+78.8 ps simulated. The simulated edge is slightly slower because the output
 stage's gate is still moving when the output starts, and because the current
 falls near the end of the swing. The measurement fails when a ratio on the
 subcircuit or the extraction leaves the band from 1/1.4 to 1.4, which a
 factor of two in C, I or the edge would leave. The rise and fall of a driver
-differ by only about 15 % (on line 75.4 ps rising and 64.1 ps falling on the
+differ by only about 18 % (on line 78.8 ps rising and 66.8 ps falling on the
 reset driver), so the comparison cannot tell a swapped edge apart. The
 polarity of the bench is checked instead by the sign of the drive currents and
 by a one-stage driver in the tests, whose wrong polarity would move the delay

@@ -28,6 +28,16 @@ joined on one Metal2 line, as are the PMOS gates. Source and drain strips are
 collected on Metal2 buses over the fingers, and Metal2 risers join the NMOS
 and PMOS buses of each terminal.
 
+The gates of each device are contacted at both ends of the fingers. A poly
+bar, a contact row, a Metal1 strap and a Metal2 gate line sit at each end,
+and two Metal3 risers over the device (one at each end of the gate lines,
+with a Via2 at each landing) join the far gate line to the near one, which
+is the phase line that carries the on or off pin. Metal3 crosses the Metal2
+buses without touching them. The risers couple each terminal to the on and
+off lines alike (2.8 to 3.2 fF on each line at a reset terminal in
+signoff's extraction), so like the gate overlap their feedthrough cancels to
+first order.
+
 The ports are listed in the following table.
 
 ====  =======  ==============================================
@@ -48,35 +58,49 @@ and b the inner ones. The subcircuit names b as the drain of every device,
 because the model gives the drain the inner diffusion area.
 
 The parameters are the cell name, the NMOS and PMOS widths (total over the
-fingers of one gate), the gate length, the finger count and the kit. The
-generator refuses a width or length of zero or below, a size off the 5 nm
-grid, a length below 0.13 µm, fewer than one finger, a finger narrower than
-1 µm (the two buses need that much) or wider than 20 µm, and any kit other
-than ihp-sg13g2. A 20 µm finger at 0.25 µm holds 80 squares of silicided gate
-poly contacted at one end, whose far end lags by about 20 ps, a fifth of the
-100 ps edge of the switch drivers.
+fingers of one gate), the gate length, the finger count, the strapped ends
+(2 by default, or 1) and the kit. The generator refuses a width or length of
+zero or below, a size off the 5 nm grid, a length below 0.13 µm, fewer than
+one finger, a finger narrower than 1 µm (the two buses need that much) or
+wider than 40 µm, a finger wider than 20 µm with one strapped end, strapped
+ends other than 1 or 2, and any kit other than ihp-sg13g2. Each refusal
+names the field.
+
+The finger limit comes from the gate poly. A 20 µm finger at 0.25 µm
+contacted at one end holds 80 squares of silicided poly (7 Ω per square) and
+about 80 fF of gate, so its far end lags by RC/2, about 20 ps, a fifth of the
+100 ps edge of the switch drivers. A 40 µm finger contacted at both ends is
+two such halves fed from their outer ends, and its middle lags by the same
+20 ps.
 
 
 2  Sizes
 --------
 
 The three cells are given in the following table. Areas are the bounding
-boxes reported by signoff. Every finger is as wide as the generator draws
-(20 µm, limited by the gate poly RC) or the whole device, because signoff's
-extraction writes each finger as a device of its own and the extracted
-sampler may hold at most 500 device instances. The last column counts the
-devices of one cell after extraction.
+boxes reported by signoff, and the last column counts the devices of one
+cell in signoff's extracted netlist, which writes each finger as a device of
+its own.
 
 =====================  =====  =====  ======  =======  ======  ========  =======
 Cell                   NMOS   PMOS   Length  Fingers  Finger  Area      Devices
                        (µm)   (µm)   (µm)             (µm)    (µm²)
 =====================  =====  =====  ======  =======  ======  ========  =======
-switch_pair_reset      60     60     0.25    3        20      692.4     12
-switch_pair_share      160    160    0.25    8        20      1008.4    32
-switch_pair_integrate  10     10     0.25    1        10      340.3     4
+switch_pair_reset      60     60     0.25    2        30      901.5     8
+switch_pair_share      160    160    0.25    8        20      1043.0    32
+switch_pair_integrate  10     10     0.25    1        10      359.7     4
 =====================  =====  =====  ======  =======  ======  ========  =======
 
-All three cells pass DRC, LVS and parasitic extraction in signoff. The NMOS
+The reset and integration switches use the fewest fingers the generator
+allows. The share switch keeps 20 µm fingers, because the kit's PMOS model
+loses conductance in wider fingers and the PMOS carries the current at the
+top of the share range (section 5). The block holds four reset, three share
+and three integration pairs, which extract as 140 devices (4 × 8, 3 × 32 and
+3 × 4) against the 100 that the budget of at most 500 device instances in
+the extracted sampler leaves to the switches, a listed miss.
+
+All three cells pass DRC, LVS and parasitic extraction in
+``signoff run signoff/sampler.toml``. The NMOS
 and PMOS of a gate have equal widths, so their gate overlap capacitances are
 equal and the feedthrough of the complementary phase edges cancels to first
 order.
@@ -92,13 +116,16 @@ The results are given in the following table, in Ω.
 =====================  ========  =========  =========  =========
 Cell                   tt 27 °C  ss 125 °C  ff −40 °C  ss −40 °C
 =====================  ========  =========  =========  =========
-switch_pair_reset      54.1      75.9       39.0       76.3
-switch_pair_share      20.3      28.5       14.6       28.6
+switch_pair_reset      53.5      76.4       38.7      70.5
+switch_pair_share      20.3      28.5       14.6      28.6
 switch_pair_integrate  346.2     476.8      249.3      521.1
 =====================  ========  =========  =========  =========
 
-The slow corner at −40 °C is the worst one, because the threshold voltages
-rise in the cold and both devices have only 0.6 V of gate drive at vcm.
+The slow corner at −40 °C is the worst one for the share and integration
+switches, because the threshold voltages rise in the cold and both devices
+have only 0.6 V of gate drive at vcm. The reset switch's 30 µm NMOS fingers
+have a lower threshold than narrower ones in the kit's model, so its
+resistance at vcm is highest at ss, 125 °C.
 
 
 4  Reset residue
@@ -114,19 +141,19 @@ t = 0 and reads both capacitors at 0.7 ns. The residue must not exceed 0.02
 at ss, −40 °C, a time constant of at most 0.179 ns. To leave margin, the
 sizing target is 0.01.
 
-The residue of the widths swept at ss, −40 °C (length 0.25 µm, 20 µm
-fingers, NMOS and PMOS alike) is given in the following table. The P side is
-the worse in every row, because its NMOS source stays at vcm while the
-capacitor discharges, so its gate drive never exceeds 0.6 V.
+The residue of the widths swept at ss, −40 °C (length 0.25 µm, the fewest
+fingers of at most 40 µm, NMOS and PMOS alike) is given in the following
+table. The P side is the worse in every row, because its NMOS source stays at
+vcm while the capacitor discharges, so its gate drive never exceeds 0.6 V.
 
 =========  =======  ===============
 Width      Fingers  Worst residue
 (µm)
 =========  =======  ===============
 20         1        0.2375
-40         2        0.0390
-60         3        0.0062
-80         4        0.0011
+40         1        0.0239
+60         2        0.0045
+80         2        0.0004
 =========  =======  ===============
 
 The smallest width within the target is 60 µm. The results of the chosen
@@ -135,13 +162,13 @@ reset switch at ss, −40 °C are given in the following table.
 ========================================  =======  =======
 Netlist                                   P side   N side
 ========================================  =======  =======
-Schematic subcircuit                      0.0062   0.0017
-Magic extraction of the layout (C only)   0.0067   0.0017
+Schematic subcircuit                      0.0045   0.0010
+Magic extraction of the layout (C only)   0.0051   0.0011
 ========================================  =======  =======
 
-The measured 76.3 Ω with the load gives exp(−0.675 ns / RC) = 0.0012, where
+The measured 70.5 Ω with the load gives exp(−0.675 ns / RC) = 0.0007, where
 the time runs from the middle of the rising edge. The time constant implied
-by the simulated worst residue is 1.32 times RC. The test requires this ratio
+by the simulated worst residue is 1.34 times RC. The test requires this ratio
 to lie between 1/1.4 and 1.4, which a resistance wrong by a factor of two
 would leave. The P side is slower than RC because it starts at 0.75 V, where
 the switch has more resistance than at vcm.
@@ -177,8 +204,8 @@ through two switch pairs into the readout node with 570 fF (the 0.5 pF
 receiver load and the readout node's own 70 fF), and the difference is timed
 from 80 % of its start to 80 %/e. The simulation runs 1.12 to 1.22 times slower
 than the formula, because the switches' own junctions add to Cs, so sizing
-holds the simulated figure to the 160 ps as well. The swept widths are given
-in the following table.
+holds the simulated figure to the 160 ps as well. The swept widths, in
+20 µm fingers, are given in the following table.
 
 =====  =======  ============  =========  =========
 Width  Fingers  R at 0.75 V   Formula    Simulated
@@ -192,9 +219,24 @@ Width  Fingers  R at 0.75 V   Formula    Simulated
 =====  =======  ============  =========  =========
 
 The smallest width within 160 ps is 160 µm. On signoff's extraction of the
-cell the simulated share time constant is 153.7 ps. The gm-stage sizing keeps
+cell the simulated share time constant is 154.1 ps. The gm-stage sizing keeps
 the integrated swing of each capacitor within 0.12 V, where the resistance is
 lower, so the end of the range is a conservative point.
+
+The same 160 µm in fewer and wider fingers is given in the following table.
+The kit's PMOS model gives wide fingers a higher threshold, and the NMOS,
+which conducts better in wide fingers, is near its threshold at
+0.75 V. Four 40 µm fingers therefore have twice the resistance of eight
+20 µm fingers at the worst level, and the share switch keeps eight fingers.
+
+=======  ======  ============  =========  =========
+Fingers  Finger  R at 0.75 V   Formula    Simulated
+         (µm)    (Ω)           (ps)       (ps)
+=======  ======  ============  =========  =========
+4        40      177.9         234.7      318.2
+5        32      163.9         216.2      272.8
+8        20      89.7          118.3      144.4
+=======  ======  ============  =========  =========
 
 
 6  Gate length
@@ -202,18 +244,18 @@ lower, so the end of the range is a conservative point.
 
 The NMOS carries most of the current near vcm, and its threshold falls with
 length above the minimum (reverse short-channel effect). The on-resistance of
-the 60 µm reset switch at ss, −40 °C is given in the following table for
-several lengths.
+the 60 µm reset switch (two fingers) at ss, −40 °C is given in the following
+table for several lengths.
 
 ======  =========
 Length  R (Ω)
 (µm)
 ======  =========
-0.13    181.6
-0.18    100.8
-0.25    76.3
-0.30    72.8
-0.40    74.4
+0.13    156.1
+0.18    90.2
+0.25    70.5
+0.30    68.1
+0.40    70.6
 ======  =========
 
 A length of 0.25 µm was chosen. A longer gate gains less than 5 % in
@@ -224,8 +266,8 @@ switch drivers.
 7  Integration switch
 ---------------------
 
-The integration switch is one 10 µm finger on each device, with 6.3 to
-6.8 times the resistance of the reset switch over the corners. It is in
+The integration switch is one 10 µm finger on each device, with 6.2 to
+7.4 times the resistance of the reset switch over the corners. It is in
 series with the high output impedance of the gm-stage, so its resistance
 does not change the integrated charge and costs only an I·R drop of headroom
 (0.52 mV per µA at ss, −40 °C).
@@ -244,17 +286,19 @@ reset switch.
 =================  ========  ===========  ===========
 Cell               Terminal  Device (fF)  Wiring (fF)
 =================  ========  ===========  ===========
-switch_pair_reset  a         73.8         18.9
-switch_pair_reset  b         73.8         21.3
+switch_pair_reset  a         88.0         30.4
+switch_pair_reset  b         71.2         27.7
 switch_pair_share  a         183.1
 switch_pair_share  b         171.9
 =================  ========  ===========  ===========
 
-Every capacitor carries one switch of each kind, so each of Cs1, Cs2 and Cov
-gains about 260 fF from its reset and share switches, equally. The readout
-node carries three share switches and one reset switch, about 600 fF, which
-lowers the share gain 2Cs/(2Cs + Cro + C_L) below the 0.8 that the noise
-budget assumes with 70 fF.
+The a terminal of the reset switch holds the two outer strips of each
+two-finger device, so it carries more junction than b. Every capacitor
+carries one switch of each kind, so each of Cs1, Cs2 and Cov gains about
+270 fF from its reset and share switches, equally. The readout node carries
+three share switches and one reset switch, about 600 fF, which lowers the
+share gain 2Cs/(2Cs + Cro + C_L) below the 0.8 that the noise budget assumes
+with 70 fF.
 
 
 9  Reproduction

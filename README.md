@@ -41,7 +41,7 @@ The library's parts and their state are given in the following table. signoff/pe
 | Gm spread over corners against ibias and a constant-gm reference | src/havsampler/measure/gm_spread.py | a study (`make gm-spread`, doc/gm_spread.rst); Gm at ss, 125 °C stays a listed miss |
 | Clock generator gate netlist and its phase-order test | rtl/ | built (`make phase-order`, doc/clock_generator.rst) |
 | Clock generator layout from rows of kit cells | src/havsampler/blocks/clock_layout.py | built, signed off in DRC, LVS and extraction (doc/clock_generator.rst) |
-| Clock gaps, strobe margin and reset protocol at transistor level | src/havsampler/measure/clock_gaps.py, clock_protocol.py | built (bench clock in signoff, `make clock-protocol`); clock_gap_max missed at ss |
+| Clock gaps, strobe margin and reset protocol at transistor level | src/havsampler/measure/clock_gaps.py, clock_protocol.py | built (bench clock in signoff, `make clock-protocol`); clock_gap_max met by 0.7 ps at ss |
 | Simulation rate of a stand-in of the block | src/havsampler/measure/cost.py | built (`make cost`); instance and rate budgets missed |
 | Switch network, top | src/havsampler/blocks/ | not built yet |
 
@@ -56,9 +56,9 @@ The signed-off cells are listed in the following table.
 | differential_pair_cmfb | CMFB comparison pair, NMOS, 4 fingers of 1.81/1.0 µm per side |
 | cascode_mirror_sink | folded-cascode NMOS sink, 2:20 fingers of 1.0 µm, L = 1.0 µm, cascode L = 0.5 µm |
 | cascode_mirror_source | PMOS branch source, 2:8 fingers of 2.0 µm, L = 1.0 µm, cascode L = 0.5 µm |
-| switch_pair_reset | reset switch pair, 60/60 µm, L = 0.25 µm, 3 fingers |
-| switch_pair_share | share switch pair, 160/160 µm, L = 0.25 µm, 8 fingers |
-| switch_pair_integrate | integration switch pair, 10/10 µm, L = 0.25 µm, 1 finger |
+| switch_pair_reset | reset switch pair, 60/60 µm, L = 0.25 µm, 2 fingers, gates contacted at both ends, 8 extracted devices |
+| switch_pair_share | share switch pair, 160/160 µm, L = 0.25 µm, 8 fingers, gates contacted at both ends, 32 extracted devices |
+| switch_pair_integrate | integration switch pair, 10/10 µm, L = 0.25 µm, 1 finger, gates contacted at both ends, 4 extracted devices |
 | driver_integrate | integration switch driver, two stages, PMOS/NMOS 0.67/0.335 µm and 2/1 µm, L = 0.13 µm, 4 devices |
 | driver_share | share switch driver, PMOS/NMOS 8/4 µm and 24/12 µm (3 and 2 fingers), 7 devices |
 | driver_reset | reset switch driver, PMOS/NMOS 3/1.5 µm and 9/4.5 µm, 4 devices |
