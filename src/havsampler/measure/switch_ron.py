@@ -30,9 +30,9 @@ RESET = transmission_gate.TransmissionGateParams(
     name="switch_pair_reset", nmos_width=60.0, pmos_width=60.0, length=0.25, fingers=2)
 
 # The share switch keeps 20 um fingers. The kit's PMOS model raises the
-# threshold of fingers wider than about 15 um, and the PMOS carries the current
-# at the top of the share range, so fewer and wider fingers miss the share
-# limit by far (the finger sweep of --sweep).
+# threshold of wide fingers, and the PMOS carries the current at the top of the
+# share range, so fewer and wider fingers miss the share limit by far (the
+# finger sweep of --sweep).
 SHARE = transmission_gate.TransmissionGateParams(
     name="switch_pair_share", nmos_width=160.0, pmos_width=160.0, length=0.25, fingers=8)
 
