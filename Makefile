@@ -13,7 +13,7 @@ RECORD  := $(BUILD)/sizing/record.json
 export PIP_CACHE_DIR := $(CURDIR)/$(BUILD)/cache/pip
 export XDG_CACHE_HOME := $(CURDIR)/$(BUILD)/cache
 
-.PHONY: all install cells checks rings signoff figures sizing sizing-fixtures gm-stage gm-stage-extracted gm-spread phase-order clock-count \
+.PHONY: all install cells checks rings signoff figures sizing sizing-fixtures sizing-case gm-stage gm-stage-extracted gm-spread phase-order clock-count \
 	clock-wiring clock-gaps clock-protocol cost drivers test clean
 
 all: signoff gm-stage gm-stage-extracted drivers
@@ -93,6 +93,10 @@ gm-spread: $(RECORD)
 
 sizing-fixtures: $(STAMP)
 	$(PY) -m havsampler.sizing --tables-only --step 0.02 --folder $(BUILD)/sizing/fixture --tables tests/cases/sizing
+
+# the committed copy of the record that the gm-stage tests draw and read
+sizing-case: $(RECORD)
+	cp $(RECORD) tests/cases/gm_stage/record.json
 
 # ------------------------------------------------------------------------------
 # Clock generator

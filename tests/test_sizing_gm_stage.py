@@ -89,6 +89,105 @@ def test_headroom_names_ss_m40(stage):
 
 
 # ------------------------------------------------------------------------------
+# Merged fingers
+# ------------------------------------------------------------------------------
+
+def unit(name, fingers, finger=2.5, gate="vbn", family="sink", source="vss"):
+    return gm_stage.Device(name, "bias", "nmos", 1.0, finger, fingers, fingers * 5e-6,
+                           (name.lower(), gate, source, "vss"), family)
+
+
+def test_mirror_takes_the_widest_common_factor_in_both_orders():
+    for devices in ([unit("MA", 4), unit("MB", 8)], [unit("MB", 8), unit("MA", 4)]):
+        merged, mirrors, steps = gm_stage.merge(devices)
+        sizes = {device.name: (device.fingers, device.finger_width) for device in merged}
+        assert sizes == {"MA": (1, 10.0), "MB": (2, 10.0)}
+        assert len(mirrors) == 1 and mirrors[0].factor == 4 and mirrors[0].reason() is None and steps == []
+    merged, mirrors, _ = gm_stage.merge([unit("MA", 4, 2.505), unit("MB", 8, 2.505)])
+    assert {device.name: (device.fingers, device.finger_width) for device in merged} == {"MA": (2, 5.01),
+                                                                                         "MB": (4, 5.01)}
+
+
+def test_mirror_keeps_unit_fingers_and_says_why():
+    _, mirrors, _ = gm_stage.merge([unit("MA", 21), unit("MB", 1), unit("MC", 1)])
+    assert mirrors[0].factor == 1 and mirrors[0].reason() == "MB and MC have one finger"
+    _, mirrors, _ = gm_stage.merge([unit("MA", 3), unit("MB", 2)])
+    assert mirrors[0].reason() == "the finger counts (MA 3, MB 2) have no common factor"
+    merged, mirrors, _ = gm_stage.merge([unit("MA", 2, 5.38), unit("MB", 4, 5.38)])
+    assert mirrors[0].reason() == "2 fingers of 5.38 um make 10.76 um, wider than 10 um"
+    assert [device.fingers for device in merged] == [2, 4]
+    assert mirrors[0].record()["devices"] == {"MA": 2, "MB": 4} and mirrors[0].record()["unit_fingers"]
+
+
+def test_mirror_needs_one_family_gate_and_source():
+    merged, mirrors, _ = gm_stage.merge([unit("MA", 4), unit("MB", 2, source="x1")])
+    assert mirrors == [] and [device.fingers for device in merged] == [1, 1]
+    merged, mirrors, _ = gm_stage.merge([unit("MA", 4), unit("MB", 2, family="tail")])
+    assert mirrors == []
+
+
+def test_mirror_of_two_finger_widths_is_refused():
+    with pytest.raises(gm_stage.SizingError, match="mirror of MA and MB holds fingers of 2.5, 2.505 um"):
+        gm_stage.merge([unit("MA", 4), unit("MB", 2, 2.505)])
+
+
+@pytest.mark.parametrize("width, fingers, finger", [
+    (30.52, 4, 7.63),
+    (43.04, 5, 8.61),
+    (10.0, 1, 10.0),
+    (10.005, 2, 5.005),
+    (11.445, 2, 5.725),
+    (1.0, 1, 1.0),
+])
+def test_lone_device_takes_the_fewest_fingers(width, fingers, finger):
+    assert gm_stage.lone_fingers(width) == (fingers, finger)
+
+
+def test_lone_fingers_refuse_a_bad_width():
+    for width in (None, math.nan, "43.04"):
+        with pytest.raises(gm_stage.SizingError, match="not a number"):
+            gm_stage.lone_fingers(width)
+    with pytest.raises(gm_stage.SizingError, match="below one grid step"):
+        gm_stage.lone_fingers(0.002)
+
+
+def test_lone_device_notes_the_grid_step_and_held_devices_stay():
+    devices = [unit("MA", 8, 5.38, gate="g1"), unit("MB", 8, 3.815, gate="g2"), unit("MC", 3, 3.815, gate="g3")]
+    merged, _, steps = gm_stage.merge(devices, held=("MC",))
+    assert [(device.fingers, device.finger_width) for device in merged] == [(5, 8.61), (4, 7.63), (3, 3.815)]
+    assert steps == [{"device": "MA", "sized_w_um": 43.04, "w_um": 43.05}]
+    with pytest.raises(gm_stage.SizingError, match="held device MX is not a device"):
+        gm_stage.merge(devices, held=("MX",))
+    with pytest.raises(gm_stage.SizingError, match="held device MB belongs to a mirror"):
+        gm_stage.merge([unit("MA", 4), unit("MB", 2)], held=("MB",))
+
+
+def test_pairs_keep_their_fingers(stage):
+    for name in ("M1a", "M1b", "MC1a", "MC2a", "MC1b", "MC2b"):
+        assert stage.device(name) == next(device for device in stage.sized if device.name == name)
+
+
+def test_stage_keeps_every_mirror_ratio(stage):
+    assert {mirror.names for mirror in stage.mirrors} >= {("M0", "MATa", "MATb", "MB1", "MB2", "MB6", "MB4"),
+                                                          ("M3a", "M3b", "MB3", "MB8", "MB10")}
+    for mirror in stage.mirrors:
+        members = [stage.device(name) for name in mirror.names]
+        assert len({device.finger_width for device in members}) == 1
+        shares = {round(device.current / device.fingers * 1e9, 3) for device in members}
+        assert len(shares) == 1, mirror.names
+    tail = next(mirror for mirror in stage.mirrors if "M0" in mirror.names)
+    assert tail.reason() == "MB2 and MB6 have one finger"
+
+
+def test_stage_merges_lone_devices_and_holds_the_listed(stage):
+    assert stage.device("M5a").fingers == 5 and stage.device("M5a").finger_width <= gm_stage.FINGER_MAX
+    assert abs(stage.device("M5a").width - next(d for d in stage.sized if d.name == "M5a").width) < 5 * pdk.GRID
+    for name in gm_stage.HELD:
+        assert stage.device(name) == next(device for device in stage.sized if device.name == name)
+    assert sum(device.fingers for device in stage.devices) < sum(device.fingers for device in stage.sized)
+
+
+# ------------------------------------------------------------------------------
 # Limits, each just past
 # ------------------------------------------------------------------------------
 

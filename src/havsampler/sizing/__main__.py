@@ -19,6 +19,11 @@ NOTES = {
                  "conductances and reads high against the stage check.",
     "simulated": "From the stage check of every sized device: outputs free for cm and supply, held at vcm for "
                  "Gm, output resistance, noise factor, margins and the transfer.",
+    "fingers": "Each mirror (devices of one kind, length and family whose gates and sources share nets) is "
+               "drawn in the widest fingers up to finger_max_um that keep its ratios: its unit fingers are "
+               "merged by one factor. A mirror with unit_fingers true keeps them for the reason given. Every "
+               "other device except the pairs and the held ones takes the fewest fingers of its width on the "
+               "5 nm grid, and width_steps lists the widths that the grid moved.",
     "noise": "Integration term of equation 3.8 of the thesis (Section III.C) for one side, with that side's "
              "simulated noise factor, doubled for the differential output; resets and splits kT/(2 Cs) per "
              "side; readout node reset shared with 2 Cs. Capacitors at the corner signoff pairs with each "
@@ -129,6 +134,15 @@ def size(folder, table_seconds=None, command=gmid.COMMAND):
         "targets": {key: value for key, value in vars(targets).items()},
         "topology": gm_stage.TOPOLOGY,
         "devices": [device.record() for device in stage.devices],
+        "fingers": {
+            "finger_max_um": gm_stage.FINGER_MAX,
+            "total": sum(device.fingers for device in stage.devices),
+            "unit_fingers": sum(device.fingers for device in stage.sized),
+            "mirrors": [mirror.record() for mirror in stage.mirrors],
+            "width_steps": stage.steps,
+            "held": {"devices": {name: stage.device(name).fingers for name in stage.choices.held},
+                     "reason": gm_stage.HELD_REASON},
+        },
         "corners": corners,
         "summary": {
             "nominal_current_ua": round(stage.supply_current() * 1e6, 2),
@@ -176,6 +190,15 @@ def report(record):
                  f"(80 mV peak)")
     lines.append(f"tail headroom at ss_m40 {summary['tail_headroom_ss_m40_v']} V, "
                  f"tail margin {summary['tail_margin_ss_m40_mv']} mV")
+    fingers = record["fingers"]
+    lines.append(f"fingers: {fingers['total']} merged from {fingers['unit_fingers']} unit fingers")
+    for mirror in fingers["mirrors"]:
+        if mirror["unit_fingers"]:
+            lines.append(f"  unit fingers kept in {', '.join(mirror['devices'])}: {mirror['reason']}")
+    if fingers["held"]["devices"]:
+        lines.append(f"  unit fingers held in {', '.join(fingers['held']['devices'])}: {fingers['held']['reason']}")
+    for step in fingers["width_steps"]:
+        lines.append(f"  {step['device']} moved from {step['sized_w_um']:g} to {step['w_um']:g} um by the grid")
     return "\n".join(lines)
 
 

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -99,13 +99,12 @@ class Family:
 
 
 def default_families():
-    # A family's finger current is the largest that divides the current of each of its
-    # devices, so every mirror ratio is a whole number of fingers and the extracted
-    # netlist holds as few devices as the ratios allow. The CMFB pairs are drawn as
-    # differential pair primitives, which take fingers in groups of four, so their
-    # 5 uA per side is split into 1.25 uA fingers. The CMFB sources are shorter than
-    # the branch sources because their gates load the CMFB diode, whose pole sets the
-    # loop's phase margin.
+    # A family's finger current divides the current of each of its devices, so every
+    # mirror ratio is a whole number of unit fingers; merge() widens them afterwards.
+    # The CMFB pairs are drawn as differential pair primitives, which take fingers in
+    # groups of four, so their 5 uA per side is split into 1.25 uA fingers. The CMFB
+    # sources are shorter than the branch sources because their gates load the CMFB
+    # diode, whose pole sets the loop's phase margin.
     return {
         "tail":        Family("pmos", 1.0, 13.0, "ss_m40", 5e-6),
         "sink":        Family("nmos", 1.0, 9.5, "ss_125", 5e-6),
@@ -120,6 +119,15 @@ def default_families():
     }
 
 
+# The NMOS cascodes M4a and M4b and the vbpc leg cascode MB10c keep their unit fingers.
+# Merged as well, they move the free output common mode at ss_m40 from -9.96 mV to
+# -10.41 mV, past cm_error_max: wider M4 fingers need less gate voltage (ga falls by
+# 14 mV) and the boost amplifier's finite gain lets the fold node rise by 1.5 mV.
+HELD = ("M4a", "M4b", "MB10c")
+HELD_REASON = ("drawn in fewer, wider fingers they move the free output common mode at ss_m40 past "
+               "cm_error_max")
+
+
 @dataclass(frozen=True)
 class Choices:
     pair_length: float = 0.5
@@ -130,6 +138,7 @@ class Choices:
     cmfb_ratio: int = 3             # M7 current over the CMFB diode current
     boost_current: float = 10e-6    # A, tail of each boost amplifier
     families: dict = field(default_factory=default_families)
+    held: tuple = HELD              # devices outside any mirror kept in their unit fingers
 
 
 # ------------------------------------------------------------------------------
@@ -146,6 +155,7 @@ class Device:
     fingers: int
     current: float          # A, nominal
     nets: tuple             # drain, gate, source, bulk
+    family: str = None      # sizing family, None for the bias diodes
 
     @property
     def width(self):
@@ -170,7 +180,7 @@ class Device:
     def record(self):
         return {"name": self.name, "role": self.role, "model": self.model, "w_um": self.width,
                 "l_um": self.length, "fingers": self.fingers, "finger_um": self.finger_width,
-                "current_ua": round(self.current * 1e6, 4),
+                "current_ua": round(self.current * 1e6, 4), "family": self.family,
                 "nets": dict(zip(("d", "g", "s", "b"), self.nets))}
 
 
@@ -237,7 +247,7 @@ def size(tables, targets=Targets(), choices=Choices()):
         family = family or role
         spec = families[family]
         return Device(name, role, spec.kind, spec.length, widths[family],
-                      _fingers(current, spec.finger, name), current, nets)
+                      _fingers(current, spec.finger, name), current, nets, family)
 
     pair_finger, pair_fingers = pair_size(tables, choices, targets)
     pair, branch, cmfb, boost = (choices.pair_current, choices.branch_current, choices.cmfb_current,
@@ -247,9 +257,9 @@ def size(tables, targets=Targets(), choices=Choices()):
         # signal path
         member("M0", "tail", 2 * pair, ("tail", "ibias", "vdda", "vdda")),
         Device("M1a", "pair", "pmos", choices.pair_length, pair_finger, pair_fingers, pair,
-               ("fa", "vinp", "tail", "tail")),
+               ("fa", "vinp", "tail", "tail"), "pair"),
         Device("M1b", "pair", "pmos", choices.pair_length, pair_finger, pair_fingers, pair,
-               ("fb", "vinn", "tail", "tail")),
+               ("fb", "vinn", "tail", "tail"), "pair"),
         member("M3a", "sink", pair + branch, ("fa", "vbn", "vss", "vss")),
         member("M3b", "sink", pair + branch, ("fb", "vbn", "vss", "vss")),
         member("M4a", "ncascode", branch, ("voutn", "ga", "fa", "vss")),
@@ -315,11 +325,134 @@ def diode_legs(stage, vbnc_current, vbpc_current):
     def leg(name, family, current, nets):
         spec = families[family]
         return Device(name, "bias", spec.kind, spec.length, widths[family], _fingers(current, spec.finger, name),
-                      current, nets)
+                      current, nets, family)
 
     return [leg("MB4", "tail", vbnc_current, ("vbnc", "ibias", "vdda", "vdda")),
             leg("MB10c", "ncascode", vbpc_current, ("vbpc", "vbnc", "x10", "vss")),
             leg("MB10", "sink", vbpc_current, ("x10", "vbn", "vss", "vss"))]
+
+
+# ------------------------------------------------------------------------------
+# Merged fingers
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Mirror:
+    """Devices of one kind, length and family whose gates and sources share nets."""
+    kind: str
+    length: float           # um
+    family: str
+    gate: str
+    source: str
+    names: tuple
+    counts: tuple           # unit fingers of each device
+    unit: float             # um, the family's finger
+    factor: int             # unit fingers drawn as one
+
+    @property
+    def finger_width(self):
+        return _snap(self.unit * self.factor)
+
+    def reason(self, finger_max=FINGER_MAX):
+        """Why the ratio keeps its unit fingers, or None when they were merged."""
+        if self.factor > 1:
+            return None
+        single = [name for name, count in zip(self.names, self.counts) if count == 1]
+        if single:
+            return f"{_listed(single)} {'has' if len(single) == 1 else 'have'} one finger"
+        common = math.gcd(*self.counts)
+        if common == 1:
+            counts = ", ".join(f"{name} {count}" for name, count in zip(self.names, self.counts))
+            return f"the finger counts ({counts}) have no common factor"
+        least = next(factor for factor in range(2, common + 1) if common % factor == 0)
+        return (f"{least} fingers of {self.unit:g} um make {_snap(least * self.unit):g} um, "
+                f"wider than {finger_max:g} um")
+
+    def record(self, finger_max=FINGER_MAX):
+        return {"devices": dict(zip(self.names, (count // self.factor for count in self.counts))),
+                "model": gmid.DEVICES[self.kind], "l_um": self.length, "family": self.family,
+                "gate": self.gate, "source": self.source, "finger_um": self.finger_width,
+                "unit_finger_um": self.unit, "factor": self.factor, "unit_fingers": self.factor == 1,
+                "reason": self.reason(finger_max)}
+
+
+def _listed(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def mirror_members(devices):
+    """Groups of two or more devices that form a current mirror; pair devices are left out."""
+    groups = {}
+    for device in devices:
+        if device.role in PAIR_ROLES:
+            continue
+        key = (device.kind, device.length, device.family, device.nets[1], device.nets[2])
+        groups.setdefault(key, []).append(device)
+    return [members for members in groups.values() if len(members) > 1]
+
+
+def lone_fingers(width, finger_max=FINGER_MAX, grid=pdk.GRID):
+    """Fewest fingers of at most FINGER_MAX for WIDTH, each on the grid; returns (fingers, finger width).
+
+    The finger is the grid value whose total lies nearest WIDTH, the wider one on a tie.
+    """
+    _number(width, "device width")
+    steps, limit = round(width / grid), math.floor(finger_max / grid + 1e-9)
+    if steps < 1 or limit < 1:
+        raise SizingError(f"width {width} um or finger limit {finger_max} um is below one grid step")
+    count = -(-steps // limit)
+    low = steps // count
+    finger = min((step for step in (low, low + 1) if step <= limit), key=lambda step: (abs(step * count - steps),
+                                                                                        -step))
+    return count, round(finger * grid, 6)
+
+
+def merge(devices, finger_max=FINGER_MAX, held=()):
+    """Each device in the widest fingers up to FINGER_MAX that keep its mirror ratios.
+
+    A mirror's unit fingers are merged by the largest common factor of their counts that
+    keeps the finger within FINGER_MAX, so every member keeps one finger width and its
+    ratio. Every other device except the pairs and HELD takes the fewest fingers of its
+    width. Returns the devices, the mirrors and the width steps that the grid forced.
+    """
+    names = {device.name: device for device in devices}
+    for name in held:
+        if name not in names:
+            raise SizingError(f"held device {name} is not a device of the stage")
+    merged, mirrors, steps = {}, [], []
+    for members in mirror_members(devices):
+        names = tuple(device.name for device in members)
+        widths = sorted({device.finger_width for device in members})
+        if len(widths) > 1:
+            raise SizingError(f"the mirror of {_listed(names)} holds fingers of {', '.join(f'{w:g}' for w in widths)} "
+                              f"um; its members must share one finger width")
+        unit, counts = widths[0], tuple(device.fingers for device in members)
+        common = math.gcd(*counts)
+        factor = max(factor for factor in range(1, common + 1)
+                     if common % factor == 0 and _snap(factor * unit) <= finger_max + 1e-9)
+        first = members[0]
+        mirror = Mirror(first.kind, first.length, first.family, first.nets[1], first.nets[2], names, counts, unit,
+                        factor)
+        mirrors.append(mirror)
+        inside = [name for name in names if name in held]
+        if inside:
+            raise SizingError(f"held device {_listed(inside)} belongs to a mirror, whose ratio sets its fingers")
+        for device in members:
+            merged[device.name] = replace(device, finger_width=mirror.finger_width, fingers=device.fingers // factor)
+
+    for device in devices:
+        if device.name in merged or device.role in PAIR_ROLES:
+            continue
+        if device.name in held:
+            merged[device.name] = device
+            continue
+        fingers, finger = lone_fingers(device.width, finger_max)
+        lone = replace(device, finger_width=finger, fingers=fingers)
+        if abs(lone.width - device.width) > 1e-9:
+            steps.append({"device": device.name, "sized_w_um": device.width, "w_um": lone.width})
+        merged[device.name] = lone
+    return [merged.get(device.name, device) for device in devices], mirrors, steps
 
 
 # ------------------------------------------------------------------------------
@@ -345,6 +478,7 @@ def parallel(*resistances):
 class Stage:
     def __init__(self, targets, choices, tables, devices):
         self.targets, self.choices, self.tables, self.devices = targets, choices, tables, devices
+        self.sized, self.mirrors, self.steps = devices, [], []
         self.corners = sorted({corner for _, corner in tables}, key=list(gmid.CORNERS).index)
         self.corrections = {}
         self.points = {}
@@ -418,13 +552,17 @@ class Stage:
         return best[1]
 
     def place_diodes(self):
+        """Centre the two cascode bias diodes, add their legs and merge every device's fingers.
+
+        The unit-finger devices are kept in SIZED, so each round merges from them afresh.
+        """
         families = self.choices.families
         leg_p, leg_n = families["tail"].finger, families["sink"].finger
-        self.devices = [device for device in self.devices if device.name not in ("MB5", "MB11", "MB4", "MB10",
-                                                                                 "MB10c")]
+        self.sized = [device for device in self.sized if device.name not in ("MB5", "MB11", "MB4", "MB10", "MB10c")]
         vbnc = self.centre_diode("MB5", "nmos", leg_p, ("vbnc", "vbnc", "vss", "vss"))
         vbpc = self.centre_diode("MB11", "pmos", leg_n, ("vbpc", "vbpc", "vdda", "vdda"))
-        self.devices += [vbnc, vbpc] + diode_legs(self, vbnc.current, vbpc.current)
+        self.sized = self.sized + [vbnc, vbpc] + diode_legs(self, vbnc.current, vbpc.current)
+        self.devices, self.mirrors, self.steps = merge(self.sized, held=self.choices.held)
 
     def headroom(self, corner):
         """Margin left above vdsat and the target margin for each role, and three node voltages."""
