@@ -118,6 +118,91 @@ def test_bulk_other_than_the_island_is_refused(draw):
 
 
 # ------------------------------------------------------------------------------
+# Mirror ratios
+# ------------------------------------------------------------------------------
+
+def mirrors(data):
+    return layout.check_mirrors(data, schematic.sized(data))
+
+
+def refit(data, name, fingers=None, finger=None):
+    entry = device(data, name)
+    fingers = entry["fingers"] if fingers is None else fingers
+    finger = entry["finger_um"] if finger is None else finger
+    entry.update(fingers=fingers, finger_um=finger, w_um=round(fingers * finger, 6))
+
+
+def test_committed_record_keeps_every_mirror_ratio():
+    data = record()
+    found = mirrors(data)
+    assert sorted(map(sorted, found)) == sorted(sorted(mirror["devices"]) for mirror in data["fingers"]["mirrors"])
+    assert ["M3a", "M3b", "MB3", "MB8", "MB10"] in found
+
+
+def test_mirror_scaled_as_a_whole_is_accepted():
+    data = record()
+    for name, fingers in (("MCTa", 4), ("MCTb", 4), ("MB7", 2)):
+        refit(data, name, fingers, round(device(data, name)["finger_um"] / 2, 6))
+    assert ["MCTa", "MCTb", "MB7"] in mirrors(data)
+
+
+@pytest.mark.parametrize("name, step, off", [
+    ("MB3", +1, "MB3 breaks"),
+    ("M3a", +1, "M3a breaks"),
+    ("M3a", -1, "M3a breaks"),
+    ("MB7", +1, "MB7 breaks"),
+])
+def test_member_one_finger_off_is_refused_by_name(name, step, off):
+    data = record()
+    refit(data, name, device(data, name)["fingers"] + step)
+    with pytest.raises(layout.LayoutError, match=rf"{off} the current ratio of the mirror of .*\(gate"):
+        mirrors(data)
+
+
+def test_two_members_that_disagree_are_both_named():
+    data = record()
+    refit(data, "MA3a", 2)
+    with pytest.raises(layout.LayoutError, match=r"MA3a and MA4a break the current ratio .*MA3a 2 for 5 uA, "
+                                                 r"MA4a 1 for 5 uA"):
+        mirrors(data)
+    data = record()
+    refit(data, "MA4a", 2)
+    with pytest.raises(layout.LayoutError, match=r"MA3a and MA4a break the current ratio"):
+        mirrors(data)
+
+
+def test_member_one_grid_step_wider_is_refused_by_name():
+    data = record()
+    refit(data, "MB3", finger=round(device(data, "MB3")["finger_um"] + pdk.GRID, 6))
+    with pytest.raises(layout.LayoutError, match=r"mirror of M3a, M3b, MB3, MB8 and MB10 \(gate vbn, source vss\) "
+                                                 r"holds fingers of more than one width \(1.78 um in M3a, M3b, "
+                                                 r"MB8 and MB10; 1.785 um in MB3\)"):
+        mirrors(data)
+
+
+def test_merge_that_breaks_a_ratio_is_not_drawn(draw):
+    data = record()
+    refit(data, "MB6", 2)
+    with pytest.raises(layout.LayoutError, match="MB6 breaks the current ratio"):
+        draw(data)
+
+
+@pytest.mark.parametrize("value, words", [
+    ("5 uA", "MB8: current_ua '5 uA' is not a number"),
+    (None, "MB8: current_ua None is not a number"),
+    (0.0, "MB8: current_ua 0.0 must be above zero"),
+])
+def test_garbled_current_is_refused(value, words):
+    data = record()
+    device(data, "MB8")["current_ua"] = value
+    with pytest.raises(layout.LayoutError, match=words):
+        mirrors(data)
+    del device(data, "MB8")["current_ua"]
+    with pytest.raises(layout.LayoutError, match="MB8: the record gives no current_ua"):
+        mirrors(data)
+
+
+# ------------------------------------------------------------------------------
 # Floorplan and ports
 # ------------------------------------------------------------------------------
 

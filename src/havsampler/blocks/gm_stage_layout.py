@@ -6,6 +6,7 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
+from fractions import Fraction
 
 import gdstk
 
@@ -154,6 +155,62 @@ def _parts(device):
     return device.fingers // parts
 
 
+def _current(entry):
+    name, value = entry["name"], entry.get("current_ua")
+    if "current_ua" not in entry:
+        raise LayoutError(f"{name}: the record gives no current_ua")
+    if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LayoutError(f"{name}: current_ua {value!r} is not a number")
+    if value <= 0:
+        raise LayoutError(f"{name}: current_ua {value} must be above zero")
+    return Fraction(str(value))
+
+
+def _listed(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def check_mirrors(record, found):
+    """Mirrors of the record, each refused unless its members share one finger width and carry one
+    current a finger, so that the fingers give the ratio of the currents.
+
+    A mirror is two or more kit devices of one model and length whose gates and sources share nets.
+    Returns the mirrors as lists of device names.
+    """
+    paired = {name for pair in schematic.PAIRS for name in pair.sides}
+    entries = {entry["name"]: entry for entry in record["devices"]}
+    groups = {}
+    for name, device in found.items():
+        if name not in paired:
+            groups.setdefault((device.model, device.length, device.nets[1], device.nets[2]), []).append(name)
+    mirrors = []
+    for (_, _, gate, source), names in groups.items():
+        if len(names) < 2:
+            continue
+        label = f"the mirror of {_listed(names)} (gate {gate}, source {source})"
+        widths = {}
+        for name in names:
+            widths.setdefault(round(found[name].finger, 6), []).append(name)
+        if len(widths) > 1:
+            held = "; ".join(f"{width:g} um in {_listed(members)}" for width, members in sorted(widths.items()))
+            raise LayoutError(f"{label} holds fingers of more than one width ({held}); a mirror keeps one")
+
+        # the largest set of members with one current a finger stands for the ratio; on a tie every member is named
+        shares = {}
+        for name in names:
+            shares.setdefault(_current(entries[name]) / found[name].fingers, []).append(name)
+        if len(shares) > 1:
+            classes = sorted(shares.values(), key=len, reverse=True)
+            off = [name for name in names if name not in classes[0]] if len(classes[0]) > len(classes[1]) else names
+            listing = ", ".join(f"{name} {found[name].fingers} for {entries[name]['current_ua']:g} uA"
+                                for name in names)
+            raise LayoutError(f"{_listed(off)} {'breaks' if len(off) == 1 else 'break'} the current ratio of "
+                              f"{label}: fingers {listing}")
+        mirrors.append(names)
+    return mirrors
+
+
 def items_for(record, folder):
     """Every item of both rows, keyed by name, and the checked devices of the record."""
     try:
@@ -201,6 +258,7 @@ def items_for(record, folder):
     unplaced = sorted(set(found) - placed)
     if unplaced:
         raise LayoutError(f"the floorplan places no {', '.join(unplaced)}")
+    check_mirrors(record, found)
     return items, rows, found, pairs
 
 
