@@ -121,7 +121,7 @@ def default_families():
 
 # The NMOS cascodes M4a and M4b and the vbpc leg cascode MB10c keep their unit fingers.
 # Merged as well, they move the free output common mode at ss_m40 from -9.96 mV to
-# -10.41 mV, past cm_error_max: wider M4 fingers need less gate voltage (ga falls by
+# -10.4 mV, past cm_error_max: wider M4 fingers need less gate voltage (ga falls by
 # 14 mV) and the boost amplifier's finite gain lets the fold node rise by 1.5 mV.
 HELD = ("M4a", "M4b", "MB10c")
 HELD_REASON = ("drawn in fewer, wider fingers they move the free output common mode at ss_m40 past "
@@ -403,8 +403,8 @@ def lone_fingers(width, finger_max=FINGER_MAX, grid=pdk.GRID):
         raise SizingError(f"width {width} um or finger limit {finger_max} um is below one grid step")
     count = -(-steps // limit)
     low = steps // count
-    finger = min((step for step in (low, low + 1) if step <= limit), key=lambda step: (abs(step * count - steps),
-                                                                                        -step))
+    finger = min((step for step in (low, low + 1) if step <= limit),
+                 key=lambda step: (abs(step * count - steps), -step))
     return count, round(finger * grid, 6)
 
 
@@ -416,9 +416,9 @@ def merge(devices, finger_max=FINGER_MAX, held=()):
     ratio. Every other device except the pairs and HELD takes the fewest fingers of its
     width. Returns the devices, the mirrors and the width steps that the grid forced.
     """
-    names = {device.name: device for device in devices}
+    known = {device.name for device in devices}
     for name in held:
-        if name not in names:
+        if name not in known:
             raise SizingError(f"held device {name} is not a device of the stage")
     merged, mirrors, steps = {}, [], []
     for members in mirror_members(devices):
