@@ -313,9 +313,11 @@ in the following table.
        holds 406 transistors in 73 kit cells and extracts as 508 devices,
        and a stand-in of the block holds 873 (``make cost``). Its rate is
        listed as ``miss:budget:simulation_rate``. The extracted gm-stage
-       holds 188 devices (``signoff run signoff/sampler.toml``), one per
+       holds 182 devices (``signoff run signoff/sampler.toml``), one per
        finger of the sizing record and six pair dummies, against the 69
-       instances of its schematic in the stand-in. The extracted top does
+       instances of its schematic in the stand-in. Its seven mirrors keep
+       unit fingers because each holds a bias leg of one finger, and they
+       alone hold 105 (gm-stage datasheet, section 10). The extracted top does
        not exist yet.
 
 

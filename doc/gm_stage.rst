@@ -78,8 +78,8 @@ M3a     sink         NMOS  37.38   1     21  1.78    105   fa      vbn     vss  
 M3b     sink         NMOS  37.38   1     21  1.78    105   fb      vbn     vss     vss
 M4a     ncascode     NMOS  30.52   0.5   8   3.815   40    voutn   ga      fa      vss
 M4b     ncascode     NMOS  30.52   0.5   8   3.815   40    voutp   gb      fb      vss
-M5a     pcascode     PMOS  43.04   0.25  8   5.38    40    voutn   vbpc    pa      vdda
-M5b     pcascode     PMOS  43.04   0.25  8   5.38    40    voutp   vbpc    pb      vdda
+M5a     pcascode     PMOS  43.05   0.25  5   8.61    40    voutn   vbpc    pa      vdda
+M5b     pcascode     PMOS  43.05   0.25  5   8.61    40    voutp   vbpc    pb      vdda
 M6a     source       PMOS  8.85    1     2   4.425   10    pa      vbs     vdda    vdda
 M6b     source       PMOS  8.85    1     2   4.425   10    pb      vbs     vdda    vdda
 M7a     source_cmfb  PMOS  13.89   0.5   3   4.63    30    pa      vcmfb   vdda    vdda
@@ -133,6 +133,48 @@ for example) leaves 0.205 µm between two straps, which fails the Metal2 space
 rule (M2.b). Both pair cells at these sizes pass DRC, LVS and parasitic
 extraction in signoff.
 
+The extraction writes one device per finger, so the sizing code draws each
+device in the widest fingers of at most 10 µm that keep its mirror ratios. A
+mirror is a set of devices of one kind, length and sizing family whose gates
+and sources share nets. The sizing first gives each family one finger whose
+current divides the current of every member, and then merges the unit fingers
+of a mirror by the largest common factor of their counts that keeps the
+finger within 10 µm, so every member keeps one finger width and the fingers
+keep the ratio of the currents. Every other device except the pairs takes the
+fewest fingers of at most 10 µm for its width, each finger on the 5 nm grid.
+The record lists each mirror with its fingers and, where it keeps its unit
+fingers, the reason.
+
+Every mirror of this stage keeps its unit fingers, because each holds a
+device of one finger. The mirrors are given in the following table.
+
+=====  ======  ====  ======================================  ======  ================
+Gate   Source  Type  Devices and fingers                     Finger  One finger
+                                                             (µm)
+=====  ======  ====  ======================================  ======  ================
+vbn    vss     NMOS  M3a 21, M3b 21, MB3 1, MB8 1, MB10 3    1.78    MB3, MB8
+ibias  vdda    PMOS  M0 26, MATa 2, MATb 2, MB1 2, MB2 1,    4.72    MB2, MB6
+                     MB6 1, MB4 3
+vcmfb  vdda    PMOS  M7a 3, M7b 3, MD2 1                     4.63    MD2
+vbs    vdda    PMOS  M6a 2, M6b 2, MB9 1                     4.425   MB9
+vbt    vss     NMOS  MCTa 2, MCTb 2, MB7 1                   2.01    MB7
+da     vss     NMOS  MA3a 1, MA4a 1                          1.53    MA3a, MA4a
+db     vss     NMOS  MA3b 1, MA4b 1                          1.53    MA3b, MA4b
+=====  ======  ====  ======================================  ======  ================
+
+Outside the mirrors, the PMOS cascodes M5a and M5b are drawn in five fingers
+of 8.61 µm in place of eight of 5.38 µm, and the grid moves their width from
+43.04 µm to 43.05 µm. MD1c, MD2c and MB1c (10.76 µm) need two fingers in any
+case, and every other such device already has one. The NMOS cascodes M4a and
+M4b (eight fingers of 3.815 µm) and the vbpc leg cascode MB10c (three) are
+held in their unit fingers. Merged as well, into four fingers of 7.63 µm and
+two of 5.725 µm, they move the free output common mode at ss_m40 to
+−10.4 mV, past the sizing code's 10 mV limit, and ``make sizing`` stops
+there (run with the held list of the sizing choices emptied). The wider M4
+fingers need less gate voltage, and the boost amplifier's finite gain lets
+the fold node follow. Merging M5a and M5b alone moves the error at ss_m40
+from −9.961 mV to −9.996 mV (``make sizing``).
+
 The schematic writer refuses a record that lacks a device of the table, holds
 one twice or holds an unknown one, gives a size that is not a positive number
 on the 5 nm grid, a finger count below one, a width that is not the finger
@@ -140,6 +182,11 @@ width times the finger count, a length below 0.13 µm, a model other than
 sg13_lv_nmos and sg13_lv_pmos, a malformed net, or a kit other than
 ihp-sg13g2. It also refuses pair devices that differ from each other or from
 the signed-off pair cells.
+
+The layout finds the mirrors again from the record's model, length, gate
+and source of each device. It refuses a record in which the members of a
+mirror differ in finger width or do not all carry the same current per
+finger, and it names the devices.
 
 
 4  Testbenches
@@ -182,7 +229,7 @@ breakpoint of the run, over 101 windows (two tone cycles). HD3 is the third
 harmonic over the fundamental in the DFT of the 101 samples. It is divided by
 the magnitude of the window's own transfer, sinc(f·1.945 ns), at the
 fundamental and the third harmonic, a correction of 0.5 %. A record started
-after 40 windows (the command of section 10 with ``--settle 40 --benches
+after 40 windows (the command of section 13 with ``--settle 40 --benches
 hd3``) gave the same HD3 within 0.01 % of its value at tt_27 and ff_m40.
 
 The loop bench (benches/gm_stage_loop.cir) measures the CMFB loop with Cs on
@@ -251,14 +298,15 @@ Corner  CM error    CM error    Rout, each   Rout,         Supply,
         free (mV)   sampled     output (kΩ)  differential  outputs held
                     (mV)                     (kΩ)          (µA)
 ======  ==========  ==========  ===========  ============  ============
-tt_27   +1.18       0.51        1482         2963          305.2
-ss_125  −2.38       0.62        1375         2751          303.3
-ff_m40  +6.04       2.85        1365         2730          309.5
-ss_m40  −9.96       3.52        1454         2908          296.3
+tt_27   +1.136      0.49        1471         2942          305.1
+ss_125  −2.445      0.63        1368         2735          303.3
+ff_m40  +5.992      2.83        1354         2708          309.5
+ss_m40  −9.996      3.53        1445         2891          296.3
 ======  ==========  ==========  ===========  ============  ============
 
 The output resistance stays above the 500 kΩ target and the free common-mode
-error within the sizing code's 10 mV at every corner.
+error within the sizing code's 10 mV at every corner, at ss_m40 by only 4 µV
+(section 3).
 
 
 6  Harmonic distortion
@@ -295,25 +343,39 @@ Corner  DC gain   Crossover  Crossover  Phase   Phase
         (dB)      schematic  extracted  margin  margin
                   (MHz)      (MHz)      schem.  extracted
 ======  ========  =========  =========  ======  =========
-tt_27   52.2      30.1       29.1       70.3°   68.0°
-ss_125  48.9      20.9       20.3       74.5°   72.7°
-ff_m40  54.1      41.2       39.4       65.4°   62.7°
-ss_m40  52.4      31.9       31.0       71.6°   69.5°
+tt_27   52.2      30.1       28.4       70.3°   63.3°
+ss_125  48.8      20.9       20.0       74.5°   68.1°
+ff_m40  54.0      41.1       38.1       65.4°   58.3°
+ss_m40  52.3      31.8       30.5       71.6°   64.1°
 ======  ========  =========  =========  ======  =========
 
-The least margin is 62.7° at ff_m40 on the extracted cell, above the 45°
-that such a loop is held to, at every corner. The margin was 40.5° at
-ff_m40 in the first sizing, where the CMFB sources M7a and M7b and the
-diodes MD1 and MD2 had 1 µm gates. The diode node vcmfb then carried the
-gate capacitance of six 4.4 µm fingers of 1 µm per side and set a
-non-dominant pole near the crossover. The sizing now draws these devices at
-0.5 µm (family source_cmfb), which halves their gate area and moves that
-pole out, and the margin rose by 25° at ff_m40. Gm stayed within 1 % of its
-earlier value at every corner, the supply current rose by 1.6 % (the vbpc
-leg now carries 15 µA) and the output resistance fell by 8 to 11 %, still
-2.7 times the 500 kΩ target. Cs is the lightest load of normal operation. In slots 0 and 2 the
-outputs carry 2 Cs, and only in the break-before-make gaps of at most 100 ps
-do they carry less than Cs.
+The least margin is 58.3° at ff_m40 on the extracted cell, above the 45°
+that such a loop is held to, at every corner. Cs is the lightest load of
+normal operation. In slots 0 and 2 the outputs carry 2 Cs, and only in the
+break-before-make gaps of at most 100 ps do they carry less than Cs.
+
+The extracted margins are 4.4 to 5.4° below those of the drawing in unit
+fingers (68.0°, 72.7°, 62.7° and 69.5° in the same order), while the
+schematic margins are the same to 0.1°. The M5 tiles are narrower and
+taller, so the terminals moved and the packing of the channel tracks changed
+with them. The extraction now holds 15.4 fF between csense and xn, where the
+drawing in unit fingers held 17.3 fF between ibias and xn. csense carries the common-mode signal, and xn is the
+fold reference of both boost amplifiers. The loop bench at tt_27 on copies of
+the extracted netlist gave 68.0° with the whole wiring capacitance of the
+earlier extraction and 68.1° with only its csense and xn couplings in place
+of the new ones (``python -m havsampler.measure.gm_stage_bench --extracted``
+on each copy with ``--corners tt_27 --benches loop``), so that one coupling
+accounts for the loss.
+
+The margin was 40.5° at ff_m40 in the first sizing, where the CMFB sources
+M7a and M7b and the diodes MD1 and MD2 had 1 µm gates. The diode node vcmfb
+then carried the gate capacitance of six 4.4 µm fingers of 1 µm per side and
+set a non-dominant pole near the crossover. The sizing draws these devices at
+0.5 µm (family source_cmfb), which halves their gate area and moves that pole
+out, and the margin rose by 25° at ff_m40. Gm stayed within 1 % of its
+earlier value at every corner, the supply current rose by 1.6 % (the vbpc leg
+carries 15 µA) and the output resistance fell by 8 to 11 %, still 2.7 times
+the 500 kΩ target.
 
 
 8  Common-mode step
@@ -328,17 +390,17 @@ Corner  Overshoot  Overshoot  Settling   Settling   Final
         (%)        (%)        schematic  extracted  (mV)
                               (ns)       (ns)
 ======  =========  =========  =========  =========  ==========
-tt_27   1.10       1.67       18.6       19.9       10.506
-ss_125  0.20       0.31       21.8       21.9       10.581
-ff_m40  3.90       5.76       16.3       16.7       10.434
-ss_m40  0.61       0.71       12.5       12.0       10.546
+tt_27   1.10       4.64       18.6       31.5       10.506
+ss_125  0.20       2.43       21.8       44.2       10.581
+ff_m40  3.89       8.04       16.4       22.5       10.434
+ss_m40  0.61       3.94       12.5       29.9       10.546
 ======  =========  =========  =========  =========  ==========
 
-At ff_m40 the extracted cell overshoots by 5.8 % and settles to 1 % in
-16.7 ns. As a hand check, a loop of two poles with the extracted margin of
-62.7° has a damping ratio of 0.66 and overshoots by 6.5 % in closed loop,
-and the margins of the other corners (68.0°, 72.7° and 69.5°) give 2.6, 0.3
-and 1.7 % against the 1.7, 0.3 and 0.7 % of the bench. The final change is
+At ff_m40 the extracted cell overshoots by 8.0 % and settles to 1 % in
+22.5 ns. As a hand check, a loop of two poles with the extracted margin of
+58.3° has a damping ratio of 0.59 and overshoots by 10.3 % in closed loop,
+and the margins of the other corners (63.3°, 68.1° and 64.1°) give 6.0, 2.6
+and 5.4 % against the 4.6, 2.4 and 3.9 % of the bench. The final change is
 the same on both netlists and equals the DC bench's to 0.1 µV at every
 corner. It exceeds the step by 4.3 to 5.8 %, because the CMFB tails MCTa and
 MCTb have no cascode, so their current, and with it the common-mode error,
@@ -370,7 +432,7 @@ Corner  Cs       F     Integration  Reset  Readout  Total  SNR
 ======  =======  ====  ===========  =====  =======  =====  ======
 tt_27   1200.2   4.24  146.6        58.8   9.8      158.2  50.64
 ss_125  1319.3   3.95  135.1        64.5   10.2     150.1  48.67
-ff_m40  1081.1   4.41  157.8        54.6   9.5      167.3  52.34
+ff_m40  1081.1   4.41  157.8        54.6   9.5      167.3  52.35
 ss_m40  1319.3   4.50  128.5        49.4   7.8      137.9  52.06
 ======  =======  ====  ===========  =====  =======  =====  ======
 
@@ -386,8 +448,8 @@ frequency, and the cause was not studied further.
 
 The layout is drawn by ``python -m havsampler.cells gm_stage`` from the same
 sizing record as the schematic, and its netlist is the schematic itself, so
-LVS compares the drawing with the record. It measures 167.36 µm by 33.99 µm
-(5689 µm²) inside a 1 µm ptap ring on vss. Two rows face a routing channel
+LVS compares the drawing with the record. It measures 163.58 µm by 37.22 µm
+(6088 µm²) inside a 1 µm ptap ring on vss. Two rows face a routing channel
 between them. The PMOS devices stand in the upper row in four n-well islands,
 each in its own ntap ring: two on vdda and one each on sa and sb, the tails of
 the regulation amplifiers, whose PMOS pairs have their bulk on their common
@@ -409,22 +471,41 @@ the upper row and on Metal5 from the lower row, and every net has a Metal4
 track in the channel. vdda and vss have 1 µm tracks, voutn and voutp share
 the row between them, and fa and fb share the next. The ports are labelled on
 Metal5 at the upper edge, the edge that faces the switch row, and the two
-outputs and the two inputs stand at mirrored positions. The devices are
-listed in the following table with the layout's instance counts.
+outputs and the two inputs stand at mirrored positions. The layout's figures
+are given in the following table.
 
 =================================  ==========
 Quantity                           Value
 =================================  ==========
-Area                               5689 µm²
-Fingers of the record              182
-Extracted device instances         188
+Area                               6088 µm²
+Fingers of the record              176
+Extracted device instances         182
 Channel rows                       20
 =================================  ==========
 
-The six instances beyond the fingers are the end dummies of the three pair
-cells. The extraction writes one device per finger, so the record's unit
-fingers set the count, and the tail, the sinks and the cascodes hold 124 of
-the 182 fingers.
+The five 8.61 µm fingers of M5a and M5b are the tallest tiles of the upper
+row, so the block is 3.23 µm taller and 3.78 µm narrower than the drawing in
+unit fingers (5689 µm², 188 instances), and 7 % larger.
+
+The extraction writes one device per finger, and the six instances beyond the
+fingers are the end dummies of the three pair cells. The instances are
+divided as in the following table.
+
+==========================================================  =========
+Devices                                                     Instances
+==========================================================  =========
+Seven mirrors in unit fingers (section 3)                   105
+Pair cells, 24 fingers and 6 end dummies                    30
+M4a, M4b and MB10c, held in unit fingers                    19
+Every other device, M5a and M5b in 5 fingers each           28
+Total                                                       182
+==========================================================  =========
+
+The tail mirror (37 fingers) and the sink mirror (47) alone hold 84
+instances, more than the 72 that the instance budget of the block gives the
+gm-stage. Their bias legs MB2, MB6, MB3 and MB8 carry one 5 µA finger each,
+so no common factor merges these mirrors while the bias currents stay as they
+are.
 
 
 11  Extracted figures
@@ -441,9 +522,9 @@ Corner  Gm      Gm      Gap    I       I       Gap    HD3     HD3     Gap
         schem.  extr.          schem.  extr.          schem.  extr.
         (mS)    (mS)    (%)    (µA)    (µA)    (%)    (%)     (%)     (%)
 ======  ======  ======  =====  ======  ======  =====  ======  ======  =====
-tt_27   0.5877  0.5877  0.00   304.5   304.5   0.00   0.501   0.515   +2.6
+tt_27   0.5877  0.5877  0.00   304.5   304.5   0.00   0.501   0.515   +2.7
 ss_125  0.4875  0.4875  0.00   304.2   304.2   0.00   0.365   0.378   +3.5
-ff_m40  0.6835  0.6835  0.00   305.5   305.5   0.00   0.635   0.654   +3.1
+ff_m40  0.6835  0.6835  0.00   305.5   305.5   0.00   0.635   0.654   +3.0
 ss_m40  0.6621  0.6621  0.00   302.3   302.3   0.00   0.609   0.620   +1.9
 ======  ======  ======  =====  ======  ======  =====  ======  ======  =====
 
@@ -451,8 +532,8 @@ Every figure agrees within its limit at every corner. The DC figures (Gm,
 supply current, common-mode error and output resistance) agree to the last
 printed digit, because capacitance does not enter a DC solution and the
 extracted fingers have the record's width and length. The extracted HD3 is
-1.9 to 3.5 % higher and the extracted fundamental 3 % lower at tt_27 (68.7 mV
-against 70.8 mV), because the wiring and junction capacitance of each output
+1.9 to 3.5 % higher and the extracted fundamental 3 % lower at tt_27 (68.6 mV
+against 70.7 mV), because the wiring and junction capacitance of each output
 adds to Cs. The extracted wiring capacitance of each output, summed over
 every capacitor of the extraction on that net, is given in the following
 table. It adds to Cp of the filter.
@@ -460,12 +541,12 @@ table. It adds to Cp of the filter.
 =======  ===========
 Net      Wiring (fF)
 =======  ===========
-voutp    41.94
-voutn    41.34
+voutp    42.38
+voutn    41.78
 fa       29.22
 fb       29.04
-vinp     9.58
-vinn     6.03
+vinp     7.08
+vinn     6.24
 =======  ===========
 
 The two outputs differ by 1.4 %. vinp carries more than vinn because the
@@ -482,15 +563,19 @@ listed miss ``miss:sizing:gm_ss_125``. No fixed ibias serves all four
 corners, and a constant-gm reference meets the range within 330 µA only with
 its resistor corner tied to the MOS corner (doc/gm_spread.rst). The output
 common mode follows a step of vcm by 4.3 to 5.8 % more than the step
-(section 8, ``miss:gm_stage:cm_step_tracking``). Every other figure of
-sections 5 to 11 meets its target or has none.
+(section 8, ``miss:gm_stage:cm_step_tracking``). The extracted gm-stage
+holds 182 device instances against its share of 72 in the instance budget
+(section 10). Every other figure of sections 5 to 11 meets its target or has
+none.
 
 
 13  Reproduction
 ----------------
 
 The record and the written schematic come from the following commands, run
-from the project root with ``PDK_ROOT`` set. The second writes
+from the project root with ``PDK_ROOT`` set. ``make sizing-case`` copies the
+record to tests/cases/gm_stage/record.json, the copy that the tests read. The
+second command writes
 build/netlist/gm_stage.spice with the two pair subcircuits ahead of the
 gm_stage subcircuit and refuses a record as section 3 describes.
 
@@ -520,23 +605,23 @@ sections 7, 8 and 11 come from ``make gm-stage-extracted``, which runs the
 same command with ``--extracted`` on that netlist, sets both JSON files side
 by side with ``python -m havsampler.measure.gm_stage_compare`` and lists the
 wiring capacitance of each net with ``python -m
-havsampler.measure.net_capacitance``. The run times on this machine (two
+havsampler.measure.net_capacitance``. The run times on this machine (eight
 cores, one run at a time) are given in the following table, in seconds.
 
 =======  ======  ====  =====  ====  ====  =====
 Netlist  Corner  DC    HD3    Loop  Step  Total
 =======  ======  ====  =====  ====  ====  =====
-schem.   tt_27   1.0   12.2   0.6   8.5   22.4
-schem.   ss_125  1.2   11.7   0.4   8.3   21.6
-schem.   ff_m40  1.0   12.3   0.6   9.0   22.9
-schem.   ss_m40  1.1   11.4   0.6   9.3   22.4
-extr.    tt_27   2.1   36.0   1.3   24.9  64.4
-extr.    ss_125  3.4   37.1   1.5   24.3  66.3
-extr.    ff_m40  2.7   35.1   1.8   24.4  64.2
-extr.    ss_m40  2.4   31.7   1.8   24.4  60.4
+schem.   tt_27   1.4   13.0   0.6   10.8  25.8
+schem.   ss_125  0.9   14.7   0.7   11.0  27.3
+schem.   ff_m40  1.7   19.0   0.8   12.0  33.5
+schem.   ss_m40  2.3   16.9   0.9   13.2  33.3
+extr.    tt_27   4.5   44.1   1.5   29.8  79.8
+extr.    ss_125  3.2   36.2   1.6   30.9  71.8
+extr.    ff_m40  3.9   38.6   1.7   24.1  68.3
+extr.    ss_m40  2.3   33.7   2.6   25.6  64.2
 =======  ======  ====  =====  ====  ====  =====
 
-The schematic set took 93.7 s and the extracted set 255.7 s with the netlist
+The schematic set took 126.0 s and the extracted set 284.8 s with the netlist
 writing. The tests (tests/test_gm_stage_schematic.py,
 tests/test_gm_stage_bench.py, tests/test_gm_stage_compare.py and
 tests/test_gm_stage_layout.py) hold one short ngspice run, the loop bench's

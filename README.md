@@ -63,7 +63,7 @@ The signed-off cells are listed in the following table.
 | driver_share | share switch driver, PMOS/NMOS 8/4 µm and 24/12 µm (3 and 2 fingers), 7 devices |
 | driver_reset | reset switch driver, PMOS/NMOS 3/1.5 µm and 9/4.5 µm, 4 devices |
 | driver_reset_double | driver of two reset switch pairs, PMOS/NMOS 5.67/2.835 µm and 17/8.5 µm (2 PMOS fingers), 5 devices |
-| gm_stage | the gm-stage of the sizing record, 167.36 × 33.99 µm, 188 extracted device instances, ports on Metal5 at the upper edge |
+| gm_stage | the gm-stage of the sizing record, 163.58 × 37.22 µm, 182 extracted device instances, ports on Metal5 at the upper edge |
 
 ## 3 Set-up
 
