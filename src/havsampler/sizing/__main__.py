@@ -149,7 +149,7 @@ def size(folder, table_seconds=None, command=gmid.COMMAND):
             "supply_ua": {"corner": supply_corner, "value": round(supply * 1e6, 2)},
             "rout_kohm": {"corner": rout_corner, "value": round(rout / 1e3, 1)},
             "saturation_mv": {"corner": sat_corner, "device": sat_device, "value": round(sat_margin * 1e3, 1)},
-            "cm_error_mv": {"corner": cm_corner, "value": round(cm_error * 1e3, 2)},
+            "cm_error_mv": {"corner": cm_corner, "value": round(cm_error * 1e3, 3)},
             "peak_ua": {"corner": peak_corner, "value": round(peak * 1e6, 3)},
             "pair_gm_id_ff_m40": round(pair_gm_id, 3),
             "tail_headroom_ss_m40_v": corners["ss_m40"]["predicted"]["tail_headroom_v"] if "ss_m40" in corners
