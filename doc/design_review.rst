@@ -318,9 +318,11 @@ in the following table.
        stand-in of the block held 873 with the earlier switch pairs of 156
        devices (``make cost``). Its rate is
        listed as ``miss:budget:simulation_rate``. The extracted gm-stage
-       holds 188 devices (``signoff run signoff/sampler.toml``), one per
+       holds 182 devices (``signoff run signoff/sampler.toml``), one per
        finger of the sizing record and six pair dummies, against the 69
-       instances of its schematic in the stand-in. The extracted top does
+       instances of its schematic in the stand-in. Its seven mirrors keep
+       unit fingers because each holds a bias leg of one finger, and they
+       alone hold 105 (gm-stage datasheet, section 10). The extracted top does
        not exist yet.
 
 
