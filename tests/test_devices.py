@@ -2,6 +2,8 @@
 # test_devices.py    PCell requests and their refusals
 # ------------------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
 from havsampler import devices, pdk
@@ -79,3 +81,20 @@ def test_devices_are_built(tmp_path):
     assert (x1 - x0, y1 - y0) == (pytest.approx(14.09), pytest.approx(14.09))
     gate = [shape for shape in devices.load(paths[3]).polygons if (shape.layer, shape.datatype) == pdk.layer("GatPoly")]
     assert len(gate) == 2
+
+
+def test_each_klayout_run_has_its_own_temporary_folder(tmp_path, monkeypatch):
+    seen = []
+
+    def fake_run(command, env, **_):
+        scratch = env["TMPDIR"]
+        seen.append(scratch)
+        assert Path(scratch).parent == tmp_path and Path(scratch).is_dir()
+        (tmp_path / f"{devices.DeviceRequest('cmim', {'w': width, 'l': '2u'}).cell_name}.gds").write_text("")
+        return type("Run", (), {"returncode": 0, "stdout": "", "stderr": ""})()
+
+    monkeypatch.setattr(devices.subprocess, "run", fake_run)
+    for width in ("2u", "3u"):
+        devices.build([devices.DeviceRequest("cmim", {"w": width, "l": "2u"})], tmp_path)
+    assert len(seen) == 2 and seen[0] != seen[1]
+    assert not any(Path(scratch).exists() for scratch in seen)

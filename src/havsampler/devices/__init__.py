@@ -8,6 +8,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -109,9 +110,13 @@ def build(requests, folder, kit=pdk.KIT):
         request_file.write_text(json.dumps({"devices": [
             {"device": request.device, "params": dict(request.params), "cell": request.cell_name, "gds": str(path)}
             for request, path, _, _ in todo]}, indent=1))
-        env = dict(os.environ, KLAYOUT_PATH=str(klayout_path))
-        run = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"request={request_file}"],
-                             env=env, capture_output=True, text=True, timeout=600)
+        # The kit's PCell library writes a preprocessed module under a fixed name
+        # in the temporary folder, so KLayout runs side by side (pytest workers)
+        # would read each other's half-written files: give each run its own.
+        with tempfile.TemporaryDirectory(prefix="pcells_", dir=folder) as scratch:
+            env = dict(os.environ, KLAYOUT_PATH=str(klayout_path), TMPDIR=scratch)
+            run = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"request={request_file}"],
+                                 env=env, capture_output=True, text=True, timeout=600)
         if run.returncode != 0:
             raise DeviceError(f"klayout failed ({run.returncode}):\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
         for request, path, stamp, wanted in todo:
