@@ -600,30 +600,6 @@ cases just inside and just past each 100 ps limit.
 11  Simulation cost
 -------------------
 
-``make cost`` (``python -m havsampler.measure.cost``) times one 100 ns
-transient of benches/standin.cir, a stand-in of the block with the clock
-generator, its 18 drivers, the ten switch pairs and the capacitor array
-from signoff's extraction and the gm-stage schematic of ``make gm-stage``,
-at tt on one thread, at a 10 ps and a 50 ps print step. It counts the
-device instances of the netlists it simulates and projects the run inventory
-of the architecture's budget (9.45 simulated µs in 54 runs) to CI minutes on
-2 cores at 1.85 times the throughput of one, plus 6 minutes of build and
-checks. The figures are given in the following table.
-
-==========================  ========  ========  ========
-Figure                      10 ps     50 ps     Budget
-==========================  ========  ========  ========
-Device instances            873       873       500
-Seconds per simulated µs    1566      669       500
-CPU minutes of the runs     247       105
-CI minutes on 2 cores       139       63        45
-==========================  ========  ========  ========
-
-The instances are 508 in the clock generator, 156 in the switch pairs, 92 in
-the drivers, 69 in the gm-stage and 48 in the capacitor array. The clock
-generator alone is over the whole budget, because its 73 kit cells hold 406
-transistors and 508 fingers. Both the instance budget and the rate budget
-are missed, and each stands in signoff/pending. The times come from a run
-with the machine otherwise idle. The same command run beside the signoff run
-and the protocol runs gave 1707 and 618 s/µs, so the times vary by about
-10 % from run to run.
+The clock generator holds 508 of the 970 extracted device instances of the
+stand-in of ``make cost``, against its share of 220. The stand-in, its rate
+and the projection of the run inventory are given in doc/simulation_cost.rst.

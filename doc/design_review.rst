@@ -314,19 +314,147 @@ in the following table.
        over the 500 of the budget before the gm-stage and the capacitor
        array are counted. The miss is listed as
        ``miss:budget:device_instances``. The clock generator now holds 406
-       transistors in 73 kit cells and extracts as 508 devices, and a
-       stand-in of the block held 873 with the earlier switch pairs of 156
-       devices (``make cost``). Its rate is
-       listed as ``miss:budget:simulation_rate``. The extracted gm-stage
-       holds 182 devices (``signoff run signoff/sampler.toml``), one per
-       finger of the sizing record and six pair dummies, against the 69
-       instances of its schematic in the stand-in. Its seven mirrors keep
-       unit fingers because each holds a bias leg of one finger, and they
-       alone hold 105 (gm-stage datasheet, section 10). The extracted top does
-       not exist yet.
+       transistors in 73 kit cells and extracts as 508 devices. The
+       extracted gm-stage holds 182 devices (``signoff run
+       signoff/sampler.toml``), one per finger of the sizing record and six
+       pair dummies. Its seven mirrors keep unit fingers because each holds a
+       bias leg of one finger, and they alone hold 105 (gm-stage datasheet,
+       section 10). A stand-in of the block from the extracted cells holds
+       970 and runs at 940 s/µs at a 50 ps print step (``make cost``,
+       doc/simulation_cost.rst), and its rate is listed as
+       ``miss:budget:simulation_rate``. The extracted top does not exist
+       yet.
 
 
-3  Cases of the second review
+3  Findings of the budget reviews
+---------------------------------
+
+Two further readings took the measured parts against the budgets of the
+architecture (section 9). The first worked from a clean-clone CI run, the
+stand-in of ``make cost`` and variants of it side by side. The second read
+the revised plan with those figures. Their eight findings are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 22 7 22 15 14
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R16
+     - The parts alone exceed the instance budget.
+     - The stand-in held 873 extracted device instances, and about 990 with
+       the extracted gm-stage, so the binding inventory needs about
+       65 minutes on 2 cores besides the rest of CI.
+     - high
+     - Fewer fingers in the parts before the top is assembled: switch gates
+       contacted at both ends, gm-stage devices in the fewest fingers that
+       keep their ratios, the clock generator in one-finger kit cells. The
+       stand-in takes the extracted gm-stage.
+     - ``make cost`` (in CI), which counts the instances of each part
+       against its share of the budget.
+     - Partly covered, budget missed. ``make cost`` counts 970 instances
+       (doc/simulation_cost.rst, section 2): clock generator 508 against
+       220, switch pairs 140 against 100, drivers 92 against 60, gm-stage
+       182 against 72 and array 48 against 48. It counted 992 before the
+       switch and gm-stage changes. Listed as
+       ``miss:budget:device_instances``.
+   * - R17
+     - Time-step error reads as a path difference.
+     - Two runs of one stand-in that differed only in their time points gave
+       outputs up to 30 µV apart on 13 mV, alternating in sign from one
+       output to the next, a Cs1-against-Cs2 difference of about −56 dB.
+     - medium
+     - The floor is read per path and on the image near 125 MHz, and the
+       options are checked once on the real deck against a 10 ps run.
+     - ``make cost-steps`` for the stand-in, and the alias bench for the
+       per-path floor.
+     - Partly covered. ``make cost-steps`` gives the 22 outputs of the 50 ps
+       stand-in within 22.3 µV of the 10 ps run on up to 32.3 mV
+       (doc/simulation_cost.rst, section 3). The per-path floor needs the
+       alias bench, which is not built yet.
+   * - R18
+     - CI takes too long before any binding bench.
+     - A clean-clone CI run took 27 minutes on 8 cores with no binding
+       bench, pytest 6 minutes of it on one core.
+     - medium
+     - pytest spread over the cores, every study run once, stage times
+       printed, CI measured under ``taskset -c 0,1``.
+     - .ci/run, which prints the minutes of each stage.
+     - Covered. pytest runs on the cores that ``nproc`` reports through
+       pytest-xdist, with one shared cell build, and takes 3.0 minutes with
+       the install. The 10 ps stand-in run left CI. A clean-clone run under
+       ``taskset -c 0,1`` took 19.7 minutes with no binding bench
+       (doc/simulation_cost.rst, section 4).
+   * - R19
+     - The integration switches would add Cp if they were of share size.
+     - S1 to S3 of the share size would put Cp at about 0.38 Cs and the
+       first output after a step 12.5 % short.
+     - checked
+     - Equal size within each kind of switch only, and Cp held to at most
+       5 % of Cs on the extracted top.
+     - The noise budget with the capacitances as drawn, and the group
+       capacitance of the extracted top.
+     - Premise false for the built cells: S1 to S3 are
+       switch_pair_integrate, 10/10 µm in one finger. The Cp measurement
+       on the extracted cells and the top is not built yet.
+   * - R20
+     - The CI budget cannot close at the budgeted rate.
+     - At 500 s/µs the inventory needs 43 minutes on 2 cores, and with the
+       rest of CI at least 70 against 45.
+     - high
+     - The rate budget follows from what the measured rest of CI leaves, and
+       the replay of the clock generator's outputs becomes the method of the
+       long benches.
+     - ``make cost``, which prints the rate that the CI budget leaves, and
+       the replay with its comparison, once the binding benches exist.
+     - Not met. The rest of CI takes 19.7 minutes on 2 cores, which leaves
+       297 s/µs. The stand-in runs at 940 to 1034 s/µs at 50 ps
+       (``make cost``), so the inventory projects to 80 to 88 minutes on
+       2 cores (doc/simulation_cost.rst). The replay is not built yet.
+   * - R21
+     - The stand-in's operating point was not checked.
+     - At time zero the stand-in drew 212 µA from vdda against the 305 µA
+       of the gm-stage.
+     - medium
+     - A rate counts only from a run whose vdda current over whole frames
+       lies within 5 % of the record.
+     - ``make cost`` (in CI), which fails otherwise, with tests of the
+       5 % limit on both sides.
+     - Covered. The stand-in drove the inputs at 0.75 V instead of the
+       0.40 V input common mode, which put the tail in its linear region.
+       At 0.40 V it draws 309.9 µA over nine whole frames against the
+       record's 304.5 µA (+1.8 %, doc/simulation_cost.rst, section 1).
+   * - R22
+     - The kit cells put a floor under the instance count.
+     - 406 transistors of kit cells extract as at least 406 devices (508
+       today), so fewer fingers alone cannot reach 500.
+     - high
+     - A share of the budget for each part. The clock generator reaches its
+       220 only with fewer and smaller cells.
+     - ``make cost`` per part, and the clock generator repair.
+     - Not met yet. The clock generator holds 508 instances.
+   * - R23
+     - The reset's driven time at ss is shorter than its sizing window.
+     - With 109 ps gaps at 55 % duty, the ramps of the reset gates through
+       the conduction thresholds take part of the 0.68 ns, and a reset sized
+       for τ = 0.179 ns leaves r of about 0.022.
+     - medium
+     - The residue is checked again on the extracted clock generator and
+       drivers at ss, −40 °C and 55 % duty, over the time the reset gates
+       are driven.
+     - The reset run of the clock generator repair.
+     - Not built yet. The reset pair in two 30 µm fingers leaves
+       r = 0.0051 in 0.7 ns at ss, −40 °C on signoff's extraction with an
+       ideal gate step (doc/switch_sizing.rst).
+
+
+4  Cases of the second review
 -----------------------------
 
 The second review (issue 6) added five cases. They came from reading the plan,
@@ -420,10 +548,10 @@ table.
        array, which the run does not hold yet.
 
 
-4  Keeping the tables
+5  Keeping the tables
 ---------------------
 
 The Covered by entry of a row names the test or run that will cover the
 finding once that run exists. A finding keeps the status not built yet until
-then. A case of section 3 stays on the pending list as its miss row
+then. A case of section 4 stays on the pending list as its miss row
 until the run named in its rule exists.
