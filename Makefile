@@ -14,7 +14,7 @@ export PIP_CACHE_DIR := $(CURDIR)/$(BUILD)/cache/pip
 export XDG_CACHE_HOME := $(CURDIR)/$(BUILD)/cache
 
 .PHONY: all install cells checks rings signoff figures sizing sizing-fixtures sizing-case gm-stage gm-stage-extracted gm-spread \
-	phase-order clock-count clock-wiring clock-gaps clock-protocol cost cost-steps drivers test clean
+	phase-order clock-count clock-wiring clock-gaps clock-protocol cost cost-steps drivers method test clean
 
 all: signoff gm-stage gm-stage-extracted drivers
 
@@ -167,6 +167,17 @@ cost-steps: $(STAMP) $(RECORD)
 # fails when an off-to-on edge passes 100 ps at ss, -40 C
 drivers: $(STAMP)
 	$(PY) -m havsampler.measure.driver_edge --folder $(BUILD)/driver/runs --json $(BUILD)/driver/driver_edge.json
+
+# ------------------------------------------------------------------------------
+# Alias and null methods
+# ------------------------------------------------------------------------------
+
+# planted residues through the short form and the long record, the null search
+# and the numerical floor with its cost, all on the ideal-element deck
+IDEAL := tests/cases/ideal_sampler
+method: $(STAMP)
+	$(PY) -m havsampler.measure.method --block $(IDEAL)/sampler_ideal.cir --cases $(IDEAL) \
+		--folder $(BUILD)/method --json $(BUILD)/method/method.json
 
 # ------------------------------------------------------------------------------
 # Tests
