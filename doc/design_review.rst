@@ -173,7 +173,11 @@ The nine findings of the plan review are listed in the following table.
      - The hand values at 50 MHz and 100 MHz are corrected, with zeros at
        250, 500 and 750 MHz (the architecture, section 4).
      - The reference model's unit tests.
-     - Not built yet. The reference model and its unit tests do not exist.
+     - Covered. tests/test_model.py (in CI) compares the closed form of
+       ``havsampler.model.closed_form`` with 0.8897 (−1.015 dB) at 50 MHz,
+       0.6123 at 100 MHz and zeros at 250, 500 and 750 MHz, and the
+       charge-flow model with the closed form and the figures of the plan
+       (doc/measurement.rst, section 1).
    * - R9
      - The comparison of the short alias form with the long record sits on
        the numerical floor.
@@ -185,8 +189,15 @@ The nine findings of the plan review are listed in the following table.
        residues (Cs1 = 0.75 Cs for −32.6 dB per path, Cs1 = 1.05 Cs for about
        −49 dB), each within 0.5 dB of the closed form.
      - A pytest case running the ideal-element deck through both methods.
-     - Not built yet. The pytest case running the ideal-element deck through
-       both alias methods does not exist.
+     - Covered on the ideal-element deck. tests/test_ideal_deck.py (in CI)
+       and ``make method`` give, at 252 MHz for the Cs1 and Cs2 paths,
+       −32.64 and −33.40 dB by the short form and −32.63 and −33.33 dB by
+       the long record against −32.58 and −33.28 dB of the closed form for
+       Cs1 = 0.75 Cs, and −48.56 and −47.69 dB, −48.62 and −48.06 dB against
+       −48.57 and −48.01 dB for Cs1 = 1.05 Cs. Every path and image
+       component of the three short-form tones lies within 0.5 dB, the
+       largest gap being 0.42 dB at 248 MHz (doc/measurement.rst, section 6).
+       The alias bench on the extracted sampler is not built yet.
 
 The package foundation, the device import through KLayout PCells, the routing
 helpers, the guard ring primitive and the project's common-centroid check are
@@ -248,7 +259,16 @@ in the following table.
        sizing record's Gm and the extracted capacitances, with the 3 dB
        window kept.
      - The alias bench's expected-gain calculation and its test.
-     - Not built yet. The alias bench does not exist.
+     - Method built. ``havsampler.measure.alias`` prints 0 dB for a path
+       whose DC gain lies more than 3 dB from the hand value of
+       ``closed_form.expected_dc_gain`` (Gm, the window and the group,
+       readout and load capacitances) or has the wrong sign.
+       tests/test_alias.py covers 2.99 and 3.01 dB on each path in both
+       directions, and tests/test_ideal_deck.py exchanges share1 and reset1
+       on the ideal-element deck, where the Cs1 path reads 0.333 against
+       0.792 and the figure is 0 dB. The alias bench on the extracted
+       sampler, with the sizing record's Gm and the extracted capacitances,
+       is not built yet.
    * - R12
      - The bench resets C_L while reading it.
      - A 1 Ω reset switch on 0.5 pF closing as strobe falls leaves 1.8 % of
@@ -257,7 +277,13 @@ in the following table.
      - C_L is reset from 0.3 ns after strobe falls to 0.3 ns before it rises,
        and the sample is read at a fixed instant in between.
      - The output benches of the tone sweeps.
-     - Not built yet. The output benches do not exist.
+     - Bench writer built and run on the ideal-element deck.
+       ``havsampler.measure.tone_bench`` resets C_L from 0.3 ns after strobe
+       falls until 0.3 ns before the next rise of clk, reads 0.15 ns after
+       the fall and refuses a reading while the reset conducts
+       (tests/test_tone_bench.py, with the reset starting 0.13 and 0.17 ns
+       after the fall). The output benches on the extracted sampler are not
+       built yet.
    * - R13
      - The reset is sized for 0.8 ns, but the allowed duty leaves 0.7 ns.
      - At 55 % duty the low half is 0.9 ns, less two gaps 0.7 ns. A switch
@@ -527,8 +553,13 @@ table.
        section 1.1 (r, leak, Cp and asymmetry all zero). The parameterised
        model serves diagnosis only, and the output-memory step check gets a
        project row with a stated limit.
-     - Not built yet. Kept as ``miss:review:model_reference``, with the rule
-       in ``unbuilt:model:reference``.
+     - Covered in code and tests. ``havsampler.measure.passband`` compares a
+       measured response with the ideal closed form alone and takes no model
+       parameter. With r = 0.27 entered in the charge-flow model it reads
+       3.9 dB against the 1 dB row, and the step memory reads 3.6 % at
+       r = 0.02 with Cp at 5 % of Cs and more than 4 % at r = 0.033
+       (tests/test_passband.py, doc/measurement.rst, section 1). The passband
+       bench on the extracted sampler and its memory row are not built yet.
    * - 5
      - rst_n is released between clk edges. A release 0.2 ns before an edge
        lets slot 0 integrate for 0.2 ns instead of 2 ns, so the slot 3 output

@@ -95,6 +95,7 @@ def run_short(block, folder, option_text=None, step=tone_bench.PRINT_STEP):
     columns, seconds = tone_bench.run(text, folder)
     gains, found = alias.short_form(form, tone_bench.read(columns, form.start))
     result = alias.figures(gains, found, expected_gains(deck_values(block)), form.amplitude)
+    result["time_points"] = len(columns["time"])
     return result, seconds
 
 
@@ -156,8 +157,11 @@ def study(block, folder):
         for repeat in range(STUDY_RUNS):
             result, seconds = run_short(block, Path(folder) / f"set{index}", option_text, step)
             costs.append(seconds)
+        at_252 = {component.what: tones.decibels(component.level) for component in result["components"]
+                  if component.frequency == 252e6}
         rows.append({"options": option_text, "step_ps": step * 1e12, "rejection_db": result["rejection_db"],
-                     "worst_db": components_db(result), "seconds": float(np.median(costs))})
+                     "levels_252_db": at_252, "time_points": result["time_points"],
+                     "seconds": float(np.median(costs))})
     return rows
 
 
@@ -201,8 +205,9 @@ def main(argv=None):
         print(f"nulls {name:<14} minima {', '.join(f'{value:.3f}' for value in row['minima_mhz'])} MHz, "
               f"error {row['error_mhz']:.3f} MHz, {row['seconds']:.2f} s")
     for row in report["floor"]:
-        print(f"floor {row['options']:<40} {row['step_ps']:4.0f} ps  {row['rejection_db']:6.2f} dB  "
-              f"{row['seconds']:.3f} s")
+        levels = ", ".join(f"{what} {row['levels_252_db'][what]:.2f}" for what in ("cs1", "cs2", "image"))
+        print(f"floor {row['options']:<38} {row['step_ps']:3.0f} ps: 252 MHz {levels} dB, worst of the three "
+              f"tones {row['rejection_db']:.2f} dB, {row['time_points']} time points, {row['seconds']:.3f} s")
     Path(args.json).parent.mkdir(parents=True, exist_ok=True)
     Path(args.json).write_text(json.dumps(report, indent=2, default=str) + "\n")
     return 0

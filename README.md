@@ -43,6 +43,8 @@ The library's parts and their state are given in the following table. signoff/pe
 | Clock generator layout from rows of kit cells | src/havsampler/blocks/clock_layout.py | built, signed off in DRC, LVS and extraction (doc/clock_generator.rst) |
 | Clock gaps, strobe margin and reset protocol at transistor level | src/havsampler/measure/clock_gaps.py, clock_protocol.py | built (bench clock in signoff, `make clock-protocol`); clock_gap_max met by 0.7 ps at ss |
 | Simulation rate of a stand-in of the block on the extracted cells | src/havsampler/measure/cost.py | built (`make cost`, doc/simulation_cost.rst); instance and rate budgets missed |
+| Reference model, ideal closed form and charge flow of the schedule | src/havsampler/model/ | built (doc/measurement.rst) |
+| Tone planner, DFT of each path, alias short form and long record, null search, model agreement | src/havsampler/measure/tones.py, alias.py, nulls.py, passband.py, tone_bench.py | built and proved on the ideal-element deck (`make method`, doc/measurement.rst); the benches on the extracted sampler are not built yet |
 | Switch network, top | src/havsampler/blocks/ | not built yet |
 
 The signed-off cells are listed in the following table.
@@ -81,3 +83,5 @@ Both install the Python packages (gdstk, numpy, klayout, pytest, pytest-xdist) i
 `signoff` is the project's sign-off tool, and only a last line of SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending. signoff runs the kit's KLayout DRC deck, LVS with Magic extraction and Netgen, with the kit's KLayout LVS deck as a second extraction for devices other than MOS transistors, and Magic parasitic extraction. The project writes no runner or parser for any of these.
 
 The project's own checks run beside it. The ring check finds a removed or open guard ring and a missing dummy unit in every built cell that carries a ring. The common-centroid check reads a built array with KLayout's Python module, traces each MIM top plate to its labelled group and requires every group's centroid to lie on the array centre within one grid step (5 nm) on each axis. `make figures` simulates each group's capacitance on signoff's extracted netlist with ngspice, the on-resistance, reset residue and share time constant of the switch pairs (doc/switch_sizing.rst), and the switch gate edges of the drivers on signoff's extraction (doc/driver.rst). `make phase-order` simulates the clock generator's gate netlist in Icarus Verilog with the kit's cell models and checks the order of its phases, its reset state and releases and assertions of rst_n (doc/clock_generator.rst). `make clock-protocol` repeats the releases and assertions at transistor level on signoff's extraction, and `make cost` times a stand-in of the block built from the extracted cells and checks its supply current against the sizing record (doc/simulation_cost.rst).
+
+The reference model and the tone-sweep method are proved on a deck of ideal elements before the binding benches use them. `make method` runs the alias and null methods on the ideal-element deck of tests/cases/ideal_sampler, with planted residues, and gives the numerical floor and cost of each ngspice option set (doc/measurement.rst). tests/test_ideal_deck.py repeats the comparisons in `make test`.
