@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# alias.py    alias rejection by the phase-stepped short form and the long record
+# alias.py    alias rejection by phase-stepped short form and long record
 # ------------------------------------------------------------------------------
 
 import argparse

@@ -127,8 +127,8 @@ def deck(stimulus, stop, title="tone bench", include=(), option_text=None, step=
         f"Xdut {PORTS} sampler_sinc2_down2",
         f"Cstrobe strobe 0 {_number(STROBE)}",
         "",
-        "* receiver: C_L joined while strobe is high, reset from CLEAR_WAIT after",
-        "* strobe falls until CLEAR_WAIT before the next rise of clk",
+        f"* receiver: C_L joined while strobe is high, reset from {CLEAR_WAIT * 1e9:g} ns after",
+        f"* strobe falls until {CLEAR_WAIT * 1e9:g} ns before the next rise of clk",
         f"Vwindow window 0 pulse(0 {_number(VDD)} {_number(FIRST + HIGH)} {edge} {edge} "
         f"{_number(PERIOD - HIGH - CLEAR_WAIT - 2 * EDGE)} {period})",
         "Areceive [strobe window] [strobe_seen window_seen] receiver_sense",
