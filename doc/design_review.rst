@@ -199,12 +199,9 @@ The nine findings of the plan review are listed in the following table.
        largest gap being 0.42 dB at 248 MHz (doc/measurement.rst, section 6).
        The alias bench on the extracted sampler is not built yet.
 
-The package foundation, the device import through KLayout PCells, the routing
-helpers, the guard ring primitive and the project's common-centroid check are
-built. The capacitor array is signed off in two sizes (``cap_array_filter``
-and ``cap_array_pair``) for DRC, LVS and extraction by
-``signoff run signoff/sampler.toml``. None of these parts is the test that a
-finding above names, so every finding remains open.
+The Status entry of each row names the run that covers the finding as far as
+it is built. A finding whose run needs the extracted top stays open until the
+top exists.
 
 
 2  Findings of the review of the revised plan
