@@ -259,3 +259,32 @@ def test_netlist_is_the_schematic(drawn, folder):
 
 def test_finger_count_is_the_record(drawn):
     assert drawn.facts["fingers"] == sum(entry["fingers"] for entry in record()["devices"])
+
+
+def test_cmfb_nodes_run_beside_no_bias_line(drawn):
+    rows = drawn.facts["rows"]
+    for index, row in enumerate(rows):
+        if not set(row) & set(layout.CMFB):
+            continue
+        for neighbour in rows[max(index - 1, 0):index + 2]:
+            assert not set(neighbour) & set(layout.BIAS), (index, row, neighbour)
+    for net in layout.SHIELDED:
+        index = next(number for number, row in enumerate(rows) if net in row)
+        beside = rows[max(index - 1, 0):index + 2]
+        assert any(set(row) & set(layout.POWER) for row in beside), net
+
+
+@pytest.mark.parametrize("rows, words", [
+    ([["csense"], ["xn"]], "CMFB node csense runs in the row beside row 1 with bias line xn"),
+    ([["xn"], ["csense"]], "CMFB node csense runs in the row beside row 0 with bias line xn"),
+    ([["vdda"], ["ca", "vbt"]], "CMFB node ca shares its row with bias line vbt"),
+    ([["fa"], ["vcmfb", "cb"], ["vbn", "ibias"]], "CMFB node cb and vcmfb runs in the row beside row 2 with bias "
+                                                   "line ibias and vbn"),
+])
+def test_cmfb_node_beside_a_bias_line_is_refused(rows, words):
+    with pytest.raises(layout.LayoutError, match=words):
+        layout.check_rows([[(net, 0.0, 1.0) for net in row] for row in rows])
+
+
+def test_cmfb_node_a_row_away_from_a_bias_line_is_accepted():
+    layout.check_rows([[(net, 0.0, 1.0)] for net in ("csense", "vdda", "xn", "vss", "vcmfb")])

@@ -63,7 +63,7 @@ def test_every_record_device_once(record, text):
     pairs = [line for line in lines if line.split()[-1].startswith("differential_pair_")]
     placed = kit + [name for pair in gm_stage.PAIRS for name in pair.sides]
     assert sorted(placed) == sorted(entry["name"] for entry in record["devices"])
-    assert len(lines) == len(kit) + len(pairs) == 45 + 3
+    assert len(lines) == len(kit) + len(pairs) == 46 + 3
 
 
 def test_kit_devices_carry_the_record_sizes(record, text):
@@ -189,6 +189,7 @@ def test_garbled_record(record, texts, tmp_path):
 def test_unused_port(record, texts):
     broken = changed(record, "MC2a", nets={"d": "vcmfb", "g": "vbt", "s": "ca", "b": "vss"})
     broken = changed(broken, "MC2b", nets={"d": "vcmfb", "g": "vbt", "s": "cb", "b": "vss"})
+    broken = changed(broken, "MB7c", nets={"d": "vbt", "g": "vbt", "s": "xt", "b": "vss"})
     with pytest.raises(gm_stage.SchematicError, match="port vcm reaches no device"):
         gm_stage.netlist(broken, texts)
 

@@ -44,7 +44,7 @@ def test_every_device_is_sized(stage):
 
 def test_pair_at_its_design_point(stage):
     pair = stage.device("M1a")
-    assert pair.length == 0.5 and pair.fingers % gm_stage.PAIR_STEP == 0
+    assert pair.length == 0.25 and pair.fingers % gm_stage.PAIR_STEP == 0
     assert pair.current == pytest.approx(65e-6)
     assert stage.point("M1a", "ff_m40")["gm_id"] == pytest.approx(10.6, rel=0.01)
     assert stage.point("M1a", "ff_m40")["gm_id"] <= TARGETS.pair_gm_id_max
@@ -355,9 +355,9 @@ def test_stage_check_log_holds_every_name(stage):
     assert len(names) == len(set(names))
     assert sum(name.endswith("[vdss]") for name in names) == len(stage.devices)
     values = gm_stage.read_values(CHECK_LOG.read_text(), names)
-    assert values["free_cm"] == pytest.approx(0.6015446)
-    assert values["held_rout"] == pytest.approx(1.654832e6)
-    assert values["x1.fa"] == pytest.approx(0.2252999)
+    assert values["free_cm"] == pytest.approx(0.604578)
+    assert values["held_rout"] == pytest.approx(1.378903e6)
+    assert values["x1.fa"] == pytest.approx(0.2251105)
 
 
 def test_saturation_leaves_out_bias_and_takes_the_swing(stage):

@@ -53,7 +53,7 @@ GROUPS = (
     ("signal path", ("M0", "M3a", "M3b", "M4a", "M4b", "M5a", "M5b", "M6a", "M6b", "M7a", "M7b")),
     ("cascode regulation", ("MA1a", "MA2a", "MATa", "MA3a", "MA4a", "MA1b", "MA2b", "MATb", "MA3b", "MA4b")),
     ("common-mode feedback", ("MCTa", "MCTb", "MD1", "MD1c", "MD2", "MD2c")),
-    ("bias", ("MB1", "MB1c", "MB2", "MB2c", "MB3c", "MB3", "MB4", "MB5", "MB6", "MB6c", "MB7", "MB8c",
+    ("bias", ("MB1", "MB1c", "MB2", "MB2c", "MB3c", "MB3", "MB4", "MB5", "MB6", "MB6c", "MB7c", "MB7", "MB8c",
               "MB8", "MB9c", "MB9", "MB10c", "MB10", "MB11")),
 )
 

@@ -54,7 +54,7 @@ TOP_CENTRE = "Xinput"
 # Each CMFB pair senses the output of the other half at its gate, so it stands
 # in that half and each output's wiring stays in its own half.
 BOTTOM = {
-    "left":  ("MB3", "MB3c", "MB5", "MB7", "MCTb", "Xcmfb_b", "MA3a", "MA4a", "M3a", "M4a"),
+    "left":  ("MB3", "MB3c", "MB5", "MB7c", "MB7", "MCTb", "Xcmfb_b", "MA3a", "MA4a", "M3a", "M4a"),
     "right": ("MB8", "MB8c", "MB10", "MB10c", "MCTa", "Xcmfb_a", "MA3b", "MA4b", "M3b", "M4b"),
 }
 
@@ -72,7 +72,15 @@ POWER_TRACK = 1.00
 TRACK_SPACE = 0.25
 LANE = 0.50
 POWER = ("vdda", "vss")
-MIRRORED = (("voutn", "voutp"), ("fa", "fb"), ("vinp", "vinn"))
+MIRRORED = (("voutn", "voutp"), ("cb", "ca"), ("fa", "fb"), ("vinp", "vinn"))
+
+# The CMFB's own high-impedance nodes carry the common-mode signal. Beside a
+# bias line their coupling is a second path around the loop (csense beside xn
+# cost 5 degrees of margin), so csense and vcmfb each run on the far side of a
+# power row and ca and cb between vcmfb and the fold nodes.
+CMFB = ("csense", "vcmfb", "ca", "cb")
+SHIELDED = ("csense", "vcmfb")
+BIAS = ("ibias", "vbn", "vbnc", "vbpc", "vbs", "vbt", "xn")
 
 
 class LayoutError(ValueError):
@@ -474,11 +482,13 @@ def _extent(values):
 def _tracks(xs):
     """Channel rows, top first, each a list of (net, left, right).
 
-    Power nets have rows of their own. The two nets of a mirror pair share a
-    row when their extents are apart, else take two rows next to each other.
-    The other nets share rows left to right.
+    Power nets have rows of their own, and csense and vcmfb each have a row on
+    the outer side of one. The two nets of a mirror pair share a row when their
+    extents are apart, else take two rows next to each other. The other nets
+    share rows left to right.
     """
     power = [[(net, *_extent(xs[net]))] for net in POWER if net in xs]
+    shielded = [[(net, *_extent(xs[net]))] for net in SHIELDED if net in xs]
     paired, mirrored = [], []
     for pair in MIRRORED:
         nets = [net for net in pair if net in xs]
@@ -489,8 +499,9 @@ def _tracks(xs):
             mirrored += [[(net, left, right)] for left, right, net in extents]
         paired += nets
     # the outputs run between the two power rows
-    rows = power[:1] + mirrored[:1] + power[1:] + mirrored[1:]
-    others = sorted((*_extent(values), net) for net, values in xs.items() if net not in POWER and net not in paired)
+    rows = shielded[:1] + power[:1] + mirrored[:1] + power[1:] + shielded[1:] + mirrored[1:]
+    taken = set(POWER) | set(SHIELDED) | set(paired)
+    others = sorted((*_extent(values), net) for net, values in xs.items() if net not in taken)
     shared = []
     for left, right, net in others:
         for row in shared:
@@ -499,7 +510,24 @@ def _tracks(xs):
                 break
         else:
             shared.append([(net, left, right)])
-    return rows + shared
+    rows += shared
+    check_rows(rows)
+    return rows
+
+
+def check_rows(rows):
+    """Refuse channel rows where a CMFB node shares a row with a bias line or runs in the row beside one."""
+    nets = [{net for net, _, _ in row} for row in rows]
+    for index, held in enumerate(nets):
+        cmfb = sorted(held & set(CMFB))
+        if not cmfb:
+            continue
+        for neighbour in range(max(index - 1, 0), min(index + 2, len(nets))):
+            bias = sorted(nets[neighbour] & set(BIAS))
+            if bias:
+                where = "shares its row" if neighbour == index else f"runs in the row beside row {neighbour}"
+                raise LayoutError(f"channel row {index}: CMFB node {_listed(cmfb)} {where} with bias line "
+                                  f"{_listed(bias)}")
 
 
 def _free(x, centre, verticals, risers):
@@ -617,6 +645,7 @@ def _finish(params, cell, items, rows, found, pairs, rings, top_stubs, bottom_st
         "height_um": by1 - by0,
         "rings": rings,
         "tracks": len(track_rows),
+        "rows": [[net for net, _, _ in row] for row in track_rows],
         "fingers": sum(device.fingers for device in found.values()),
         "ports_edge": "top",
     }

@@ -12,7 +12,6 @@ from .. import pdk, spice
 from ..primitives import differential_pair
 from . import gmid
 
-GM_CORNER = "tt_27"             # where the Gm range applies
 PAIR_CORNER = "ff_m40"          # where the pair's gm/Id limit applies
 FINGER_MIN = 1.0                # um, mirror and signal devices
 FINGER_MAX = 10.0
@@ -42,8 +41,10 @@ TOPOLOGY = {
              "about 20 at the fold node's drain voltage, too little for the output resistance target with a "
              "plain cascode.",
     "bias": "The bench sinks ibias from the diode MB1, which sets the tail, the boost tails and the PMOS legs. "
-            "Every reference and leg that feeds a mirror has a cascode (MB1c, MB2c, MB3c, MB6c, MB8c, MB9c, "
-            "MB10c) so that it sees the drain voltage of its mirror. MB5 and MB11 set the cascode gates.",
+            "Every reference and leg that feeds a mirror has a cascode (MB1c, MB2c, MB3c, MB6c, MB7c, MB8c, "
+            "MB9c, MB10c) so that it sees the drain voltage of its mirror. MB7c is a CMFB pair device with its "
+            "gate on vcm, so the CMFB tail reference MB7 sits at the tails' drain voltage as vcm moves. MB5 and "
+            "MB11 set the cascode gates.",
 }
 
 
@@ -57,7 +58,7 @@ class SizingError(RuntimeError):
 
 @dataclass(frozen=True)
 class Targets:
-    gm_low: float = 0.5e-3          # S, differential, at GM_CORNER
+    gm_low: float = 0.5e-3          # S, differential, at every corner
     gm_high: float = 0.7e-3
     current_max: float = 330e-6     # A, gm-stage, CMFB and bias from vdda
     rout_min: float = 500e3         # ohm, each output to ground
@@ -130,7 +131,10 @@ HELD_REASON = ("drawn in fewer, wider fingers they move the free output common m
 
 @dataclass(frozen=True)
 class Choices:
-    pair_length: float = 0.5
+    # At 0.25 um the pair's gm/Id at one current density spreads 1.33 times from
+    # ss_125 to ff_m40, against 1.37 times at 0.5 um, which leaves room for the
+    # Gm range at every corner.
+    pair_length: float = 0.25
     pair_current: float = 65e-6     # A per side
     pair_gm_id: float = 10.6        # 1/V at PAIR_CORNER
     branch_current: float = 40e-6   # A per side through the cascodes
@@ -304,7 +308,8 @@ def size(tables, targets=Targets(), choices=Choices()):
         member("MB3", "bias", leg_n, ("xn", "vbn", "vss", "vss"), "sink"),
         member("MB6", "bias", leg_p, ("y6", "ibias", "vdda", "vdda"), "tail"),
         member("MB6c", "bias", leg_p, ("vbt", "vbpc", "y6", "vdda"), "pcascode"),
-        member("MB7", "bias", leg_p, ("vbt", "vbt", "vss", "vss"), "cmfb_tail"),
+        member("MB7c", "bias", leg_p, ("vbt", "vcm", "xt", "vss"), "cmfb_pair"),
+        member("MB7", "bias", leg_p, ("xt", "vbt", "vss", "vss"), "cmfb_tail"),
         member("MB8c", "bias", leg_n, ("vbs", "vbnc", "x8", "vss"), "ncascode"),
         member("MB8", "bias", leg_n, ("x8", "vbn", "vss", "vss"), "sink"),
         member("MB9c", "bias", leg_n, ("vbs", "vbpc", "xp", "vdda"), "pcascode"),
