@@ -63,11 +63,27 @@ figures: $(STAMP)
 # Gm-stage sizing
 # ------------------------------------------------------------------------------
 
-sizing: $(STAMP)
-	$(PY) -m havsampler.sizing --folder $(BUILD)/sizing
+# The noise budget reads the capacitances as drawn: the stage is sized, the cells
+# around its output are built from that record and extracted by signoff, and the
+# budget is added to the record. A MISS line (exit 1) of the budget is a listed miss.
+SIZING_CELLS := cap_array_filter switch_pair_share switch_pair_reset switch_pair_integrate gm_stage
 
-$(RECORD): $(STAMP) $(wildcard src/havsampler/sizing/*.py)
+define size
 	$(PY) -m havsampler.sizing --folder $(BUILD)/sizing
+	$(PY) -m havsampler.cells --out $(BUILD) $(SIZING_CELLS)
+	signoff extract signoff/sampler.toml $(SIZING_CELLS)
+	$(PY) -m havsampler.measure.node_capacitance --extracted $(BUILD)/extracted --record $(RECORD) \
+		--folder $(BUILD)/sizing/nodes --json $(BUILD)/sizing/nodes.json
+	$(PY) -m havsampler.sizing --folder $(BUILD)/sizing --budget $(BUILD)/sizing/nodes.json || test $$? -eq 1
+endef
+
+sizing: $(STAMP)
+	$(size)
+
+# a record whose budget step failed is removed, so the next make sizes again
+.DELETE_ON_ERROR:
+$(RECORD): $(STAMP) $(wildcard src/havsampler/sizing/*.py) src/havsampler/measure/node_capacitance.py
+	$(size)
 
 gm-stage: $(RECORD)
 	$(PY) -m havsampler.blocks.gm_stage --record $(BUILD)/sizing/record.json --out $(BUILD)/netlist/gm_stage.spice
@@ -94,9 +110,10 @@ gm-spread: $(RECORD)
 sizing-fixtures: $(STAMP)
 	$(PY) -m havsampler.sizing --tables-only --step 0.02 --folder $(BUILD)/sizing/fixture --tables tests/cases/sizing
 
-# the committed copy of the record that the gm-stage tests draw and read
+# the committed copies of the record and its node figures that the tests draw and read
 sizing-case: $(RECORD)
 	cp $(RECORD) tests/cases/gm_stage/record.json
+	cp $(BUILD)/sizing/nodes.json tests/cases/node_capacitance/nodes.json
 
 # ------------------------------------------------------------------------------
 # Clock generator

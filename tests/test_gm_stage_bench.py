@@ -2,6 +2,7 @@
 # test_gm_stage_bench.py    gm-stage bench decks and figure extraction
 # ------------------------------------------------------------------------------
 
+import copy
 import json
 import math
 
@@ -297,6 +298,32 @@ def test_conditions(record):
         bench.conditions({key: value for key, value in record.items() if key != "capacitor"})
     with pytest.raises(bench.MeasureError, match="outside the supply"):
         bench.conditions(dict(record, targets={"input_cm": 1.3}))
+
+
+def test_bench_budget_takes_the_drawn_capacitances(record):
+    _, load = bench.conditions(record)
+    for corner in bench.CORNERS:
+        simulated = record["corners"][corner.name]["simulated"]
+        budget = load.budget(corner, simulated["gm_ms"] * 1e-3, simulated["noise_factor"])
+        assert budget.snr_db == pytest.approx(record["corners"][corner.name]["noise"]["snr_db"], abs=1e-3)
+        assert budget.gain == record["capacitor"]["drawn"][corner.name]["share_gain"]
+
+
+def test_bench_budget_needs_the_drawn_capacitances(record):
+    stage = copy.deepcopy(record)
+    del stage["capacitor"]["drawn"]
+    _, load = bench.conditions(stage)
+    with pytest.raises(bench.MeasureError, match="tt_27: the sizing record holds no drawn capacitances"):
+        load.budget(TT, 0.6e-3, 4.0)
+    short = copy.deepcopy(record)
+    del short["capacitor"]["drawn"]["ss_125"]["readout_ff"]
+    _, load = bench.conditions(short)
+    with pytest.raises(bench.MeasureError, match="ss_125: the record's drawn capacitances give no 'readout_ff'"):
+        load.budget(SS, 0.6e-3, 4.0)
+    garbled = copy.deepcopy(record)
+    garbled["capacitor"]["drawn"] = [1, 2]
+    with pytest.raises(bench.MeasureError, match="not a table of corners"):
+        bench.conditions(garbled)
 
 
 @pytest.mark.parametrize("corner, mos, cap, temp", [

@@ -8,7 +8,7 @@ import math
 import re
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -351,9 +351,10 @@ def run(deck, folder, netlist=None, kit=pdk.KIT):
 
 @dataclass(frozen=True)
 class Load:
-    """Cs per side as the filter array draws it."""
+    """Cs per side as the filter array draws it, and the record's drawn capacitances of each corner."""
     units: int
     side: float         # um
+    drawn: dict = field(default=None, compare=False)
 
     def lines(self):
         return "\n".join(f"Xc{output[-1]}{index} {output} vss cap_cmim w={self.side:g}u l={self.side:g}u"
@@ -361,6 +362,17 @@ class Load:
 
     def capacitance(self, corner):
         return self.units * noise.unit_capacitance(self.side, corner.cap.removeprefix("cap_"))
+
+    def budget(self, corner, gm, factor):
+        """The noise budget with the drawn capacitances and share gain that the record gives the corner."""
+        if not self.drawn or corner.name not in self.drawn:
+            raise MeasureError(f"{corner.name}: the sizing record holds no drawn capacitances; run make sizing")
+        row = self.drawn[corner.name]
+        try:
+            return noise.budget(gm, factor, row["capacitance_ff"] * 1e-15, corner.temp, AMPLITUDE,
+                                row["readout_ff"] * 1e-15, row["load_ff"] * 1e-15, row["share_gain"])
+        except (KeyError, TypeError) as error:
+            raise MeasureError(f"{corner.name}: the record's drawn capacitances give no {error}") from None
 
 
 def conditions(record):
@@ -376,7 +388,10 @@ def conditions(record):
         raise MeasureError(f"{units!r} capacitor units: a whole number of at least one is needed")
     if isinstance(side, bool) or not isinstance(side, (int, float)) or not side > 0:
         raise MeasureError(f"unit side {side!r} must be above zero")
-    return float(input_cm), Load(units, float(side))
+    drawn = record["capacitor"].get("drawn")
+    if drawn is not None and not isinstance(drawn, dict):
+        raise MeasureError("the sizing record's drawn capacitances are not a table of corners")
+    return float(input_cm), Load(units, float(side), drawn)
 
 
 def _fields(corner, netlist, input_cm, vcm=VCM):
@@ -424,7 +439,7 @@ def dc_bench(corner, netlist, folder, input_cm, load):
     if not values["held_rout"] > 0:
         raise MeasureError(f"{corner.name}: output resistance {values['held_rout']:.4g} ohm is not positive")
     factor = values["held_noise"] ** 2 / (8 * gmid.BOLTZMANN * (corner.temp + gmid.KELVIN) * gm)
-    budget = noise.budget(gm, factor, load.capacitance(corner), corner.temp, AMPLITUDE)
+    budget = load.budget(corner, gm, factor)
     return {
         "gm_ms": gm * 1e3,
         "hd3_curve_pct": 100 * curve_hd3(data["v-sweep"], data["iout"]),
@@ -435,6 +450,7 @@ def dc_bench(corner, netlist, folder, input_cm, load):
         "rout_diff_kohm": 2 * values["held_rout"] / 1e3,
         "noise_factor": factor,
         "snr_db": budget.snr_db,
+        "snr_receiver_db": budget.snr_receiver_db,
         "noise": budget.record(),
     }, seconds
 

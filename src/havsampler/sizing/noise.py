@@ -17,11 +17,15 @@ UNITS_MAX = 6               # more units per group hide a missing unit from the 
 UNITS_STEP = 2
 LEAK_TIME = 4e-9            # s, the two slots Cs1 integrates before it shares
 LEAK_MAX = 0.007            # fraction of the charge lost through the output resistance over LEAK_TIME
-READOUT = 70e-15            # F, readout node (switch junctions, wiring, bench hold) until extracted
+RECEIVER = 0.5e-12          # F, the receiver's sampling capacitance per side at its largest
 
 # Integration may use only this part of the output swing; the rest is kept for the
 # common-mode error, the pair offset and the charge that Cp carries into the next window.
 SWING_USE = 0.8
+
+# gm output node (the stage, three integration switches and their wiring) over one
+# capacitor; Cp carries each window's last voltage into the next window
+CP_MAX = 0.05
 
 # capacitor corner: area capacitance scale of cap_cmim (the kit keeps the perimeter term)
 CAPACITOR_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
@@ -37,6 +41,10 @@ def _positive(label, value, zero=False):
     if value < 0 or (value == 0 and not zero):
         raise NoiseError(f"{label} = {value} must be above zero")
     return float(value)
+
+
+def positive(label, value):
+    return _positive(label, value)
 
 
 def kelvin(celsius):
@@ -73,20 +81,39 @@ def reset(capacitance, celsius):
     return BOLTZMANN * kelvin(celsius) / (2 * _positive("capacitance", capacitance))
 
 
-def readout(readout_capacitance, capacitance, celsius):
-    """Reset charge of the readout node, shared with 2 Cs."""
+def readout(readout_capacitance, load, capacitance, celsius):
+    """Reset charge of the readout node and of the receiver's load, shared with 2 Cs."""
     readout_capacitance = _positive("readout capacitance", readout_capacitance, zero=True)
+    load = _positive("receiver load", load, zero=True)
     capacitance = _positive("capacitance", capacitance)
-    return BOLTZMANN * kelvin(celsius) * readout_capacitance / (2 * capacitance + readout_capacitance) ** 2
+    return BOLTZMANN * kelvin(celsius) * (readout_capacitance + load) / (2 * capacitance) ** 2
+
+
+def receiver(load, celsius):
+    """kT/C_L that the receiver takes with its sample when strobe falls."""
+    return BOLTZMANN * kelvin(celsius) / _positive("receiver load", load)
+
+
+def gain(gain):
+    """Share gain, readout voltage over the voltage of Cs1 and Cov before the share."""
+    gain = _positive("share gain", gain)
+    if gain > 1:
+        raise NoiseError(f"share gain {gain} is above one")
+    return gain
 
 
 @dataclass(frozen=True)
 class Budget:
-    integration: float      # V2 differential
+    """Terms in V2 differential at the shared capacitors, where charge balance leaves every term of the
+    sampler in the same ratio to the signal as on the readout node; the receiver's own term is added
+    on the readout node."""
+    integration: float
     reset: float
     readout: float
     signal: float           # V peak differential
     capacitance: float
+    receiver: float = None  # V2 differential on the readout node
+    gain: float = None
 
     @property
     def total(self):
@@ -100,22 +127,60 @@ class Budget:
     def snr_db(self):
         return 20 * math.log10(self.signal / math.sqrt(2) / self.rms)
 
+    def _received(self):
+        if self.gain is None or self.receiver is None:
+            raise NoiseError("the budget holds no share gain or receiver load")
+        return self.gain
+
+    @property
+    def snr_receiver_db(self):
+        gain = self._received()
+        return 20 * math.log10(gain * self.signal / math.sqrt(2) / math.sqrt(gain ** 2 * self.total + self.receiver))
+
     def record(self):
-        return {"cs_ff": self.capacitance * 1e15, "integration_uv": math.sqrt(self.integration) * 1e6,
-                "reset_uv": math.sqrt(self.reset) * 1e6, "readout_uv": math.sqrt(self.readout) * 1e6,
-                "total_uv": self.rms * 1e6, "signal_mv": self.signal * 1e3, "snr_db": self.snr_db}
+        """Figures on the readout node when the share gain is known, else at the shared capacitors."""
+        scale = 1.0 if self.gain is None else self.gain
+        figures = {"cs_ff": self.capacitance * 1e15, "integration_uv": scale * math.sqrt(self.integration) * 1e6,
+                   "reset_uv": scale * math.sqrt(self.reset) * 1e6, "readout_uv": scale * math.sqrt(self.readout) * 1e6,
+                   "total_uv": scale * self.rms * 1e6, "signal_mv": scale * self.signal * 1e3,
+                   "snr_db": self.snr_db}
+        if self.gain is not None:
+            figures.update(share_gain=self.gain, receiver_uv=math.sqrt(self.receiver) * 1e6,
+                           snr_receiver_db=self.snr_receiver_db)
+        return figures
 
 
-def budget(gm, factor, capacitance, celsius, amplitude, readout_capacitance=READOUT, window=WINDOW):
-    """Differential noise of one output sample: both sides' terms summed."""
+def budget(gm, factor, capacitance, celsius, amplitude, readout_capacitance, load=RECEIVER, share_gain=None,
+           window=WINDOW):
+    """Differential noise of one output sample: both sides' terms summed.
+
+    CAPACITANCE is one capacitor as drawn with its switches, READOUT_CAPACITANCE the readout node's own
+    and LOAD the receiver's; with SHARE_GAIN the receiver's kT/C_L is added on the readout node.
+    """
     amplitude = _positive("amplitude", amplitude)
     capacitance = _positive("capacitance", capacitance)
-    share = 2 * capacitance / (2 * capacitance + _positive("readout capacitance", readout_capacitance, zero=True))
+    figures = {}
+    if share_gain is not None:
+        figures = {"gain": gain(share_gain), "receiver": 2 * receiver(load, celsius)}
     return Budget(integration=2 * integration(gm, factor, capacitance, celsius, window),
                   reset=2 * reset(capacitance, celsius),
-                  readout=2 * readout(readout_capacitance, capacitance, celsius),
-                  signal=gm * amplitude * window / capacitance * share,
-                  capacitance=capacitance)
+                  readout=2 * readout(readout_capacitance, load, capacitance, celsius),
+                  signal=gm * amplitude * window / capacitance,
+                  capacitance=capacitance, **figures)
+
+
+def worst_cp(ratios):
+    """(corner, ratio) of the largest Cp over Cs."""
+    if not ratios:
+        raise NoiseError("no Cp ratios to pick the largest from")
+    for corner, ratio in ratios.items():
+        _positive(f"{corner}: Cp over Cs", ratio)
+    corner = max(sorted(ratios), key=lambda name: ratios[name])
+    return corner, ratios[corner]
+
+
+def cp_missed(ratio, limit=CP_MAX):
+    return _positive("Cp over Cs", ratio) > limit
 
 
 # ------------------------------------------------------------------------------
