@@ -201,7 +201,7 @@ is still 0.75 V, but at ss, −40 °C it conducts far less than the NMOS near
 vcm, so the worst point is 0.75 V. The formula is checked by a second
 simulation: two capacitors of Cs, 10 mV apart around the worst level, share
 through two switch pairs into the readout node with 570 fF (the 0.5 pF
-receiver load and the readout node's own 70 fF), and the difference is timed
+receiver load and 70 fF of the node), and the difference is timed
 from 80 % of its start to 80 %/e. The simulation runs 1.12 to 1.22 times slower
 than the formula, because the switches' own junctions add to Cs, so sizing
 holds the simulated figure to the 160 ps as well. The swept widths, in
@@ -219,7 +219,12 @@ Width  Fingers  R at 0.75 V   Formula    Simulated
 =====  =======  ============  =========  =========
 
 The smallest width within 160 ps is 160 µm. On signoff's extraction of the
-cell the simulated share time constant is 154.1 ps. The gm-stage sizing keeps
+cell the simulated share time constant is 154.1 ps. The drawn readout node
+is larger than the 70 fF of this bench, but the difference of a share hardly
+loads it: with 1.34 pF in its place (the share bench of ``python -m
+havsampler.measure.switch_ron`` run once with its readout constant changed)
+the simulated time constant of the chosen switch moves from 144.4 ps to
+145.5 ps. The gm-stage sizing keeps
 the integrated swing of each capacitor within 0.12 V, where the resistance is
 lower, so the end of the range is a conservative point.
 
@@ -296,9 +301,12 @@ The a terminal of the reset switch holds the two outer strips of each
 two-finger device, so it carries more junction than b. Every capacitor
 carries one switch of each kind, so each of Cs1, Cs2 and Cov gains about
 270 fF from its reset and share switches, equally. The readout node carries
-three share switches and one reset switch, about 600 fF, which lowers the
-share gain 2Cs/(2Cs + Cro + C_L) below the 0.8 that the noise budget assumes
-with 70 fF.
+three share switches and one reset switch. ``make sizing`` measures both
+nodes on signoff's extraction of the cells, wiring included, and the noise
+budget reads them (gm-stage datasheet, section 9). With the larger terminal
+of each switch on the readout node it holds 838.8 fF at tt, and the two share
+switches that are closed during a share add their channels, about 0.95 pF
+each, so the share gain is 0.548 at tt.
 
 
 9  Reproduction

@@ -288,3 +288,14 @@ def test_cmfb_node_beside_a_bias_line_is_refused(rows, words):
 
 def test_cmfb_node_a_row_away_from_a_bias_line_is_accepted():
     layout.check_rows([[(net, 0.0, 1.0)] for net in ("csense", "vdda", "xn", "vss", "vcmfb")])
+
+
+def test_port_track_grows_to_its_riser_only_clear_of_its_row():
+    tracks = {"vinp": [-2.5, -1.9, 0.0, 0.29], "xn": [-10.0, -3.5, 0.0, 0.29], "vinn": [1.9, 2.5, 0.0, 0.29]}
+    mates = {"vinp": ["xn", "vinn"], "xn": ["vinp", "vinn"], "vinn": ["vinp", "xn"]}
+    # a riser at -3.1 ends its landing at -3.245, 0.255 um from xn; at -3.2 only 0.155 um is left
+    assert layout._reaches("vinp", -3.1, tracks, mates)
+    assert not layout._reaches("vinp", -3.2, tracks, mates)
+    assert layout._reaches("vinp", -2.2, tracks, mates)
+    assert layout._reaches("vinn", -1.5, tracks, mates)
+    assert not layout._reaches("vinn", -1.6, tracks, mates)

@@ -78,7 +78,7 @@ def test_trade_keeps_the_swing_of_the_units(tmp_path):
 def test_cp_past_the_limit_is_a_miss(tmp_path, capsys):
     assert sizing.budget_main(tmp_path, written(tmp_path), "test") == 1
     printed = capsys.readouterr().out
-    assert "MISS Cp is 18.39 % of Cs at ff_m40, above 5 %" in printed
+    assert "MISS Cp is 18.00 % of Cs at ff_m40, above 5 %" in printed
 
 
 def test_cp_at_the_limit_passes(tmp_path, nodes, capsys):

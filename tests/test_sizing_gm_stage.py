@@ -179,12 +179,20 @@ def test_stage_keeps_every_mirror_ratio(stage):
     assert tail.reason() == "MB2 and MB6 have one finger"
 
 
-def test_stage_merges_lone_devices_and_holds_the_listed(stage):
+def test_stage_merges_lone_devices(stage):
     assert stage.device("M5a").fingers == 5 and stage.device("M5a").finger_width <= gm_stage.FINGER_MAX
     assert abs(stage.device("M5a").width - next(d for d in stage.sized if d.name == "M5a").width) < 5 * pdk.GRID
-    for name in gm_stage.HELD:
-        assert stage.device(name) == next(device for device in stage.sized if device.name == name)
+    assert stage.choices.held == ()
+    for name in ("M4a", "M4b", "MB10c", "MB7c"):
+        assert stage.device(name).fingers < next(device for device in stage.sized if device.name == name).fingers
     assert sum(device.fingers for device in stage.devices) < sum(device.fingers for device in stage.sized)
+
+
+def test_stage_holds_the_listed(tables):
+    held = gm_stage.size(tables, choices=gm_stage.Choices(held=("M4a", "M4b")))
+    for name in ("M4a", "M4b"):
+        assert held.device(name) == next(device for device in held.sized if device.name == name)
+    assert held.device("MB10c").fingers == 2
 
 
 # ------------------------------------------------------------------------------

@@ -71,6 +71,7 @@ TRACK = 0.29
 POWER_TRACK = 1.00
 TRACK_SPACE = 0.25
 LANE = 0.50
+REACH = 20.0               # a port's track may grow this far to reach a free riser lane
 POWER = ("vdda", "vss")
 MIRRORED = (("voutn", "voutp"), ("cb", "ca"), ("fa", "fb"), ("vinp", "vinn"))
 
@@ -536,6 +537,14 @@ def _free(x, centre, verticals, risers):
         all(abs(x - other) >= LANE - 1e-9 for other in risers.values())
 
 
+def _reaches(net, x, track_of, row_mates):
+    """True where NET's track can grow to a riser at X and stay TRACK_SPACE from the other nets of its row."""
+    left, right = track_of[net][0], track_of[net][1]
+    low, high = min(left, x - PAD / 2), max(right, x + PAD / 2)
+    return all(high + TRACK_SPACE <= track_of[other][0] - 1e-9 or track_of[other][1] + TRACK_SPACE <= low + 1e-9
+               for other in row_mates.get(net, ()))
+
+
 def _finish(params, cell, items, rows, found, pairs, rings, top_stubs, bottom_stubs, xs, top_low, row_top, record):
     # ports reach the top edge on Metal5, so each port's track must reach its riser lane
     track_rows = _tracks(xs)
@@ -603,6 +612,7 @@ def _finish(params, cell, items, rows, found, pairs, rings, top_stubs, bottom_st
     groups = [pair for pair in MIRRORED if set(pair) <= set(schematic.PORTS)]
     groups += [(port,) for port in schematic.PORTS if not any(port in pair for pair in groups)]
     step = 10 * pdk.GRID
+    row_mates = {net: [other for other, _, _ in row if other != net] for row in track_rows for net, _, _ in row}
     for group in groups:
         first = track_of[group[0]]
         left, right = first[0] + PAD / 2, first[1] - PAD / 2
@@ -615,14 +625,24 @@ def _finish(params, cell, items, rows, found, pairs, rings, top_stubs, bottom_st
             wanted = (left + right) / 2
         count = int((right - left) / step) + 1
         candidates = sorted((pdk.snap(left + index * step) for index in range(count)), key=lambda x: abs(x - wanted))
-        for x in candidates:
+
+        # beyond the track's ends, which then grow to the riser; a pair only away from the axis
+        beyond = int(REACH / step)
+        outward = [pdk.snap(left - index * step) for index in range(1, beyond + 1)]
+        if len(group) == 1:
+            outward = sorted(outward + [pdk.snap(right + index * step) for index in range(1, beyond + 1)],
+                             key=lambda x: abs(x - wanted))
+        for x in candidates + outward:
             places = [x] if len(group) == 1 else [x, -x]
-            if all(_free(place, track_of[net][2], verticals, risers) for net, place in zip(group, places)) and \
-                    (len(group) == 1 or abs(2 * x) >= LANE):
+            if all(_free(place, track_of[net][2], verticals, risers) and _reaches(net, place, track_of, row_mates)
+                   for net, place in zip(group, places)) and (len(group) == 1 or abs(2 * x) >= LANE):
                 break
         else:
-            raise LayoutError(f"no riser lane for port {' and '.join(group)} along its track")
+            raise LayoutError(f"no riser lane for port {' and '.join(group)} along its track or within "
+                              f"{REACH:g} um beyond it")
         for net, place in zip(group, places):
+            track = track_of[net]
+            track[0], track[1] = min(track[0], pdk.snap(place - PAD / 2)), max(track[1], pdk.snap(place + PAD / 2))
             risers[net] = place
             centre = track_of[net][2]
             routing.box(cell, "Metal5", place - PAD / 2, centre - PAD / 2, place + PAD / 2, outer[3])

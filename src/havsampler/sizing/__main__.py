@@ -128,7 +128,7 @@ def size(folder, table_seconds=None, command=gmid.COMMAND):
             "mirrors": [mirror.record() for mirror in stage.mirrors],
             "width_steps": stage.steps,
             "held": {"devices": {name: stage.device(name).fingers for name in stage.choices.held},
-                     "reason": gm_stage.HELD_REASON},
+                     "reason": gm_stage.HELD_REASON if stage.choices.held else None},
         },
         "corners": corners,
         "summary": {

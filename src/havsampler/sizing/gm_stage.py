@@ -120,13 +120,7 @@ def default_families():
     }
 
 
-# The NMOS cascodes M4a and M4b and the vbpc leg cascode MB10c keep their unit fingers.
-# Merged as well, they move the free output common mode at ss_m40 from -9.96 mV to
-# -10.4 mV, past cm_error_max: wider M4 fingers need less gate voltage (ga falls by
-# 14 mV) and the boost amplifier's finite gain lets the fold node rise by 1.5 mV.
-HELD = ("M4a", "M4b", "MB10c")
-HELD_REASON = ("drawn in fewer, wider fingers they move the free output common mode at ss_m40 past "
-               "cm_error_max")
+HELD_REASON = "kept in their unit fingers by the sizing choices"
 
 
 @dataclass(frozen=True)
@@ -142,7 +136,7 @@ class Choices:
     cmfb_ratio: int = 3             # M7 current over the CMFB diode current
     boost_current: float = 10e-6    # A, tail of each boost amplifier
     families: dict = field(default_factory=default_families)
-    held: tuple = HELD              # devices outside any mirror kept in their unit fingers
+    held: tuple = ()                # devices outside any mirror kept in their unit fingers
 
 
 # ------------------------------------------------------------------------------
