@@ -120,13 +120,16 @@ The nine findings of the plan review are listed in the following table.
      - A unit test of the noise sum against hand values, and one transient
        noise run (trnoise, outside CI) compared with it.
      - Noise sum covered. ``make sizing`` (in CI) sums the terms with the
-       noise factor simulated at each corner and keeps Cs = 1.2 pF from four
-       units. It gives 50.7 dB at tt and 48.7 dB at ss, 125 °C for 80 mV peak,
-       below the plan's 55 dB, because the integration term of each side adds
-       at the differential output and the simulated noise factor is 3.9 to
-       4.4. tests/test_sizing_noise.py compares the sum with hand values
-       (64.4 µV for kT/C at 1 pF and 27 °C). The transient noise run is not
-       built yet.
+       noise factor simulated at each corner on the capacitances of
+       signoff's extraction of the array, the switch pairs and the gm-stage,
+       with the receiver's 0.5 pF load, and keeps Cs = 1.2 pF from four
+       units. It gives 50.68 dB at tt and 48.74 dB at ss, 125 °C for 80 mV
+       peak, below the plan's 55 dB, because the integration term of each
+       side adds at the differential output and the simulated noise factor
+       is 3.7 to 4.4, and 44.09 and 41.36 dB with the receiver's own kT/C_L
+       (gm-stage datasheet, section 9). tests/test_sizing_noise.py compares
+       the sum with hand values (64.4 µV for kT/C at 1 pF and 27 °C). The
+       transient noise run is not built yet.
    * - R6
      - Exchanged clock phases can pass both checks.
      - Exchanging share1 with reset1 kills a path, so its rejection is 0/0
@@ -315,12 +318,12 @@ in the following table.
        array are counted. The miss is listed as
        ``miss:budget:device_instances``. The clock generator now holds 406
        transistors in 73 kit cells and extracts as 508 devices. The
-       extracted gm-stage holds 182 devices (``signoff run
+       extracted gm-stage holds 174 devices (``signoff run
        signoff/sampler.toml``), one per finger of the sizing record and six
        pair dummies. Its seven mirrors keep unit fingers because each holds a
        bias leg of one finger, and they alone hold 105 (gm-stage datasheet,
        section 10). A stand-in of the block from the extracted cells holds
-       970 and runs at 940 s/µs at a 50 ps print step (``make cost``,
+       962 and runs at 820 s/µs at a 50 ps print step (``make cost``,
        doc/simulation_cost.rst), and its rate is listed as
        ``miss:budget:simulation_rate``. The extracted top does not exist
        yet.
@@ -358,10 +361,10 @@ following table.
        stand-in takes the extracted gm-stage.
      - ``make cost`` (in CI), which counts the instances of each part
        against its share of the budget.
-     - Partly covered, budget missed. ``make cost`` counts 970 instances
+     - Partly covered, budget missed. ``make cost`` counts 962 instances
        (doc/simulation_cost.rst, section 2): clock generator 508 against
        220, switch pairs 140 against 100, drivers 92 against 60, gm-stage
-       182 against 72 and array 48 against 48. It counted 992 before the
+       174 against 72 and array 48 against 48. It counted 992 before the
        switch and gm-stage changes. Listed as
        ``miss:budget:device_instances``.
    * - R17
@@ -401,8 +404,12 @@ following table.
      - The noise budget with the capacitances as drawn, and the group
        capacitance of the extracted top.
      - Premise false for the built cells: S1 to S3 are
-       switch_pair_integrate, 10/10 µm in one finger. The Cp measurement
-       on the extracted cells and the top is not built yet.
+       switch_pair_integrate, 10/10 µm in one finger. ``make sizing`` (in
+       CI) measures Cp on the extracted gm-stage and integration switches:
+       205 to 219 fF, 15.0 to 18.0 % of Cs, of which the gm-stage output
+       holds 143 to 153 fF (gm-stage datasheet, section 9). The 5 % is
+       missed with the switches as small as they are, and a MISS line of
+       ``make sizing`` reports it. The top is not built yet.
    * - R20
      - The CI budget cannot close at the budgeted rate.
      - At 500 s/µs the inventory needs 43 minutes on 2 cores, and with the

@@ -9,9 +9,10 @@ Gm-stage Gm spread and bias
 The gm-stage takes every bias current from the ibias port through its
 mirrors, so its Gm follows ibias at each corner. The bench of
 doc/gm_stage.rst sinks a fixed 10 µA, and the sizing code's stage check
-(``make sizing``) then reads a Gm of 0.5877, 0.4875, 0.6835 and 0.6621 mS at
-tt_27, ss_125, ff_m40 and ss_m40. The range is 0.5 to 0.7 mS and the
-stage, CMFB and bias may draw at most 330 µA from vdda. This study finds, at
+(``make sizing``) then reads a Gm of 0.6039, 0.5099, 0.6934 and 0.6679 mS at
+tt_27, ss_125, ff_m40 and ss_m40, with the input pair at 0.25 µm. The range
+is 0.5 to 0.7 mS and the stage, CMFB and bias may draw at most 330 µA from
+vdda. This study finds, at
 each corner, the ibias that puts Gm at each end of the range,
 decides whether one fixed ibias serves every corner, and simulates a
 constant-gm reference built from kit devices in place of the fixed current.
@@ -46,7 +47,7 @@ is then read with both outputs held at vcm as the central difference of the
 differential output current over ±1 mV at zero input, which is how the DC
 bench and the sizing code's stage check take it. A 0 V source in series with
 the ibias port reads the current that reaches it. At 10 µA the bench
-reproduces the record's stage check within 0.007 % in Gm and exactly in
+reproduces the record's stage check within 0.008 % in Gm and exactly in
 supply current at every corner, and the command fails when a corner departs
 by more than 0.5 %.
 
@@ -60,8 +61,8 @@ is found by bisection over 2 to 20 µA with exactly 12 halvings, which leaves
 interval it splits, so a reading that falls is refused. Each ibias given is
 the end of the last interval on the side that meets the limit, and its Gm
 and supply are the ones simulated there. At ss_125 Gm stays under 0.7 mS up
-to 20 µA (0.653 mS at 600 µA), so the window is open above there. A corner
-takes 32 to 46 runs.
+to 20 µA (0.689 mS at 603 µA), so the window is open above there. A corner
+takes 34 to 43 runs.
 
 
 3  Window of each corner
@@ -77,41 +78,42 @@ Corner  Gm 0.5 mS        Gm 0.6 mS        Gm 0.7 mS        Supply 330 µA
 \       ibias    Supply  ibias    Supply  ibias    Supply  ibias    Gm
         (µA)     (µA)    (µA)     (µA)    (µA)     (µA)    (µA)     (mS)
 ======  =======  ======  =======  ======  =======  ======  =======  ======
-tt_27   7.440    227.2   10.398   316.6   14.041   426.3   10.842   0.6135
-ss_125  10.495   319.1   15.535   469.8   > 20     600.3   10.855   0.5089
-ff_m40  5.612    172.4   7.832    239.8   10.464   319.6   10.807   0.7118
-ss_m40  5.885    178.6   8.271    250.4   11.171   337.4   10.921   0.6921
+tt_27   7.142    218.6   9.884    302.0   13.206   402.7   10.802   0.6297
+ss_125  9.651    294.5   13.826   420.5   > 20     603.4   10.820   0.5318
+ff_m40  5.551    170.8   7.678    235.6   10.174   311.6   10.776   0.7219
+ss_m40  5.792    177.2   8.130    248.2   10.982   334.6   10.829   0.6951
 ======  =======  ======  =======  ======  =======  ======  =======  ======
 
-Within the budget ss_125 reaches at most 0.5089 mS, so its window is 10.495
-to 10.855 µA of ibias, 3.4 % wide. At the other corners the budget and the
-0.7 mS end leave windows of 5.6 to 10.5 µA (ff_m40), 7.4 to 10.8 µA (tt_27)
-and 5.9 to 10.9 µA (ss_m40).
+Within the budget ss_125 reaches 0.5318 mS, so its window is 9.651 to
+10.820 µA of ibias, 12 % wide. At the other corners the budget and the
+0.7 mS end leave windows of 5.6 to 10.2 µA (ff_m40), 7.1 to 10.8 µA (tt_27)
+and 5.8 to 10.8 µA (ss_m40).
 
 
 4  Fixed ibias
 --------------
 
-The least fixed ibias that meets 0.5 mS at every corner is 10.495 µA, set by
-ss_125, and the greatest that keeps ff_m40 at or under 0.7 mS is 10.464 µA.
-The common window is therefore empty by 0.031 µA (0.3 %). The readings at
-10.495 µA are given in the following table, from ``python -m
+The least fixed ibias that meets 0.5 mS at every corner is 9.651 µA, set by
+ss_125, and the greatest that keeps ff_m40 at or under 0.7 mS is 10.174 µA.
+The common window is therefore open by 0.523 µA, and the bench's 10 µA lies
+inside it, 3.6 % above its low end and 1.7 % below its high end. The
+readings at 9.651 µA are given in the following table, from ``python -m
 havsampler.measure.gm_spread``.
 
 ======  ======  ======
 Corner  Gm      Supply
         (mS)    (µA)
 ======  ======  ======
-tt_27   0.6030  319.5
-ss_125  0.5001  319.1
-ff_m40  0.7010  320.5
-ss_m40  0.6785  317.1
+tt_27   0.5922  294.9
+ss_125  0.5000  294.5
+ff_m40  0.6802  295.7
+ss_m40  0.6559  294.3
 ======  ======  ======
 
-The spread at one current is 1.402 times against the 1.40 of the range, and
-ff_m40 passes 0.7 mS by 0.14 %. No fixed ibias meets the range at all four
-corners. The current is not the binding limit here, since every corner draws
-at most 320.5 µA.
+The spread at one current is 1.360 times against the 1.40 of the range. With
+the input pair at 0.5 µm it was 1.402 times, and the window was empty by
+0.031 µA (ss_125 needed 10.495 µA and ff_m40 allowed 10.464 µA). The current
+is not the binding limit, since every corner draws at most 295.7 µA here.
 
 
 5  Tracking law
@@ -127,18 +129,16 @@ Corner    Centre, 0.6 mS   Low end, 0.5 mS
 \         ibias    Supply  ibias    Supply
           (µA)     (µA)    (µA)     (µA)
 ========  =======  ======  =======  ======
-tt_27     10.398   316.6   7.440    227.2
-ss_125    15.535   469.8   10.495   319.1
-ff_m40    7.832    239.8   5.612    172.4
-ss_m40    8.271    250.4   5.885    178.6
+tt_27     9.884    302.0   7.142    218.6
+ss_125    13.826   420.5   9.651    294.5
+ff_m40    7.678    235.6   5.551    170.8
+ss_m40    8.130    248.2   5.792    177.2
 ========  =======  ======  =======  ======
 
-Centring every corner costs 469.8 µA at ss_125, 140 µA over the budget, so
+Centring every corner costs 420.5 µA at ss_125, 90 µA over the budget, so
 that law is out of reach. The law aimed at the low end meets both limits
-with 319.1 µA at ss_125. Any law that lands inside the windows of section 3
-works, and a fixed ibias misses only because ff_m40 needs 0.3 % less current
-than ss_125. The tracking asked of a bias is therefore mild, and the hard
-part is to place ss_125 inside its 3.4 % window.
+with 294.5 µA at ss_125. A fixed ibias now lands inside every window of
+section 3 as well, so the stage needs no tracking from its bias.
 
 
 6  Constant-gm reference
@@ -163,13 +163,15 @@ XMS3    start-up injection   NMOS  0.15  0.5   1   p1 s n2 vss
 XR1     resistor             rppd  0.5   192   1   vdda r vss
 ======  ===================  ====  ====  ====  ==  ===============
 
-XMP1 carries 1.25 µA over 0.38 µm, the input pair's current density, so its
-gm/Id follows the pair's over the corners, and the pair's gm then follows
-1/R. XR1 is about 99 kΩ at res_typ (260 Ω per square over 192/0.506
-squares). Its length was set by hand so that ss_125 falls inside its window
-of section 3, and no other corner was aimed at. The reference's output
-replaces the fixed current at the ibias port, and its own branches, start-up
-included, count in the supply.
+XMP1 carries 1.25 µA over 0.38 µm, the current density of the earlier input
+pair at 0.5 µm, so its gm/Id followed that pair's over the corners. The
+bench keeps it as it was, so this section compares the reference with a
+fixed current on the present stage and does not retune it to the 0.25 µm
+pair. XR1 is about 99 kΩ at res_typ (260 Ω per square over 192/0.506
+squares). Its length was set by hand so that ss_125 fell inside its window
+with the earlier pair, and no other corner was aimed at. The reference's
+output replaces the fixed current at the ibias port, and its own branches,
+start-up included, count in the supply.
 
 The results at every corner and every resistor section are given in the
 following table, from ``python -m havsampler.measure.gm_spread``. The rows
@@ -179,33 +181,33 @@ marked paired use the section of section 1.
 Corner  Resistor  ibias   Gm      Supply  Reference  Paired
                   (µA)    (mS)    (µA)    (µA)
 ======  ========  ======  ======  ======  =========  ======
-tt_27   res_typ   9.988   0.5873  307.2   2.98       yes
-tt_27   res_wcs   8.796   0.5484  270.9   2.68
-tt_27   res_bcs   11.524  0.6334  353.9   3.36
-ss_125  res_typ   12.121  0.5379  371.2   3.33
-ss_125  res_wcs   10.664  0.5043  327.2   2.97       yes
-ss_125  res_bcs   14.000  0.5748  427.9   3.80
-ff_m40  res_typ   8.780   0.6380  271.5   2.93
-ff_m40  res_wcs   7.737   0.5962  239.6   2.67
-ff_m40  res_bcs   10.120  0.6878  312.4   3.26       yes
-ss_m40  res_typ   7.788   0.5814  238.4   2.51
-ss_m40  res_wcs   6.833   0.5423  209.4   2.27       yes
-ss_m40  res_bcs   9.021   0.6279  275.7   2.82
+tt_27   res_typ   9.989   0.6035  308.2   2.98       yes
+tt_27   res_wcs   8.796   0.5626  271.6   2.68
+tt_27   res_bcs   11.524  0.6519  355.1   3.36
+ss_125  res_typ   12.121  0.5637  372.5   3.33
+ss_125  res_wcs   10.665  0.5278  328.2   2.97       yes
+ss_125  res_bcs   14.000  0.6034  429.6   3.80
+ff_m40  res_typ   8.780   0.6460  272.1   2.93
+ff_m40  res_wcs   7.737   0.6026  240.1   2.67
+ff_m40  res_bcs   10.120  0.6979  313.2   3.26       yes
+ss_m40  res_typ   7.788   0.5865  240.4   2.51
+ss_m40  res_wcs   6.834   0.5470  211.1   2.27       yes
+ss_m40  res_bcs   9.021   0.6335  278.1   2.82
 ======  ========  ======  ======  ======  =========  ======
 
 With the paired sections the reference meets the range at all four corners,
-from 0.5043 mS at ss_125 to 0.6878 mS at ff_m40 (1.364 times), and draws at
-most 327.2 µA at ss_125. The margins are small: 0.9 % over 0.5 mS and
-2.8 µA under the budget at ss_125, and 1.7 % under 0.7 mS at ff_m40. The
-spread narrows from 1.40 to 1.36 times and no further, because the
-resistor's own spread (234 to 286 Ω per square, 1.22 times) replaces most of
-the MOS spread. gm·R of a beta multiplier also falls from ln K towards
-2(1 − 1/√K) as its devices move towards strong inversion, which they do at
-125 °C, and that lowers ss_125 further.
+from 0.5278 mS at ss_125 to 0.6979 mS at ff_m40 (1.322 times), and draws at
+most 328.2 µA at ss_125. The margins are small: 1.8 µA under the budget at
+ss_125 and 0.3 % under 0.7 mS at ff_m40. The spread narrows from 1.36 to
+1.32 times and no further, because the resistor's own spread (234 to 286 Ω
+per square, 1.22 times) replaces most of the MOS spread. gm·R of a beta
+multiplier also falls from ln K towards 2(1 − 1/√K) as its devices move
+towards strong inversion, which they do at 125 °C, and that lowers ss_125
+further.
 
 The sheet resistance of rppd does not follow the MOS corner on a wafer. With
 res_typ or res_bcs at ss_125 the reference asks for 12.1 and 14.0 µA and
-the stage draws 371.2 and 427.9 µA, and tt_27 with res_bcs draws 353.9 µA,
+the stage draws 372.5 and 429.6 µA, and tt_27 with res_bcs draws 355.1 µA,
 all over the 330 µA budget. Gm stays within 0.5 to 0.7 mS in every row.
 
 
@@ -214,13 +216,13 @@ all over the 330 µA budget. Gm stays within 0.5 to 0.7 mS in every row.
 
 Gm of a device goes as Id to the power 1/(2 − ρ), where ρ is its gm/Id over
 the weak-inversion value 1/(n·Ut). That power is 1/2 in the square law and 1
-in weak inversion. The record's pair gm/Id at tt_27 is 9.20 and the kit PMOS
-at 0.5 µm peaks at 30.85 in the sizing tables, so ρ = 0.298 and the power is
-0.588. The ibias ratio of 14.041/7.440 = 1.887 of section 3 then predicts a
-Gm ratio of 1.453, where the bench gives 0.7/0.5 = 1.40 (3.8 % apart). The
+in weak inversion. The record's pair gm/Id at tt_27 is 9.33 and the kit PMOS
+at 0.25 µm peaks at 29.28 in the sizing tables, so ρ = 0.319 and the power
+is 0.595. The ibias ratio of 13.206/7.142 = 1.849 of section 3 then predicts
+a Gm ratio of 1.441, where the bench gives 0.7/0.5 = 1.40 (2.9 % apart). The
 differential Gm is the gm of one pair side, which carries 6.5 times ibias
-through the tail mirror, so 9.20 × 6.5 × 10.398 µA = 0.622 mS is expected at
-the 0.6 mS point of tt_27 (3.7 % apart). Both checks are in
+through the tail mirror, so 9.33 × 6.5 × 9.884 µA = 0.5996 mS is expected at
+the 0.6 mS point of tt_27 (0.1 % apart). Both checks are in
 tests/test_gm_spread.py with a 10 % tolerance, which a factor of 2 in either
 current or Gm would break.
 
@@ -228,17 +230,15 @@ current or Gm would break.
 8  Conclusion
 -------------
 
-No fixed ibias meets 0.5 to 0.7 mS at all four corners, by 0.031 µA at
-10.495 µA. The constant-gm reference meets the range within the budget at the
-project's paired corners only, with under 1 % of Gm and 2.8 µA of current to
-spare at ss_125, after its resistor was sized for that corner. An rppd
-sheet resistance off its paired section takes the stage to 371 to 428 µA at
-ss_125, so the reference is no robust fix inside the 330 µA budget. The cause
-is the current that 0.5 mS costs at ss_125 (319.1 µA), which leaves ss_125
-only 0.5089 mS within the budget. ``miss:sizing:gm_ss_125`` therefore stays
-listed with the schematic figure of 0.4875 mS. A fix has to raise the Gm that
-each microampere buys at ss_125, for example by giving the input pair a
-larger share of the stage current, and that is a sizing change.
+A fixed ibias meets 0.5 to 0.7 mS at all four corners within the 330 µA
+budget: every value from 9.651 to 10.174 µA does, and the bench's 10 µA
+gives 0.6039, 0.5099, 0.6934 and 0.6679 mS at tt_27, ss_125, ff_m40 and
+ss_m40. The input pair at 0.25 µm spreads less over the corners than at
+0.5 µm (gm-stage datasheet, section 5), which opened the window. The
+constant-gm reference meets the range at the paired corners only, with
+1.8 µA of current to spare at ss_125, and an rppd sheet resistance off its
+paired section takes the stage to 355 to 430 µA, so the reference is no
+improvement on the fixed current.
 
 The study does not cover mismatch or statistical sections of the reference
 and stage, a start-up transient of the reference (its operating point is
@@ -264,6 +264,6 @@ The verdicts themselves are findings and do not set the exit status.
         --record build/sizing/record.json --folder build/gm_spread/runs \
         --devices build/gm_spread/devices --json build/figures/gm_spread.json
 
-The whole study took 62 s on this machine (two cores, two runs at once) for
-162 fixed-ibias runs and 12 reference runs. The tests
+The whole study took 58.0 s on this machine (two cores, two runs at once) for
+159 fixed-ibias runs and 12 reference runs. The tests
 (tests/test_gm_spread.py) run no ngspice and take under a second.

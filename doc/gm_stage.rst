@@ -19,8 +19,8 @@ stage uses.
 1  Topology
 -----------
 
-The input pair (M1a, M1b) is a PMOS pair whose n-well is tied to its common
-source, fed by a single PMOS tail (M0) without a cascode. Its drain currents
+The input pair (M1a, M1b) is a PMOS pair of 0.25 µm gates whose n-well is
+tied to its common source, fed by a single PMOS tail (M0) without a cascode. Its drain currents
 fold at fa and fb into NMOS sinks (M3a, M3b) and NMOS cascodes (M4a, M4b), and
 PMOS sources (M6, M7) with PMOS cascodes (M5a, M5b) close the output branches.
 Each NMOS cascode is regulated by a PMOS-input five-transistor amplifier (MA1
@@ -34,7 +34,12 @@ devices meet in the PMOS diode MD2, whose mirrors M7a and M7b carry part of
 each branch source current, so a rising output common mode takes current
 from both outputs. The bias block (MB devices) is fed by the ibias current
 that the testbench sinks, and every reference that feeds a mirror has a
-cascode so that it sees the drain voltage of its mirror.
+cascode so that it sees the drain voltage of its mirror. The CMFB tails MCTa
+and MCTb mirror MB7, whose cascode MB7c is a device of the CMFB pair's size
+with its gate on vcm. MB7 therefore sits at the drain voltage of the tails
+(ca and cb) and follows it when vcm moves, so the tail current holds against
+vcm without a cascode in the tails, whose drains stand only 0.21 to 0.30 V
+above vss.
 
 
 2  Ports
@@ -72,8 +77,8 @@ Device  Role         Type  W       L     ng  Finger  Id    Drain   Gate    Sourc
                            (µm)    (µm)      (µm)    (µA)
 ======  ===========  ====  ======  ====  ==  ======  ====  ======  ======  ======  ====
 M0      tail         PMOS  122.72  1     26  4.72    130   tail    ibias   vdda    vdda
-M1a     pair         PMOS  19.68   0.5   4   4.92    65    fa      vinp    tail    tail
-M1b     pair         PMOS  19.68   0.5   4   4.92    65    fb      vinn    tail    tail
+M1a     pair         PMOS  11      0.25  4   2.75    65    fa      vinp    tail    tail
+M1b     pair         PMOS  11      0.25  4   2.75    65    fb      vinn    tail    tail
 M3a     sink         NMOS  37.38   1     21  1.78    105   fa      vbn     vss     vss
 M3b     sink         NMOS  37.38   1     21  1.78    105   fb      vbn     vss     vss
 M4a     ncascode     NMOS  30.52   0.5   8   3.815   40    voutn   ga      fa      vss
@@ -112,13 +117,14 @@ MB3c    bias         NMOS  3.815   0.5   1   3.815   5     vbn     vbnc    xn   
 MB3     bias         NMOS  1.78    1     1   1.78    5     xn      vbn     vss     vss
 MB6     bias         PMOS  4.72    1     1   4.72    5     y6      ibias   vdda    vdda
 MB6c    bias         PMOS  5.38    0.25  1   5.38    5     vbt     vbpc    y6      vdda
-MB7     bias         NMOS  2.01    1     1   2.01    5     vbt     vbt     vss     vss
+MB7c    bias         NMOS  7.24    1     1   7.24    5     vbt     vcm     xt      vss
+MB7     bias         NMOS  2.01    1     1   2.01    5     xt      vbt     vss     vss
 MB8c    bias         NMOS  3.815   0.5   1   3.815   5     vbs     vbnc    x8      vss
 MB8     bias         NMOS  1.78    1     1   1.78    5     x8      vbn     vss     vss
 MB9c    bias         PMOS  5.38    0.25  1   5.38    5     vbs     vbpc    xp      vdda
 MB9     bias         PMOS  4.425   1     1   4.425   5     xp      vbs     vdda    vdda
 MB5     bias         NMOS  1       0.13  1   1       15    vbnc    vbnc    vss     vss
-MB11    bias         PMOS  1.015   0.25  1   1.015   15    vbpc    vbpc    vdda    vdda
+MB11    bias         PMOS  1       0.25  1   1       15    vbpc    vbpc    vdda    vdda
 MB4     bias         PMOS  14.16   1     3   4.72    15    vbnc    ibias   vdda    vdda
 MB10c   bias         NMOS  11.445  0.5   3   3.815   15    vbpc    vbnc    x10     vss
 MB10    bias         NMOS  5.34    1     3   1.78    15    x10     vbn     vss     vss
@@ -163,17 +169,19 @@ db     vss     NMOS  MA3b 1, MA4b 1                          1.53    MA3b, MA4b
 =====  ======  ====  ======================================  ======  ================
 
 Outside the mirrors, the PMOS cascodes M5a and M5b are drawn in five fingers
-of 8.61 µm in place of eight of 5.38 µm, and the grid moves their width from
-43.04 µm to 43.05 µm. MD1c, MD2c and MB1c (10.76 µm) need two fingers in any
-case, and every other such device already has one. The NMOS cascodes M4a and
-M4b (eight fingers of 3.815 µm) and the vbpc leg cascode MB10c (three) are
-held in their unit fingers. Merged as well, into four fingers of 7.63 µm and
-two of 5.725 µm, they move the free output common mode at ss_m40 to
-−10.4 mV, past the sizing code's 10 mV limit, and ``make sizing`` stops
-there (run with the held list of the sizing choices emptied). The wider M4
-fingers need less gate voltage, and the boost amplifier's finite gain lets
-the fold node follow. Merging M5a and M5b alone moves the error at ss_m40
-from −9.961 mV to −9.996 mV (``make sizing``).
+of 8.61 µm in place of eight of 5.38 µm, the NMOS cascodes M4a and M4b in
+four of 7.63 µm in place of eight of 3.815 µm, and the vbpc leg cascode MB10c
+in two of 5.725 µm in place of three. The grid moves M5 from 43.04 µm to
+43.05 µm and MB10c from 11.445 µm to 11.45 µm. MB7c takes one finger of
+7.24 µm, where the CMFB pair cells draw each of their devices in four fingers
+of 1.81 µm, so at ss_m40 MB7 stands 18 mV above the tails' drains and the
+tails carry 9.89 µA. MD1c, MD2c and MB1c (10.76 µm) need two fingers in any
+case, and every other such device already has one. The sizing choices can
+hold a device in its unit fingers, and none is held. M4a, M4b and MB10c were
+held while MB7 was a plain diode, because merged they moved the free output
+common mode at ss_m40 from −9.96 mV to −10.4 mV, past the sizing code's
+10 mV limit. With MB7c they move it by at most 0.6 mV at any corner
+(``make sizing`` with and without the three held, section 5).
 
 The schematic writer refuses a record that lacks a device of the table, holds
 one twice or holds an unknown one, gives a size that is not a positive number
@@ -279,15 +287,17 @@ Corner  Gm      Gm      Gap    I       I       Gap    HD3     HD3     Gap
         record  bench          record  bench          record  bench
         (mS)    (mS)    (%)    (µA)    (µA)    (%)    (%)     (%)     (%)
 ======  ======  ======  =====  ======  ======  =====  ======  ======  =====
-tt_27   0.5895  0.5877  −0.3   305.0   304.5   −0.1   0.528   0.501   −5.1
-ss_125  0.4948  0.4875  −1.5   305.0   304.2   −0.3   0.386   0.365   −5.4
-ff_m40  0.6779  0.6835  +0.8   305.0   305.5   +0.2   0.677   0.635   −6.3
-ss_m40  0.6682  0.6621  −0.9   305.0   302.3   −0.9   0.652   0.609   −6.6
+tt_27   0.6069  0.6039  −0.5   305.0   305.5   +0.2   0.575   0.548   −4.7
+ss_125  0.5182  0.5099  −1.6   305.0   305.1   +0.0   0.436   0.414   −5.0
+ff_m40  0.6891  0.6934  +0.6   305.0   306.3   +0.4   0.720   0.678   −5.7
+ss_m40  0.6773  0.6679  −1.4   305.0   304.9   −0.0   0.673   0.625   −7.1
 ======  ======  ======  =====  ======  ======  =====  ======  ======  =====
 
 Every figure agrees with the record within its limit at every corner. The
 bench Gm and supply current also agree with the sizing code's own stage check
-(the record's simulated figures) to four digits.
+(the record's simulated figures) to four digits. Gm lies within 0.5 to
+0.7 mS at every corner, and the sizing code now checks the range at all four
+corners.
 
 The other DC figures are given in the following table. The sampled
 common-mode error is the largest magnitude of (voutp + voutn)/2 − vcm at the
@@ -298,16 +308,60 @@ Corner  CM error    CM error    Rout, each   Rout,         Supply,
         free (mV)   sampled     output (kΩ)  differential  outputs held
                     (mV)                     (kΩ)          (µA)
 ======  ==========  ==========  ===========  ============  ============
-tt_27   +1.136      0.49        1471         2942          305.1
-ss_125  −2.445      0.63        1368         2735          303.3
-ff_m40  +5.992      2.83        1354         2708          309.5
-ss_m40  −9.996      3.53        1445         2891          296.3
+tt_27   +4.194      1.58        1449         2898          307.8
+ss_125  +1.132      0.43        1380         2759          305.5
+ff_m40  +7.449      3.56        1336         2672          311.4
+ss_m40  −0.565      0.25        1333         2666          304.5
 ======  ==========  ==========  ===========  ============  ============
 
 The output resistance stays above the 500 kΩ target and the free common-mode
-error within the sizing code's 10 mV at every corner, at ss_m40 by only 4 µV
-(section 3).
+error within the sizing code's 10 mV at every corner. The CMFB tails now
+carry 9.89 to 10.03 µA (stage check, outputs held), where MB7 as a plain
+diode left them at 8.72 to 9.72 µA and the error at ss_m40 at −9.996 mV in
+the earlier record. The
+rest of the error comes from the tail M0, whose drain stands lower than that
+of its reference and which carries 2.6 % more than 130 µA at ff_m40.
 
+The input pair was moved from 0.5 µm to 0.25 µm gates for Gm at ss_125. At
+one current density the pair's gm/Id spreads 1.37 times from ss_125 to
+ff_m40 at 0.5 µm and 1.33 times at 0.25 µm (sizing tables), and the stage
+adds about 2 % at ss_125, where the pair bench of the record reads 1.6 %
+above the stage. The attempts are given in the following table, each the
+stage check of ``make sizing`` with the sizing choices named (pair length,
+pair gm/Id at ff_m40, the tail family's gm/Id at ss_m40), 65 µA per pair
+side and ibias = 10 µA.
+
+=======  ====================================  ===============================  =================  ======================
+Attempt  Change                                Gm, tt / ss_125 / ff_m40 /       Supply (µA)        Result
+                                               ss_m40 (mS)
+=======  ====================================  ===============================  =================  ======================
+0        before: pair 0.5 µm, gm/Id 10.6       0.5877 / 0.4875 / 0.6835 /       304.5 / 304.2 /    ss_125 2.5 % under
+                                               0.6621                           305.5 / 302.3      0.5 mS
+1        pair deeper in weak inversion at the  0.6092 / 0.5052 / 0.7090 /       304.5 / 304.2 /    ff_m40 1.3 % over
+         same current, gm/Id 11.0              0.6875                           305.5 / 302.3      0.7 mS
+2        pair at 0.25 µm, gm/Id 10.6           0.6038 / 0.5096 / 0.6933 /       304.5 / 304.2 /    free common mode
+                                               0.6678                           305.5 / 302.3      −11.71 mV at ss_m40
+3        as 2, tail family gm/Id 15            0.6035 / 0.5101 / 0.6928 /       304.4 / 304.1 /    −11.40 mV at ss_m40
+                                               0.6683                           305.5 / 302.2
+4        as 2, tail family gm/Id 17            0.6034 / 0.5105 / 0.6925 /       304.4 / 304.1 /    −11.23 mV at ss_m40
+                                               0.6686                           305.5 / 302.2
+5        as 3, pair gm/Id 10.0                 0.5702 / 0.4822 / 0.6540 /       304.4 / 304.1 /    ss_125 3.6 % under
+                                               0.6288                           305.5 / 302.2      0.5 mS
+6        as 2, CMFB tail reference under MB7c  0.6035 / 0.5094 / 0.6930 /       305.3 / 304.8 /    met, common mode
+                                               0.6675                           306.1 / 304.6      within 7.8 mV
+7        as 6, M4a, M4b and MB10c merged       0.6039 / 0.5099 / 0.6934 /       305.5 / 305.1 /    met, common mode
+         (the record)                          0.6679                           306.3 / 304.9      within 7.5 mV
+=======  ====================================  ===============================  =================  ======================
+
+Attempt 1 raises Gm at ss_125 by 3.6 %, but ff_m40 gains 3.7 % with it, so
+the range cannot hold both ends at 0.5 µm, and the current comes in 5 µA
+steps of the sink mirror. Attempts 2 to 5 place Gm inside the range with the
+shorter pair, but the plain-diode CMFB tail reference left the free common
+mode at ss_m40 past the sizing code's 10 mV. More tail headroom (attempts 3
+and 4) moves it by less than 0.5 mV, so the error is the tails' own current
+and not that of M0. The CMFB tail reference under MB7c (attempt 6) brings it
+to −0.19 mV at ss_m40, and in attempt 7 the cascodes that had been held in
+unit fingers for that error are merged as well.
 
 6  Harmonic distortion
 ----------------------
@@ -320,16 +374,17 @@ percent at 80 mV peak differential.
 Corner  Pair bench  Stage curve  Stage curve  Transient  Transient  Gap to
         (record)    (record)     (bench)      raw        corrected  record
 ======  ==========  ===========  ===========  =========  =========  =======
-tt_27   0.528       0.524        0.524        0.499      0.501      −5.1
-ss_125  0.386       0.380        0.380        0.364      0.365      −5.4
-ff_m40  0.677       0.670        0.670        0.632      0.635      −6.3
-ss_m40  0.652       0.642        0.642        0.606      0.609      −6.6
+tt_27   0.575       0.570        0.570        0.545      0.548      −4.7
+ss_125  0.436       0.429        0.429        0.412      0.414      −5.0
+ff_m40  0.720       0.713        0.713        0.675      0.678      −5.7
+ss_m40  0.673       0.660        0.660        0.622      0.625      −7.1
 ======  ==========  ===========  ===========  =========  =========  =======
 
-The transient reads 4.3 to 5.2 % below the stage's DC curve and 5.1 to 6.6 %
+The transient reads 3.5 to 5.3 % below the stage's DC curve and 4.7 to 7.1 %
 below the record's prediction at every corner, well within the 20 % limit.
-The worst corner is ff_m40 in both methods, with 0.64 % against the block's
-2 % THD row.
+The worst corner is ff_m40 in both methods, with 0.68 % against the block's
+2 % THD row. The pair at 0.25 µm gives 3 to 13 % more HD3 than it did at
+0.5 µm (0.635 % at ff_m40 before).
 
 
 7  CMFB loop
@@ -343,39 +398,37 @@ Corner  DC gain   Crossover  Crossover  Phase   Phase
         (dB)      schematic  extracted  margin  margin
                   (MHz)      (MHz)      schem.  extracted
 ======  ========  =========  =========  ======  =========
-tt_27   52.2      30.1       28.4       70.3°   63.3°
-ss_125  48.8      20.9       20.0       74.5°   68.1°
-ff_m40  54.0      41.1       38.1       65.4°   58.3°
-ss_m40  52.3      31.8       30.5       71.6°   64.1°
+tt_27   52.8      30.8       29.1       70.0°   68.0°
+ss_125  49.6      21.3       20.3       74.3°   72.4°
+ff_m40  54.5      41.7       39.2       65.2°   63.2°
+ss_m40  53.4      34.8       33.0       70.2°   68.0°
 ======  ========  =========  =========  ======  =========
 
-The least margin is 58.3° at ff_m40 on the extracted cell, above the 45°
+The least margin is 63.2° at ff_m40 on the extracted cell, above the 45°
 that such a loop is held to, at every corner. Cs is the lightest load of
 normal operation. In slots 0 and 2 the outputs carry 2 Cs, and only in the
 break-before-make gaps of at most 100 ps do they carry less than Cs.
 
-The extracted margins are 4.4 to 5.4° below those of the drawing in unit
-fingers (68.0°, 72.7°, 62.7° and 69.5° in the same order), while the
-schematic margins are the same to 0.1°. The M5 tiles are narrower and
-taller, so the terminals moved and the packing of the channel tracks changed
-with them. The extraction now holds 15.4 fF between csense and xn, where the
-drawing in unit fingers held 17.3 fF between ibias and xn. csense carries the common-mode signal, and xn is the
-fold reference of both boost amplifiers. The loop bench at tt_27 on copies of
-the extracted netlist gave 68.0° with the whole wiring capacitance of the
-earlier extraction and 68.1° with only its csense and xn couplings in place
-of the new ones (``python -m havsampler.measure.gm_stage_bench --extracted``
-on each copy with ``--corners tt_27 --benches loop``), so that one coupling
-accounts for the loss.
+The extracted margins are 1.8 to 2.2° below the schematic's. In the
+extraction before this layout they were 4.4 to 5.4° below (63.3°, 68.1°,
+58.3° and 64.1° in the same order), because the channel packed the csense
+track beside the xn track and the two held 15.4 fF. csense carries the
+common-mode signal, and xn is the fold reference of both boost amplifiers,
+so that coupling was a second path around the loop. The loop bench at tt_27
+had shown the loss on copies of that extraction with the couplings
+exchanged. The layout now runs csense and vcmfb each on the far side of a
+power row and ca and cb between vcmfb and the fold nodes, and it refuses a
+channel in which one of these four CMFB nodes shares a row with a bias line
+(ibias, vbn, vbnc, vbpc, vbs, vbt, xn) or runs in the row beside one
+(section 10). csense and xn now share 0.11 fF, and the CMFB nodes couple
+mostly to vdda and vss.
 
 The margin was 40.5° at ff_m40 in the first sizing, where the CMFB sources
 M7a and M7b and the diodes MD1 and MD2 had 1 µm gates. The diode node vcmfb
 then carried the gate capacitance of six 4.4 µm fingers of 1 µm per side and
 set a non-dominant pole near the crossover. The sizing draws these devices at
 0.5 µm (family source_cmfb), which halves their gate area and moves that pole
-out, and the margin rose by 25° at ff_m40. Gm stayed within 1 % of its
-earlier value at every corner, the supply current rose by 1.6 % (the vbpc leg
-carries 15 µA) and the output resistance fell by 8 to 11 %, still 2.7 times
-the 500 kΩ target.
+out, and the margin rose by 25° at ff_m40.
 
 
 8  Common-mode step
@@ -390,57 +443,165 @@ Corner  Overshoot  Overshoot  Settling   Settling   Final
         (%)        (%)        schematic  extracted  (mV)
                               (ns)       (ns)
 ======  =========  =========  =========  =========  ==========
-tt_27   1.10       4.64       18.6       31.5       10.506
-ss_125  0.20       2.43       21.8       44.2       10.581
-ff_m40  3.89       8.04       16.4       22.5       10.434
-ss_m40  0.61       3.94       12.5       29.9       10.546
+tt_27   1.44       2.24       18.8       20.3       10.081
+ss_125  0.28       0.29       19.2       18.7       10.165
+ff_m40  5.18       6.67       15.6       16.4       10.111
+ss_m40  1.07       1.72       15.7       17.8       9.994
 ======  =========  =========  =========  =========  ==========
 
-At ff_m40 the extracted cell overshoots by 8.0 % and settles to 1 % in
+The final change lies within 1.7 % of the step at every corner, inside the
+bench's 5 % tracking limit, and it is the same on both netlists and equal to
+the DC bench's at both levels of vcm. Before the CMFB tail reference had its
+cascode it was 10.434 to 10.581 mV: the tails' drains follow vcm, and with
+MB7 as a diode at 0.36 to 0.44 V the tail current, and with it the
+common-mode error, rose with vcm. MB7 now sits at the tails' drain voltage
+through MB7c, so the tail current holds. The remaining 0.8 to 1.7 % comes
+from the rest of the stage, the branch currents and the CMFB pair's own
+drain voltages.
+
+At ff_m40 the extracted cell overshoots by 6.7 % and settles to 1 % in
+16.4 ns, where the extraction before this layout overshot by 8.0 % and took
 22.5 ns. As a hand check, a loop of two poles with the extracted margin of
-58.3° has a damping ratio of 0.59 and overshoots by 10.3 % in closed loop,
-and the margins of the other corners (63.3°, 68.1° and 64.1°) give 6.0, 2.6
-and 5.4 % against the 4.6, 2.4 and 3.9 % of the bench. The final change is
-the same on both netlists and equals the DC bench's to 0.1 µV at every
-corner. It exceeds the step by 4.3 to 5.8 %, because the CMFB tails MCTa and
-MCTb have no cascode, so their current, and with it the common-mode error,
-rises with vcm. This is outside the bench's 5 % tracking limit at tt_27,
-ss_125 and ss_m40 and is listed as ``miss:gm_stage:cm_step_tracking``. vcm
-is a fixed reference in the sampler, so the figure costs no accuracy in
-normal operation, and the free common-mode error of section 5 is the figure
-that the specification bounds. The settling time is read where the response
-last leaves the band, so a response whose overshoot is near 1 % can move it by
-several nanoseconds, and it carries no limit.
+63.2° has a damping ratio of 0.665 and overshoots by 6.1 % in closed loop,
+and the margins of the other corners (68.0°, 72.4° and 68.0°) give 2.6, 0.4
+and 2.6 % against the 2.2, 0.3 and 1.7 % of the bench. The settling time is
+read where the response last leaves the band, so a response whose overshoot
+is near 1 % can move it by several nanoseconds, and it carries no limit.
 
 
 9  Noise budget
 ---------------
 
-Cs is four units of 14.09 µm cap_cmim, 1200.2 fF at cap_typ. The noise of
-one differential output sample is the integration term of equation 3.8 of
-the thesis "Reduced Area Discrete-Time Down-Sampling Filter Embedded With
-Windowed Integration Samplers" (Section III.C) for each side, with the
-stage's simulated noise factor F, together with the reset and split terms
-kT/(2 Cs) per side and the readout reset (70 fF shared with 2 Cs). The
-budget with the bench's Gm and noise factor and the corner's capacitor
-section is given in the following table, with the signal at 80 mV peak
-differential.
+Cs is four units of 14.09 µm cap_cmim. The noise of one differential output
+sample is the integration term of equation 3.8 of the thesis "Reduced Area
+Discrete-Time Down-Sampling Filter Embedded With Windowed Integration
+Samplers" (Section III.C) for each side, with the stage's simulated noise
+factor F, together with the reset and split terms kT/(2C) per side and the
+reset charge of the readout node and of the receiver's load, kT·(Cro + C_L)
+per side, shared with 2C. C is one capacitor as drawn, the array group with
+the far terminals of its integration, share and reset switches. A share
+keeps the charge, so it scales the signal and every one of these terms by
+the same share gain, and the receiver's own kT/C_L, taken when strobe falls,
+is added on the readout node. The receiver's load C_L is 0.5 pF per side,
+the largest that the block drives.
 
-======  =======  ====  ===========  =====  =======  =====  ======
-Corner  Cs       F     Integration  Reset  Readout  Total  SNR
-        (fF)           (µV)         (µV)   (µV)     (µV)   (dB)
-======  =======  ====  ===========  =====  =======  =====  ======
-tt_27   1200.2   4.24  146.6        58.8   9.8      158.2  50.64
-ss_125  1319.3   3.95  135.1        64.5   10.2     150.1  48.67
-ff_m40  1081.1   4.41  157.8        54.6   9.5      167.3  52.35
-ss_m40  1319.3   4.50  128.5        49.4   7.8      137.9  52.06
-======  =======  ====  ===========  =====  =======  =====  ======
+``make sizing`` sizes the stage, builds the capacitor array, the three
+switch pairs and the gm-stage from that record, extracts them with
+``signoff extract`` and measures the drawn capacitances with ``python -m
+havsampler.measure.node_capacitance`` before it adds the budget to the
+record. Each switch pair is simulated open at 10 MHz with one terminal
+driven and the other at AC ground (benches/switch_cap.cir), so the figure
+holds its junctions, overlaps and wiring. Each switch counts with its larger
+terminal on the readout node or the gm output and its smaller one on the
+capacitor, so the budget holds whichever way the top joins it. The readout
+node Cro holds three share switches and the readout reset switch, and Cp
+holds the gm-stage output and three integration switches. The gm-stage
+output is simulated with both outputs held at vcm and driven in opposite
+phase at 10 MHz (benches/gm_stage_cap.cir), and the array group with the
+other groups at AC ground. The wiring of the top, which is not built yet, is
+in neither figure. The drawn capacitances of one side are given in the
+following table, in fF.
 
-Both the record and the bench take cap_wcs at ss_m40, the capacitor section
-that signoff pairs with ss. On the extracted cell the noise factor at
-200 MHz reads 7.5 to 8.9 % lower (3.88 against 4.24 at tt_27) and the SNR
-0.3 dB higher. The wiring capacitance changes the stage's transfer at that
-frequency, and the cause was not studied further.
+======  =======  =========  ======  ======  ======  ===========  =====  =====  ======  ======
+Corner  Array    Switches   C       Cro     Gm      Integration  Cp     Cp/Cs  Closed  Share
+        group    of the                     output  switches            (%)    share   gain
+                 capacitor                                                     switch
+======  =======  =========  ======  ======  ======  ===========  =====  =====  ======  ======
+tt_27   1260.2   342.6      1602.8  838.8   145.7   63.3         209.0  16.58  947.0   0.5476
+ss_125  1379.3   348.8      1728.1  858.9   153.4   65.1         218.5  15.84  918.5   0.5743
+ff_m40  1141.1   338.2      1479.3  824.1   143.5   61.9         205.4  18.00  1004.8  0.5146
+ss_m40  1379.3   345.0      1724.3  846.9   143.3   64.1         207.4  15.03  828.8   0.5861
+======  =======  =========  ======  ======  ======  ===========  =====  =====  ======  ======
+
+The share gain comes from a transient share on the extracted switches
+(benches/share_gain.cir). Cs1 and Cov of each side, capacitors of the
+array group's value, start 50 mV above vcm on the P side and 50 mV below on
+the N side, S4 and S6 close while S5 and S10 stay open, and the differential
+readout voltage 2 ns later over the differential start is the gain. It is
+0.51 to 0.59, where 2C/(2C + Cro + C_L) of the open switches alone gives
+0.69 to 0.72, because the channels of the two closed share switches join the
+node (the closed-switch column, simulated with both terminals driven
+together, benches/switch_cap_on.cir). Their charge is set by the node
+voltage and starts from a known value, so they add no reset noise and leave
+the sampler's SNR alone. They lower the signal on the readout node, against
+which the receiver's kT/C_L then counts for more.
+
+Three second methods run at tt_27 and stop the command when they disagree
+beyond their limits. The results are given in the following table.
+
+===============  ==========  =============================================  ===========  =======  =====
+Figure           Value       Second method                                  Its value    Gap      Limit
+===============  ==========  =============================================  ===========  =======  =====
+Readout node     838.8 fF    hand sum of junctions, overlaps and wiring     747.8 fF     −10.9 %  25 %
+Gm-stage output  145.7 fF    current on a rising and a falling 20 mV ramp   142.4 fF     −2.3 %   10 %
+Share gain       0.5476      charge balance of the AC capacitances          0.5651       +3.2 %   5 %
+===============  ==========  =============================================  ===========  =======  =====
+
+The hand sum takes each drain and source on the node with the area and
+perimeter of the extraction, the bottom and sidewall junction capacitance
+of the kit's PSP parameters at 0.6 V of reverse bias (0.825 and 0.857 of
+their zero-bias values in the NMOS, 0.812 and 0.926 in the PMOS), the gate
+overlap of each such device as its width times the overlap length over the
+overlap oxide, and every extracted capacitor on the node. The share switch
+gives 65.3 fF of junction, 96.4 fF of overlap and 53.2 fF of wiring at its
+larger terminal, and the reset switch 36.9, 36.1 and 30.4 fF. The sum leaves
+out the gate fringe and the junction along the gate edge, so it reads 11 %
+low. The ramp holds both outputs on a triangle of 20 mV in 20 ns each way and
+reads the output current where both ramps pass the same voltage, so the
+output conductance cancels in the difference. The charge balance takes the
+charge of Cs1 and Cov with the capacitor side of their share switches onto
+2C, both closed share switches, the open S5 and S10 and C_L.
+
+The budget with the stage check's Gm and noise factor is given in the
+following table, with the noise and signal on the readout node for 80 mV
+peak differential at the input.
+
+======  ====  ======  ===========  =====  =======  =====  ======  ======  ========  =======
+Corner  F     Share   Integration  Reset  Readout  Total  Signal  SNR     Receiver  SNR with
+              gain    (µV)         (µV)   (µV)     (µV)   (mV)    (dB)    (µV)      receiver
+                                                                                    (dB)
+======  ====  ======  ===========  =====  =======  =====  ======  ======  ========  =======
+tt_27   4.06  0.5476  59.7         27.8   18.0     68.3   33.01   50.68   128.7     44.09
+ss_125  3.71  0.5743  58.7         32.4   20.3     70.1   27.11   48.74   148.3     41.36
+ff_m40  4.30  0.5146  59.0         24.0   16.1     65.7   38.60   52.37   113.5     46.37
+ss_m40  4.45  0.5861  57.6         25.3   15.8     64.8   36.32   51.96   113.5     45.87
+======  ====  ======  ===========  =====  =======  =====  ======  ======  ========  =======
+
+The sampler's SNR is 48.74 dB at worst (ss_125) and 50.68 dB at tt_27.
+The earlier budget, with a readout node of 70 fF, no receiver load and the
+array's units alone, gave 48.73 and 50.70 dB on the record with the input
+pair at 0.5 µm, and it scaled the signal by its share with 70 fF while it
+left the noise on 2 Cs. The terms above on that record's Gm and noise factor
+give 48.36 and 50.45 dB with the drawn capacitances, so they cost 0.5 to
+0.6 dB, and the larger Gm of the shorter pair wins 0.2 to 0.4 dB back. The
+receiver's kT/C_L is the largest term once it is counted, and with it the
+SNR is 41.36 to 46.37 dB.
+
+The unit Cs still meets the budget. Four units are the fewest whose array
+capacitance alone keeps the integrated swing (74.3 mV at cap_bcs against the
+120 mV that may be used) and the leak (0.278 % against 0.7 %), and the
+switches only lower both. The SNR falls slowly as units are added, so no
+other count gives more within those limits. The record's trade table holds
+the drawn switches and readout node at tt_27 and gives 51.13, 50.97, 50.82,
+50.68, 50.54 and 50.40 dB for one to six units, where two units would swing
+148.7 mV.
+
+Cp is 205 to 219 fF per side, 15.0 to 18.0 % of the array group, against the
+5 % that it is held to. The gm-stage output holds 143 to 153 fF of it: the
+drains and overlaps of M4 and M5, the gates of the CMFB pair devices that
+sense the output (27 fF on the schematic) and 40 fF of wiring, of which
+27 fF run to the vdda and vss rows beside the output track. The three
+integration switches add 62 to 65 fF. Six units would still leave 11.1 % at
+tt_27 (trade table), and the output devices alone take more than 5 % of four
+units, so neither Cs nor the switches can meet the limit with this stage.
+``make sizing`` prints the figure as a MISS line.
+
+The DC bench of section 4 takes the same budget with its own Gm and noise
+factor, and the SNR columns of sections 5 and 11 come from it. On the
+extracted cell the noise factor at 200 MHz reads 6.4 to 7.0 % lower (3.82
+against 4.10 at tt_27) and the SNR 0.2 dB higher. The wiring capacitance
+changes the stage's transfer at that frequency, and the cause was not studied
+further.
 
 
 10  Layout
@@ -448,8 +609,8 @@ frequency, and the cause was not studied further.
 
 The layout is drawn by ``python -m havsampler.cells gm_stage`` from the same
 sizing record as the schematic, and its netlist is the schematic itself, so
-LVS compares the drawing with the record. It measures 163.58 µm by 37.22 µm
-(6088 µm²) inside a 1 µm ptap ring on vss. Two rows face a routing channel
+LVS compares the drawing with the record. It measures 161.08 µm by 40.56 µm
+(6533 µm²) inside a 1 µm ptap ring on vss. Two rows face a routing channel
 between them. The PMOS devices stand in the upper row in four n-well islands,
 each in its own ntap ring: two on vdda and one each on sa and sb, the tails of
 the regulation amplifiers, whose PMOS pairs have their bulk on their common
@@ -468,24 +629,32 @@ right half and that of voutn in the left.
 
 Each terminal reaches the channel by its own vertical line, on Metal3 from
 the upper row and on Metal5 from the lower row, and every net has a Metal4
-track in the channel. vdda and vss have 1 µm tracks, voutn and voutp share
-the row between them, and fa and fb share the next. The ports are labelled on
-Metal5 at the upper edge, the edge that faces the switch row, and the two
-outputs and the two inputs stand at mirrored positions. The layout's figures
-are given in the following table.
+track in the channel. vdda and vss have 1 µm tracks and voutn and voutp share
+the row between them. csense runs above the vdda row at the top of the
+channel, vcmfb below the vss row, and ca and cb share the row below vcmfb,
+above the row of fa and fb. The other nets share the rows below, left to
+right. The generator refuses a channel in which csense, vcmfb, ca or cb
+shares a row with a bias line (ibias, vbn, vbnc, vbpc, vbs, vbt, xn) or runs
+in the row beside one. The ports are labelled on Metal5 at the upper edge,
+the edge that faces the switch row, and the two outputs and the two inputs
+stand at mirrored positions. A port whose track holds no lane clear of the
+lower row's Metal5 lines grows its track outwards, by at most 20 µm, to the
+nearest clear lane, as vinp and vinn do by 0.57 µm. The layout's figures are
+given in the following table.
 
 =================================  ==========
 Quantity                           Value
 =================================  ==========
-Area                               6088 µm²
-Fingers of the record              176
-Extracted device instances         182
-Channel rows                       20
+Area                               6533 µm²
+Fingers of the record              168
+Extracted device instances         174
+Channel rows                       21
 =================================  ==========
 
-The five 8.61 µm fingers of M5a and M5b are the tallest tiles of the upper
-row, so the block is 3.23 µm taller and 3.78 µm narrower than the drawing in
-unit fingers (5689 µm², 188 instances), and 7 % larger.
+MB7c stands beside MB7 in the left half of the lower row, and the channel
+holds one row more than before, so the block is 3.33 µm taller and 2.50 µm
+narrower than the
+drawing of the earlier record (6088 µm², 182 instances) and 7 % larger.
 
 The extraction writes one device per finger, and the six instances beyond the
 fingers are the end dummies of the three pair cells. The instances are
@@ -496,9 +665,9 @@ Devices                                                     Instances
 ==========================================================  =========
 Seven mirrors in unit fingers (section 3)                   105
 Pair cells, 24 fingers and 6 end dummies                    30
-M4a, M4b and MB10c, held in unit fingers                    19
-Every other device, M5a and M5b in 5 fingers each           28
-Total                                                       182
+Every other device, M5a and M5b in 5 fingers each, M4a and  39
+M4b in 4, MB10c in 2, MB7c in 1
+Total                                                       174
 ==========================================================  =========
 
 The tail mirror (37 fingers) and the sink mirror (47) alone hold 84
@@ -522,34 +691,34 @@ Corner  Gm      Gm      Gap    I       I       Gap    HD3     HD3     Gap
         schem.  extr.          schem.  extr.          schem.  extr.
         (mS)    (mS)    (%)    (µA)    (µA)    (%)    (%)     (%)     (%)
 ======  ======  ======  =====  ======  ======  =====  ======  ======  =====
-tt_27   0.5877  0.5877  0.00   304.5   304.5   0.00   0.501   0.515   +2.7
-ss_125  0.4875  0.4875  0.00   304.2   304.2   0.00   0.365   0.378   +3.5
-ff_m40  0.6835  0.6835  0.00   305.5   305.5   0.00   0.635   0.654   +3.0
-ss_m40  0.6621  0.6621  0.00   302.3   302.3   0.00   0.609   0.620   +1.9
+tt_27   0.6039  0.6039  0.00   305.5   305.5   0.00   0.548   0.561   +2.3
+ss_125  0.5099  0.5099  0.00   305.1   305.1   0.00   0.414   0.427   +3.1
+ff_m40  0.6934  0.6934  0.00   306.3   306.3   0.00   0.678   0.696   +2.6
+ss_m40  0.6679  0.6679  0.00   304.9   304.9   0.00   0.625   0.635   +1.6
 ======  ======  ======  =====  ======  ======  =====  ======  ======  =====
 
 Every figure agrees within its limit at every corner. The DC figures (Gm,
 supply current, common-mode error and output resistance) agree to the last
 printed digit, because capacitance does not enter a DC solution and the
 extracted fingers have the record's width and length. The extracted HD3 is
-1.9 to 3.5 % higher and the extracted fundamental 3 % lower at tt_27 (68.6 mV
-against 70.7 mV), because the wiring and junction capacitance of each output
-adds to Cs. The extracted wiring capacitance of each output, summed over
+1.6 to 3.1 % higher and the extracted fundamental 2.9 % lower at tt_27
+(70.5 mV against 72.6 mV), because the wiring and junction capacitance of
+each output adds to Cs. The extracted wiring capacitance of each output, summed over
 every capacitor of the extraction on that net, is given in the following
-table. It adds to Cp of the filter.
+table. It is part of Cp of the filter (section 9).
 
 =======  ===========
 Net      Wiring (fF)
 =======  ===========
-voutp    42.38
-voutn    41.78
-fa       29.22
-fb       29.04
-vinp     7.08
-vinn     6.24
+voutp    40.00
+voutn    39.32
+fa       27.93
+fb       27.93
+vinp     8.86
+vinn     5.43
 =======  ===========
 
-The two outputs differ by 1.4 %. vinp carries more than vinn because the
+The two outputs differ by 1.7 %. vinp carries more than vinn because the
 input pair cell takes its side A gates from the strap above the row, so the
 landing of vinp crosses the whole row on its way to the channel.
 
@@ -557,31 +726,48 @@ landing of vinp crosses the whole row on its way to the channel.
 12  Figures off target
 ----------------------
 
-Gm at ss_125 is 0.4875 mS, 2.5 % under the 0.5 mS low end of the 0.5 to
-0.7 mS range. The range applies at tt_27 in the sizing code, and this is the
-listed miss ``miss:sizing:gm_ss_125``. No fixed ibias serves all four
-corners, and a constant-gm reference meets the range within 330 µA only with
-its resistor corner tied to the MOS corner (doc/gm_spread.rst). The output
-common mode follows a step of vcm by 4.3 to 5.8 % more than the step
-(section 8, ``miss:gm_stage:cm_step_tracking``). The extracted gm-stage
-holds 182 device instances against its share of 72 in the instance budget
-(section 10). Every other figure of sections 5 to 11 meets its target or has
-none.
+Cp, the gm output node with the three integration switches, is 15.0 to
+18.0 % of Cs against the 5 % that it is held to (section 9), and no unit
+count or switch size within the other limits meets it with this stage. The
+extracted gm-stage holds 174 device instances against its share of 72 in the
+instance budget (section 10). Every other figure of sections 5 to 11 meets
+its target or has none. Gm lies within 0.5 to 0.7 mS at every corner
+(0.5099 mS at ss_125), and the output common mode follows a step of vcm
+within 1.7 % (section 8).
 
 
 13  Reproduction
 ----------------
 
-The record and the written schematic come from the following commands, run
-from the project root with ``PDK_ROOT`` set. ``make sizing-case`` copies the
-record to tests/cases/gm_stage/record.json, the copy that the tests read. The
-second command writes
-build/netlist/gm_stage.spice with the two pair subcircuits ahead of the
-gm_stage subcircuit and refuses a record as section 3 describes.
+The record comes from ``make sizing``, run from the project root with
+``PDK_ROOT`` set. It runs the following commands: the sizing, the cells that
+the budget reads, their extraction by signoff, the measurement of the drawn
+capacitances and the budget, which it adds to the record. The last command
+exits with 1 when Cp passes 5 % of Cs (a MISS line, which the make target
+accepts) and with 2 when the budget cannot be made. ``make sizing-case``
+copies the record and the node figures to tests/cases/gm_stage/record.json
+and tests/cases/node_capacitance/nodes.json, the copies that the tests read.
+The whole sequence took 39 s on this machine.
 
 ::
 
     build/venv/bin/python -m havsampler.sizing --folder build/sizing
+    build/venv/bin/python -m havsampler.cells --out build cap_array_filter \
+        switch_pair_share switch_pair_reset switch_pair_integrate gm_stage
+    signoff extract signoff/sampler.toml cap_array_filter switch_pair_share \
+        switch_pair_reset switch_pair_integrate gm_stage
+    build/venv/bin/python -m havsampler.measure.node_capacitance \
+        --extracted build/extracted --record build/sizing/record.json \
+        --folder build/sizing/nodes --json build/sizing/nodes.json
+    build/venv/bin/python -m havsampler.sizing --folder build/sizing \
+        --budget build/sizing/nodes.json
+
+The schematic is written by the following command, with the two pair
+subcircuits ahead of the gm_stage subcircuit, and it refuses a record as
+section 3 describes.
+
+::
+
     build/venv/bin/python -m havsampler.blocks.gm_stage \
         --record build/sizing/record.json --out build/netlist/gm_stage.spice
 
@@ -606,23 +792,27 @@ same command with ``--extracted`` on that netlist, sets both JSON files side
 by side with ``python -m havsampler.measure.gm_stage_compare`` and lists the
 wiring capacitance of each net with ``python -m
 havsampler.measure.net_capacitance``. The run times on this machine (eight
-cores, one run at a time) are given in the following table, in seconds.
+cores, one bench run at a time with up to two other jobs beside it) are given
+in the following table, in seconds.
 
 =======  ======  ====  =====  ====  ====  =====
 Netlist  Corner  DC    HD3    Loop  Step  Total
 =======  ======  ====  =====  ====  ====  =====
-schem.   tt_27   1.4   13.0   0.6   10.8  25.8
-schem.   ss_125  0.9   14.7   0.7   11.0  27.3
-schem.   ff_m40  1.7   19.0   0.8   12.0  33.5
-schem.   ss_m40  2.3   16.9   0.9   13.2  33.3
-extr.    tt_27   4.5   44.1   1.5   29.8  79.8
-extr.    ss_125  3.2   36.2   1.6   30.9  71.8
-extr.    ff_m40  3.9   38.6   1.7   24.1  68.3
-extr.    ss_m40  2.3   33.7   2.6   25.6  64.2
+schem.   tt_27   0.9   11.8   0.6   8.8   22.2
+schem.   ss_125  0.9   11.7   0.4   8.4   21.4
+schem.   ff_m40  1.0   12.2   0.6   8.8   22.7
+schem.   ss_m40  1.4   14.3   1.3   10.5  27.5
+extr.    tt_27   2.1   31.0   1.5   21.7  56.4
+extr.    ss_125  2.1   31.4   1.1   21.1  55.8
+extr.    ff_m40  2.4   31.5   1.7   22.3  57.9
+extr.    ss_m40  2.7   33.8   1.8   24.1  62.4
 =======  ======  ====  =====  ====  ====  =====
 
-The schematic set took 126.0 s and the extracted set 284.8 s with the netlist
+The schematic set took 94.2 s and the extracted set 233.0 s with the netlist
 writing. The tests (tests/test_gm_stage_schematic.py,
-tests/test_gm_stage_bench.py, tests/test_gm_stage_compare.py and
-tests/test_gm_stage_layout.py) hold one short ngspice run, the loop bench's
-two sweeps on a loop of ideal elements whose loop gain is known.
+tests/test_gm_stage_bench.py, tests/test_gm_stage_compare.py,
+tests/test_gm_stage_layout.py, tests/test_sizing_budget.py and
+tests/test_node_capacitance.py) hold two short ngspice runs: the loop
+bench's two sweeps on a loop of ideal elements whose loop gain is known, and
+a share of the schematic switches whose gain is set against the charge
+balance of their simulated capacitances.

@@ -33,10 +33,11 @@ linear region, so the stage drew 212 µA instead of the 305 µA of its sizing
 record and its rate stood for a block that was not biased. ``make cost`` now
 averages the vdda current over nine whole frames after the release of rst_n
 (20.5 ns to 92.5 ns) and compares it with the current of the sizing record's
-stage check at tt (304.5 µA). A rate counts only within 5 % of the record,
-and the command fails otherwise. The same deck with the gm-stage schematic
-in place of its extraction draws 309.3 µA, so the extraction does not move
-the operating point.
+stage check at tt (305.5 µA). A rate counts only within 5 % of the record,
+and the command fails otherwise. On the present record the stand-in draws
+312.2 µA, 2.2 % above it. On the earlier record the same deck with the
+gm-stage schematic in place of its extraction drew 309.3 µA, so the
+extraction does not move the operating point.
 
 
 2  Device instances
@@ -52,9 +53,9 @@ Part               Instances  Share   Cells
 Clock generator    508        220     73 kit cells
 Switch pairs       140        100     4 × 8 reset, 3 × 32 share, 3 × 4 integrate
 Drivers            92         60      18 drivers
-Gm-stage           182        72      176 record fingers and 6 pair dummies
+Gm-stage           174        72      168 record fingers and 6 pair dummies
 Capacitor array    48         48      24 units and 24 dummy units
-Total              970        500
+Total              962        500
 =================  =========  ======  ==========================================
 
 Before the switch gates were contacted at both ends and the gm-stage devices
@@ -62,7 +63,9 @@ were merged into wider fingers, the switch pairs held 156 instances and the
 extracted gm-stage 188 (992 in all). The share switch keeps eight 20 µm
 fingers, because the kit's PMOS model raises the threshold of wider fingers
 (doc/switch_sizing.rst), and seven mirrors of the gm-stage keep unit fingers,
-because each holds a bias leg of one finger (doc/gm_stage.rst). The clock
+because each holds a bias leg of one finger (doc/gm_stage.rst). The gm-stage
+held 182 instances until its NMOS cascodes and the vbpc leg cascode were
+merged as well, which the cascode of its CMFB tail reference allowed. The clock
 generator is the largest part. Its kit cells have fixed fingers, so it meets
 its share only with fewer and smaller cells.
 
@@ -73,7 +76,10 @@ its share only with fewer and smaller cells.
 The rate at the two print steps is given in the following table. A print
 step of 50 ps also lifts ngspice's largest internal step from 10 ps to 50 ps.
 The runs were made by ``make cost-steps`` on one core held by ``taskset``,
-with other jobs on the other cores of the machine.
+with other jobs on the other cores of the machine, on the stand-in with the
+gm-stage of the earlier record (182 instances). On the present record
+``make cost`` ran the 50 ps step in 82.0 s, 820 s/µs, with other jobs on the
+machine.
 
 =====================================  ========  ========  ========
 Figure                                 10 ps     50 ps     Budget
@@ -93,8 +99,8 @@ the 50 ps step alone.
 The rate of the same stand-in with the inputs at 0.75 V was 669 s/µs at
 50 ps. With the stage biased, its regulated cascodes and common-mode loop
 work, and the run takes more time points and Newton iterations. Replacing
-the extracted gm-stage by its schematic (69 instances instead of 182) saves
-about a fifth of the time.
+the extracted gm-stage of the earlier record by its schematic (69 instances
+instead of 182) saved about a fifth of the time.
 
 
 4  Run inventory and CI time

@@ -116,8 +116,8 @@ The results are given in the following table, in Ω.
 =====================  ========  =========  =========  =========
 Cell                   tt 27 °C  ss 125 °C  ff −40 °C  ss −40 °C
 =====================  ========  =========  =========  =========
-switch_pair_reset      53.5      76.4       38.7      70.5
-switch_pair_share      20.3      28.5       14.6      28.6
+switch_pair_reset      53.5      76.4       38.7       70.5
+switch_pair_share      20.3      28.5       14.6       28.6
 switch_pair_integrate  346.2     476.8      249.3      521.1
 =====================  ========  =========  =========  =========
 

@@ -248,10 +248,11 @@ def figures():
 
 
 @pytest.fixture(scope="module")
-def weak_limit():
+def weak_limit(record):
     """Largest gm/Id of the kit PMOS at the pair's length, tt, 27 C: 1/(n Ut) of weak inversion."""
+    length = next(device["l_um"] for device in record["devices"] if device["name"] == "M1a")
     table = gmid.read_csv(casebuild.CASES / "sizing" / "pmos_tt_27.csv", gmid.COLUMNS)
-    return float(np.max(table["gm_id"][np.isclose(table["l_um"], 0.5)]))
+    return float(np.max(table["gm_id"][np.isclose(table["l_um"], length)]))
 
 
 def test_gm_ratio_against_the_inversion_estimate(figures, record, weak_limit):
@@ -282,6 +283,6 @@ def test_figures_agree_with_the_stage_check(figures):
 
 def test_committed_figures_print_and_judge(figures):
     text = spread.table(figures)
-    assert "fixed ibias: misses" in text and "reference, paired sections: meets" in text
+    assert "fixed ibias: meets" in text and "reference, paired sections: meets" in text
     assert spread.law_verdict(figures["windows"], "gm_low")["meets"] is True
     assert spread.law_verdict(figures["windows"], "centre")["greatest_supply"][0] == "ss_125"

@@ -5,7 +5,7 @@
 from ..primitives import differential_pair
 
 # input pair and CMFB pair at the sizes of the sizing record (make sizing), input
-# pair gm/Id 9.2 at 65 uA per side (tt, 27 C) and 10.6 at ff, -40 C
+# pair gm/Id 9.33 at 65 uA per side (tt, 27 C) and 10.6 at ff, -40 C
 INPUT_PAIR = differential_pair.DifferentialPairParams(
     name="differential_pair_input", kind="pmos", width=2.75, length=0.25, fingers=4)
 

@@ -32,13 +32,14 @@ The library's parts and their state are given in the following table. signoff/pe
 | Switch on-resistance, reset residue and share time constant | src/havsampler/measure/switch_ron.py | built |
 | Switch gate driver, one or two inverter stages | src/havsampler/primitives/driver.py | built, signed off in four sizes |
 | Driver edges on the switch gate lines | src/havsampler/measure/driver_edge.py | built (`make drivers`, doc/driver.rst) |
-| Gm/Id tables, gm-stage sizing and noise budget | src/havsampler/sizing/ | built (`make sizing`) |
+| Gm/Id tables, gm-stage sizing and noise budget | src/havsampler/sizing/ | built (`make sizing`, the budget on the drawn capacitances, doc/gm_stage.rst); Cp over 5 % of Cs is a listed miss |
+| Readout node, gm output node and share gain from signoff's extraction of the cells | src/havsampler/measure/node_capacitance.py | built (run by `make sizing`) |
 | Gm-stage schematic from the sizing record and the pair cells | src/havsampler/blocks/gm_stage.py | built |
 | Fingered MOS device with its terminals on Metal2 | src/havsampler/primitives/transistor.py | built |
-| Gm-stage benches (Gm, current, common mode, Rout, HD3, CMFB loop, common-mode step) | src/havsampler/measure/gm_stage_bench.py | built (`make gm-stage`, doc/gm_stage.rst); the step's tracking is a listed miss |
+| Gm-stage benches (Gm, current, common mode, Rout, HD3, CMFB loop, common-mode step) | src/havsampler/measure/gm_stage_bench.py | built (`make gm-stage`, doc/gm_stage.rst) |
 | Gm-stage layout from the sizing record and the primitives | src/havsampler/blocks/gm_stage_layout.py | built, signed off in DRC, LVS and extraction (doc/gm_stage.rst) |
 | Gm-stage benches on the extracted cell, beside the schematic | src/havsampler/measure/gm_stage_compare.py | built (`make gm-stage-extracted`) |
-| Gm spread over corners against ibias and a constant-gm reference | src/havsampler/measure/gm_spread.py | a study (`make gm-spread`, doc/gm_spread.rst); Gm at ss, 125 °C stays a listed miss |
+| Gm spread over corners against ibias and a constant-gm reference | src/havsampler/measure/gm_spread.py | a study (`make gm-spread`, doc/gm_spread.rst); a fixed ibias of 9.65 to 10.17 µA meets 0.5 to 0.7 mS at every corner |
 | Clock generator gate netlist and its phase-order test | rtl/ | built (`make phase-order`, doc/clock_generator.rst) |
 | Clock generator layout from rows of kit cells | src/havsampler/blocks/clock_layout.py | built, signed off in DRC, LVS and extraction (doc/clock_generator.rst) |
 | Clock gaps, strobe margin and reset protocol at transistor level | src/havsampler/measure/clock_gaps.py, clock_protocol.py | built (bench clock in signoff, `make clock-protocol`); clock_gap_max met by 0.7 ps at ss |
@@ -52,7 +53,7 @@ The signed-off cells are listed in the following table.
 | cap_array_filter | Cs1, Cs2 and Cov of both sides, 4 units of 14.09 µm (300 fF) each, 4 × 6 active units in a dummy ring, ptap guard ring |
 | cap_array_pair | two groups of 4 units of 11.5 µm (200 fF), 2 × 4 active units in a dummy ring, ptap guard ring |
 | guard_ring_ptap | a ptap ring with a 20 µm square opening |
-| differential_pair_input | gm-stage input pair, PMOS, 4 fingers of 4.92/0.5 µm per side, gm/Id 9.2 at 65 µA per side (tt) and 10.6 at ff, −40 °C |
+| differential_pair_input | gm-stage input pair, PMOS, 4 fingers of 2.75/0.25 µm per side, gm/Id 9.33 at 65 µA per side (tt) and 10.6 at ff, −40 °C |
 | differential_pair_cmfb | CMFB comparison pair, NMOS, 4 fingers of 1.81/1.0 µm per side |
 | cascode_mirror_sink | folded-cascode NMOS sink, 2:20 fingers of 1.0 µm, L = 1.0 µm, cascode L = 0.5 µm |
 | cascode_mirror_source | PMOS branch source, 2:8 fingers of 2.0 µm, L = 1.0 µm, cascode L = 0.5 µm |
@@ -63,7 +64,7 @@ The signed-off cells are listed in the following table.
 | driver_share | share switch driver, PMOS/NMOS 8/4 µm and 24/12 µm (3 and 2 fingers), 7 devices |
 | driver_reset | reset switch driver, PMOS/NMOS 3/1.5 µm and 9/4.5 µm, 4 devices |
 | driver_reset_double | driver of two reset switch pairs, PMOS/NMOS 5.67/2.835 µm and 17/8.5 µm (2 PMOS fingers), 5 devices |
-| gm_stage | the gm-stage of the sizing record, 163.58 × 37.22 µm, 182 extracted device instances, ports on Metal5 at the upper edge |
+| gm_stage | the gm-stage of the sizing record, 161.08 × 40.56 µm, 174 extracted device instances, ports on Metal5 at the upper edge |
 
 ## 3 Set-up
 
