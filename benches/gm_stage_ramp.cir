@@ -3,7 +3,7 @@ gm_stage_ramp: output capacitance of ${cell} at ${corner} from a triangle
 * gm_stage_ramp.cir    output current on a rising and a falling ramp
 * ------------------------------------------------------------------------------
 * Template: havsampler.measure.node_capacitance fills in the dollar fields and runs it.
-* Fields: corner, mos, temp, netlist, cell, vdd, vcm, ibias, input_cm, start, ramp,
+* Fields: corner, mos, temp, netlist, cell, vdd, vcm, ibias, input_cm, start, slope,
 * top, end, rising, falling, high, low, time_step.
 
 .lib cornerMOSlv.lib ${mos}
@@ -36,8 +36,8 @@ meas tran up_p find i(vp) at=${rising}
 meas tran down_p find i(vp) at=${falling}
 meas tran up_n find i(vn) at=${rising}
 meas tran down_n find i(vn) at=${falling}
-let c_p = -(up_p - down_p) / (2 * ${ramp})
-let c_n = (up_n - down_n) / (2 * ${ramp})
+let c_p = -(up_p - down_p) / (2 * ${slope})
+let c_n = (up_n - down_n) / (2 * ${slope})
 print c_p
 print c_n
 quit

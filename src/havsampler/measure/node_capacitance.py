@@ -27,7 +27,6 @@ FIGURES = "build/sizing/nodes.json"
 
 ARRAY = "cap_array_filter"
 SWITCHES = {"integrate": switch_ron.INTEGRATE, "share": switch_ron.SHARE, "reset": switch_ron.RESET}
-CELLS = (ARRAY, *(params.name for params in SWITCHES.values()), schematic.NAME)
 
 # switches of one side on each node; every capacitor carries one of each kind
 READOUT = {"share": 3, "reset": 1}
@@ -244,7 +243,7 @@ def stage_ramp(netlist, corner, folder, input_cm):
     deck = spice.render(BENCHES / "gm_stage_ramp.cir", error=MeasureError, **fields,
                         start=f"{RAMP_START:g}", top=f"{top:g}", end=f"{top + RAMP_TIME:g}",
                         rising=f"{RAMP_START + RAMP_TIME / 2:g}", falling=f"{top + RAMP_TIME / 2:g}",
-                        ramp=f"{slope:g}", high=f"{gm_stage_bench.VCM + RAMP:g}",
+                        slope=f"{slope:g}", high=f"{gm_stage_bench.VCM + RAMP:g}",
                         low=f"{gm_stage_bench.VCM - RAMP:g}", time_step=f"{RAMP_STEP:g}")
     output = _stage_run(deck, Path(folder) / f"ramp_{corner}", netlist)
     values = spice.parse(output, ["c_p", "c_n"], error=MeasureError)
@@ -255,7 +254,7 @@ def stage_ramp(netlist, corner, folder, input_cm):
 
 def switch_lines(orientation):
     """Instances of S4, S6, S5 and S10 of the share bench, each with its shared terminal on the readout node."""
-    def instance(name, cell, node, far_p, far_n, gates):
+    def instance(name, cell, far_p, far_n, gates):
         if orientation[cell] == "a":
             nets = f"rop {far_p} ron {far_n}"
         else:
@@ -263,10 +262,10 @@ def switch_lines(orientation):
         return f"X{name} {nets} {gates} vdd vss {SWITCHES[cell].name}"
 
     return "\n".join([
-        instance("4", "share", "rop", "c1p", "c1n", "on off"),
-        instance("6", "share", "rop", "covp", "covn", "on off"),
-        instance("5", "share", "rop", "c2p", "c2n", "open shut"),
-        instance("10", "reset", "rop", "vcm", "vcm", "open shut"),
+        instance("4", "share", "c1p", "c1n", "on off"),
+        instance("6", "share", "covp", "covn", "on off"),
+        instance("5", "share", "c2p", "c2n", "open shut"),
+        instance("10", "reset", "vcm", "vcm", "open shut"),
     ])
 
 
