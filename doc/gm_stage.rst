@@ -489,7 +489,7 @@ the largest that the block drives.
 switch pairs and the gm-stage from that record, extracts them with
 ``signoff extract`` and measures the drawn capacitances with ``python -m
 havsampler.measure.node_capacitance`` before it adds the budget to the
-record. Each switch pair is simulated open at 10 MHz with one terminal
+record. Each switch pair is simulated open at 1 MHz with one terminal
 driven and the other at AC ground (benches/switch_cap.cir), so the figure
 holds its junctions, overlaps and wiring. Each switch counts with its larger
 terminal on the readout node or the gm output and its smaller one on the

@@ -33,7 +33,7 @@ READOUT = {"share": 3, "reset": 1}
 OUTPUT = {"integrate": 3}
 CAPACITOR = ("integrate", "share", "reset")
 
-FREQUENCY = 10e6            # Hz, top of the passband
+FREQUENCY = 10e6            # Hz, top of the passband, for the gm-stage output
 HAND_CORNER = "tt_27"       # where the second methods run
 
 # gm output: one triangle of RAMP on each output, after the operating point has settled
@@ -383,7 +383,8 @@ def measure(extracted=EXTRACTED, record_path=RECORD, folder=FOLDER, corners=tupl
         plain, _, _ = gm_stage_bench.extracted_netlists(stage, record, folder / "stage")
     except gm_stage_bench.MeasureError as error:
         raise MeasureError(str(error)) from None
-    figures = {"extracted": str(extracted), "record": str(record_path), "frequency_hz": FREQUENCY,
+    figures = {"extracted": str(extracted), "record": str(record_path), "output_frequency_hz": FREQUENCY,
+               "switch_frequency_hz": switch_ron.FREQUENCY,
                "corners": {}}
     for corner in corners:
         figures["corners"][corner] = corner_nodes(extracted, record, corner, folder, plain)
@@ -403,7 +404,8 @@ def table(figures):
             f"{max(row['output_f'].values()) * 1e15:8.1f}", f"{row['output_switches_f'] * 1e15:8.1f}",
             f"{row['cp_f'] * 1e15:8.1f}", f"{100 * row['cp_ratio']:8.2f}", f"{row['closed_share_f'] * 1e15:8.1f}",
             f"{row['share_gain']:7.4f}", f"{row['share_gain_formula']:7.4f}"]))
-    lines.append(f"capacitances in fF per side at {figures['frequency_hz'] / 1e6:g} MHz: array group, capacitor side "
+    lines.append(f"capacitances in fF per side, switches at {figures['switch_frequency_hz'] / 1e6:g} MHz and the "
+                 f"gm-stage at {figures['output_frequency_hz'] / 1e6:g} MHz: array group, capacitor side "
                  f"of its three switches, both; readout node {READOUT['share']} share and {READOUT['reset']} reset "
                  f"switches; gm-stage output and {OUTPUT['integrate']} integration switches; closed share switch")
     check = figures.get("check")
