@@ -95,6 +95,8 @@ def test_cp_at_the_limit_passes(tmp_path, nodes, capsys):
     (lambda nodes: nodes["corners"]["ff_m40"].update(load_f=-5e-13), "ff_m40: load_f"),
     (lambda nodes: nodes["corners"]["tt_27"]["output_f"].pop("voutn"), "no output capacitance"),
     (lambda nodes: nodes.pop("corners"), "hold no corners"),
+    (lambda nodes: nodes.pop("check"), "no check of their second methods"),
+    (lambda nodes: nodes["check"].pop("share_gain_gap"), "no check of their second methods"),
 ])
 def test_node_figures_refused(tmp_path, nodes, change, message, capsys):
     change(nodes)
@@ -130,3 +132,10 @@ def test_committed_record_holds_the_budget():
     assert capacitor["snr_db"]["value"] == pytest.approx(
         min(record["corners"][corner]["noise"]["snr_db"] for corner in gmid.CORNERS), abs=0.01)
     assert copy.deepcopy(record)["budget"]["nodes"].endswith("nodes.json")
+
+
+@pytest.mark.parametrize("voutp, voutn", [(1.5e-13, 1.4e-13), (1.4e-13, 1.5e-13)])
+def test_larger_output_counts_in_both_orders(nodes, voutp, voutn):
+    nodes["corners"]["tt_27"]["output_f"] = {"voutp": voutp, "voutn": voutn}
+    rows = sizing.drawn(nodes, ["tt_27"])
+    assert rows["tt_27"]["output_f"] == 1.5e-13

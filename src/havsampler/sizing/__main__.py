@@ -213,6 +213,9 @@ def budget(folder, nodes_path, command=gmid.COMMAND):
     except (KeyError, TypeError) as error:
         raise noise.NoiseError(f"{path}: the record gives no {error}; size the stage first") from None
     rows = drawn(nodes, stage)
+    check = nodes.get("check")
+    if not isinstance(check, dict) or not {"readout_gap", "output_gap", "share_gain_gap"} <= set(check):
+        raise noise.NoiseError(f"{nodes_path}: the node figures hold no check of their second methods")
 
     budgets = {}
     for corner, (gm, factor) in stage.items():
@@ -249,7 +252,7 @@ def budget(folder, nodes_path, command=gmid.COMMAND):
     capacitor["cp_pct"] = {"corner": cp_corner, "value": round(100 * cp, 2), "limit": 100 * noise.CP_MAX}
     capacitor["trade"] = trade
     record["budget"] = {"generated": f"{command} (havsampler.sizing); do not edit", "nodes": str(nodes_path),
-                        "nodes_generated": nodes.get("generated"), "check": nodes.get("check")}
+                        "nodes_generated": nodes.get("generated"), "check": check}
     path.write_text(json.dumps(record, indent=1) + "\n")
     return record
 
