@@ -44,7 +44,7 @@ def test_every_device_is_sized(stage):
 
 def test_pair_at_its_design_point(stage):
     pair = stage.device("M1a")
-    assert pair.length == 0.5 and pair.fingers % gm_stage.PAIR_STEP == 0
+    assert pair.length == 0.25 and pair.fingers % gm_stage.PAIR_STEP == 0
     assert pair.current == pytest.approx(65e-6)
     assert stage.point("M1a", "ff_m40")["gm_id"] == pytest.approx(10.6, rel=0.01)
     assert stage.point("M1a", "ff_m40")["gm_id"] <= TARGETS.pair_gm_id_max
@@ -179,12 +179,20 @@ def test_stage_keeps_every_mirror_ratio(stage):
     assert tail.reason() == "MB2 and MB6 have one finger"
 
 
-def test_stage_merges_lone_devices_and_holds_the_listed(stage):
+def test_stage_merges_lone_devices(stage):
     assert stage.device("M5a").fingers == 5 and stage.device("M5a").finger_width <= gm_stage.FINGER_MAX
     assert abs(stage.device("M5a").width - next(d for d in stage.sized if d.name == "M5a").width) < 5 * pdk.GRID
-    for name in gm_stage.HELD:
-        assert stage.device(name) == next(device for device in stage.sized if device.name == name)
+    assert stage.choices.held == ()
+    for name in ("M4a", "M4b", "MB10c", "MB7c"):
+        assert stage.device(name).fingers < next(device for device in stage.sized if device.name == name).fingers
     assert sum(device.fingers for device in stage.devices) < sum(device.fingers for device in stage.sized)
+
+
+def test_stage_holds_the_listed(tables):
+    held = gm_stage.size(tables, choices=gm_stage.Choices(held=("M4a", "M4b")))
+    for name in ("M4a", "M4b"):
+        assert held.device(name) == next(device for device in held.sized if device.name == name)
+    assert held.device("MB10c").fingers == 2
 
 
 # ------------------------------------------------------------------------------
@@ -355,9 +363,9 @@ def test_stage_check_log_holds_every_name(stage):
     assert len(names) == len(set(names))
     assert sum(name.endswith("[vdss]") for name in names) == len(stage.devices)
     values = gm_stage.read_values(CHECK_LOG.read_text(), names)
-    assert values["free_cm"] == pytest.approx(0.6015446)
-    assert values["held_rout"] == pytest.approx(1.654832e6)
-    assert values["x1.fa"] == pytest.approx(0.2252999)
+    assert values["free_cm"] == pytest.approx(0.604578)
+    assert values["held_rout"] == pytest.approx(1.378903e6)
+    assert values["x1.fa"] == pytest.approx(0.2251105)
 
 
 def test_saturation_leaves_out_bias_and_takes_the_swing(stage):

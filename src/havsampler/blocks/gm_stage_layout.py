@@ -54,7 +54,7 @@ TOP_CENTRE = "Xinput"
 # Each CMFB pair senses the output of the other half at its gate, so it stands
 # in that half and each output's wiring stays in its own half.
 BOTTOM = {
-    "left":  ("MB3", "MB3c", "MB5", "MB7", "MCTb", "Xcmfb_b", "MA3a", "MA4a", "M3a", "M4a"),
+    "left":  ("MB3", "MB3c", "MB5", "MB7c", "MB7", "MCTb", "Xcmfb_b", "MA3a", "MA4a", "M3a", "M4a"),
     "right": ("MB8", "MB8c", "MB10", "MB10c", "MCTa", "Xcmfb_a", "MA3b", "MA4b", "M3b", "M4b"),
 }
 
@@ -71,8 +71,17 @@ TRACK = 0.29
 POWER_TRACK = 1.00
 TRACK_SPACE = 0.25
 LANE = 0.50
+REACH = 20.0               # a port's track may grow this far to reach a free riser lane
 POWER = ("vdda", "vss")
-MIRRORED = (("voutn", "voutp"), ("fa", "fb"), ("vinp", "vinn"))
+MIRRORED = (("voutn", "voutp"), ("cb", "ca"), ("fa", "fb"), ("vinp", "vinn"))
+
+# The CMFB's own high-impedance nodes carry the common-mode signal. Beside a
+# bias line their coupling is a second path around the loop (csense beside xn
+# cost 5 degrees of margin), so csense and vcmfb each run on the far side of a
+# power row and ca and cb between vcmfb and the fold nodes.
+CMFB = ("csense", "vcmfb", "ca", "cb")
+SHIELDED = ("csense", "vcmfb")
+BIAS = ("ibias", "vbn", "vbnc", "vbpc", "vbs", "vbt", "xn")
 
 
 class LayoutError(ValueError):
@@ -474,11 +483,13 @@ def _extent(values):
 def _tracks(xs):
     """Channel rows, top first, each a list of (net, left, right).
 
-    Power nets have rows of their own. The two nets of a mirror pair share a
-    row when their extents are apart, else take two rows next to each other.
-    The other nets share rows left to right.
+    Power nets have rows of their own, and csense and vcmfb each have a row on
+    the outer side of one. The two nets of a mirror pair share a row when their
+    extents are apart, else take two rows next to each other. The other nets
+    share rows left to right.
     """
     power = [[(net, *_extent(xs[net]))] for net in POWER if net in xs]
+    shielded = [[(net, *_extent(xs[net]))] for net in SHIELDED if net in xs]
     paired, mirrored = [], []
     for pair in MIRRORED:
         nets = [net for net in pair if net in xs]
@@ -489,8 +500,9 @@ def _tracks(xs):
             mirrored += [[(net, left, right)] for left, right, net in extents]
         paired += nets
     # the outputs run between the two power rows
-    rows = power[:1] + mirrored[:1] + power[1:] + mirrored[1:]
-    others = sorted((*_extent(values), net) for net, values in xs.items() if net not in POWER and net not in paired)
+    rows = shielded[:1] + power[:1] + mirrored[:1] + power[1:] + shielded[1:] + mirrored[1:]
+    taken = set(POWER) | set(SHIELDED) | set(paired)
+    others = sorted((*_extent(values), net) for net, values in xs.items() if net not in taken)
     shared = []
     for left, right, net in others:
         for row in shared:
@@ -499,13 +511,38 @@ def _tracks(xs):
                 break
         else:
             shared.append([(net, left, right)])
-    return rows + shared
+    rows += shared
+    check_rows(rows)
+    return rows
+
+
+def check_rows(rows):
+    """Refuse channel rows where a CMFB node shares a row with a bias line or runs in the row beside one."""
+    nets = [{net for net, _, _ in row} for row in rows]
+    for index, held in enumerate(nets):
+        cmfb = sorted(held & set(CMFB))
+        if not cmfb:
+            continue
+        for neighbour in range(max(index - 1, 0), min(index + 2, len(nets))):
+            bias = sorted(nets[neighbour] & set(BIAS))
+            if bias:
+                where = "shares its row" if neighbour == index else f"runs in the row beside row {neighbour}"
+                raise LayoutError(f"channel row {index}: CMFB node {_listed(cmfb)} {where} with bias line "
+                                  f"{_listed(bias)}")
 
 
 def _free(x, centre, verticals, risers):
     """True where a riser at X from a track at CENTRE clears every Metal5 stub and riser."""
     return all(abs(x - other) >= LANE - 1e-9 for other, low, high in verticals if high >= centre - PAD) and \
         all(abs(x - other) >= LANE - 1e-9 for other in risers.values())
+
+
+def _reaches(net, x, track_of, row_mates):
+    """True where NET's track can grow to a riser at X and stay TRACK_SPACE from the other nets of its row."""
+    left, right = track_of[net][0], track_of[net][1]
+    low, high = min(left, x - PAD / 2), max(right, x + PAD / 2)
+    return all(high + TRACK_SPACE <= track_of[other][0] - 1e-9 or track_of[other][1] + TRACK_SPACE <= low + 1e-9
+               for other in row_mates.get(net, ()))
 
 
 def _finish(params, cell, items, rows, found, pairs, rings, top_stubs, bottom_stubs, xs, top_low, row_top, record):
@@ -575,6 +612,7 @@ def _finish(params, cell, items, rows, found, pairs, rings, top_stubs, bottom_st
     groups = [pair for pair in MIRRORED if set(pair) <= set(schematic.PORTS)]
     groups += [(port,) for port in schematic.PORTS if not any(port in pair for pair in groups)]
     step = 10 * pdk.GRID
+    row_mates = {net: [other for other, _, _ in row if other != net] for row in track_rows for net, _, _ in row}
     for group in groups:
         first = track_of[group[0]]
         left, right = first[0] + PAD / 2, first[1] - PAD / 2
@@ -587,14 +625,24 @@ def _finish(params, cell, items, rows, found, pairs, rings, top_stubs, bottom_st
             wanted = (left + right) / 2
         count = int((right - left) / step) + 1
         candidates = sorted((pdk.snap(left + index * step) for index in range(count)), key=lambda x: abs(x - wanted))
-        for x in candidates:
+
+        # beyond the track's ends, which then grow to the riser; a pair only away from the axis
+        beyond = int(REACH / step)
+        outward = [pdk.snap(left - index * step) for index in range(1, beyond + 1)]
+        if len(group) == 1:
+            outward = sorted(outward + [pdk.snap(right + index * step) for index in range(1, beyond + 1)],
+                             key=lambda x: abs(x - wanted))
+        for x in candidates + outward:
             places = [x] if len(group) == 1 else [x, -x]
-            if all(_free(place, track_of[net][2], verticals, risers) for net, place in zip(group, places)) and \
-                    (len(group) == 1 or abs(2 * x) >= LANE):
+            if all(_free(place, track_of[net][2], verticals, risers) and _reaches(net, place, track_of, row_mates)
+                   for net, place in zip(group, places)) and (len(group) == 1 or abs(2 * x) >= LANE):
                 break
         else:
-            raise LayoutError(f"no riser lane for port {' and '.join(group)} along its track")
+            raise LayoutError(f"no riser lane for port {' and '.join(group)} along its track or within "
+                              f"{REACH:g} um beyond it")
         for net, place in zip(group, places):
+            track = track_of[net]
+            track[0], track[1] = min(track[0], pdk.snap(place - PAD / 2)), max(track[1], pdk.snap(place + PAD / 2))
             risers[net] = place
             centre = track_of[net][2]
             routing.box(cell, "Metal5", place - PAD / 2, centre - PAD / 2, place + PAD / 2, outer[3])
@@ -617,6 +665,7 @@ def _finish(params, cell, items, rows, found, pairs, rings, top_stubs, bottom_st
         "height_um": by1 - by0,
         "rings": rings,
         "tracks": len(track_rows),
+        "rows": [[net for net, _, _ in row] for row in track_rows],
         "fingers": sum(device.fingers for device in found.values()),
         "ports_edge": "top",
     }
