@@ -9,9 +9,9 @@ Switch drivers
 Every on line (the NMOS gates of a switch pair) and every off line (the PMOS
 gates) is driven by an inverter driver of the project's own. The clock
 generator gives each phase and its complement at logic level from kit cells
-on vddd, and a kit cell of the clock generator (an inverter, a NAND or an
-AOI gate, doc/clock_generator.rst) feeds each driver. A
-driver is two inverter stages in one cell, drawn with a few wide fingers,
+on vddd, and a kit cell of the clock generator (an inverter, an AOI or an
+OAI gate, doc/clock_generator.rst) feeds each driver. A driver is two
+inverter stages in one cell, drawn with a few wide fingers,
 because signoff's extraction writes every finger as a device of its own and
 the extracted sampler may hold at most 500 device instances. The layout and
 the SPICE subcircuit come from one parameter object of the ``driver``
@@ -35,7 +35,7 @@ The ports are listed in the following table.
 ====  =======  ==========================================================
 Port  Layer    Function
 ====  =======  ==========================================================
-in    Metal2   input, from the clock generator's kit inverter
+in    Metal2   input, from a kit gate of the clock generator
 out   Metal2   gate line of the switch pairs
 vdd   Metal1   ntap ring and n-well, the switch supply (vddd)
 vss   Metal1   ptap ring and substrate
@@ -75,9 +75,13 @@ reset_double  111.8                18
 
 A single stage cannot drive a share pair or two reset pairs within the
 100 ps limit, and on one reset pair it misses the 80 ps target of section 5.
-The drivers therefore have two stages. The first stage is a third of the
-output stage, and never less than one 0.32 µm NMOS finger. The NMOS is half the PMOS in both stages, and every gate is
-0.13 µm long.
+The drivers therefore have two stages. Every driver has the same first
+stage, PMOS/NMOS 3/1.5 µm, so that each kit gate of the clock generator
+drives the same load and the gaps between the phases follow from its
+netlist (doc/clock_generator.rst, section 9). It is a third of the reset
+driver's output stage, larger than the integrate driver's and an eighth of
+the share driver's. The NMOS is half the PMOS in both stages, and every gate
+is 0.13 µm long.
 
 
 3  Loads
@@ -115,10 +119,10 @@ cell.
 Cell                 First PMOS       First NMOS       Output PMOS      Output NMOS      Area    Extracted
                      (µm, fingers)    (µm, fingers)    (µm, fingers)    (µm, fingers)    (µm²)   devices
 ===================  ===============  ===============  ===============  ===============  ======  =========
-driver_integrate     0.67, 1          0.335, 1         2, 1             1, 1             124.3   4
-driver_share         8, 1             4, 1             24, 3            12, 2            252.8   7
+driver_integrate     3, 1             1.5, 1           2, 1             1, 1             138.5   4
+driver_share         3, 1             1.5, 1           24, 3            12, 2            252.8   7
 driver_reset         3, 1             1.5, 1           9, 1             4.5, 1           223.4   4
-driver_reset_double  5.67, 1          2.835, 1         17, 2            8.5, 1           270.3   5
+driver_reset_double  3, 1             1.5, 1           17, 2            8.5, 1           270.3   5
 ===================  ===============  ===============  ===============  ===============  ======  =========
 
 All four cells pass DRC, LVS and parasitic extraction in signoff, and their
@@ -152,19 +156,19 @@ switch starting to conduct, and it is given for information.
 Load          Netlist     Off to on          On to off          Delay
                           on line  off line  on line  off line  on line  off line
 ============  ==========  =======  ========  =======  ========  =======  ========
-integrate     subcircuit  70.4     66.8      69.9     66.0      127.7    121.0
-integrate     extracted   73.8     70.6      73.3     69.2      154.2    142.3
-share         subcircuit  69.3     64.4      57.1     76.0      219.0    194.9
-share         extracted   69.8     64.9      57.8     76.6      204.4    183.5
+integrate     subcircuit  65.7     60.5      64.3     61.5      122.1    110.8
+integrate     extracted   68.7     63.6      67.5     64.5      128.0    116.6
+share         subcircuit  79.4     78.4      68.1     85.1      208.8    202.5
+share         extracted   79.0     78.4      68.5     85.0      207.4    196.2
 reset         subcircuit  78.8     74.5      66.8     86.7      161.0    151.1
 reset         extracted   79.5     74.8      67.3     87.4      161.2    149.4
-reset_double  subcircuit  81.6     73.1      65.4     89.9      196.4    177.1
-reset_double  extracted   82.1     73.2      65.7     90.4      188.9    170.1
+reset_double  subcircuit  86.9     80.8      71.5     94.9      194.2    184.3
+reset_double  extracted   86.5     80.0      71.1     94.6      193.2    179.1
 ============  ==========  =======  ========  =======  ========  =======  ========
 
 Every off-to-on edge is within the 100 ps limit, on the subcircuit and on
 the extraction, and every one but the on line of reset_double is within the
-80 ps target, which that line passes by 1.6 ps (subcircuit) and 2.1 ps
+80 ps target, which that line passes by 6.9 ps (subcircuit) and 6.5 ps
 (extraction). The on line rises through the output PMOS and is the slower of
 the two off-to-on edges. The on-to-off edge of the off line, also pulled up
 by a PMOS, is the slowest edge of each driver and passes 80 ps on the reset
@@ -176,31 +180,32 @@ the extracted top.
 6  Sizing sweep
 ---------------
 
-Two-stage drivers of every output PMOS width from 1.5 µm to 20 µm (1 µm
-steps from 2 µm), 24 µm and 30 µm were simulated on every load. Part of the
-sweep is given in the following table, as the worse off-to-on edge of the
-two lines in ps.
+Two-stage drivers with the common first stage and every output PMOS width
+from 1.5 µm to 20 µm (1 µm steps from 2 µm), 24 µm and 30 µm were simulated
+on every load. Part of the sweep is given in the following table, as the
+worse off-to-on edge of the two lines in ps.
 
 ===========  =========  ======  ======  ============
 Output PMOS  integrate  share   reset   reset_double
 (µm)
 ===========  =========  ======  ======  ============
-1.5          87.8       1065.7  459.7   908.3
-2            70.4       777.1   337.6   663.0
-4            42.5       366.4   162.8   313.5
-8            29.1       189.3   87.1    163.1
+1.5          84.5       1061.5  455.4   904.1
+2            65.7       771.9   332.3   657.7
+4            38.3       362.5   158.9   310.1
+8            28.1       188.7   86.5    162.6
 9            27.7       169.6   78.8    146.4
-10           26.7       153.8   72.3    132.9
-16           22.7       98.8    49.2    86.0
-17           22.6       93.7    47.3    81.6
-18           22.5       89.2    45.6    77.8
-20           22.4       81.6    42.8    71.4
-24           21.6       69.3    37.9    61.0
+10           27.7       154.4   72.9    133.5
+16           29.0       103.1   54.9    90.4
+17           29.7       98.7    53.9    86.9
+18           30.5       95.0    53.1    83.9
+20           32.1       89.1    52.3    79.4
+24           33.1       79.4    50.3    71.6
 ===========  =========  ======  ======  ============
 
 The smallest widths within 80 ps are 2 µm (integrate), 24 µm (share), 9 µm
-(reset) and 18 µm (reset_double). The cells use the first three, and
-driver_reset_double keeps 17 µm, whose 81.6 ps is within the 100 ps limit.
+(reset) and 20 µm (reset_double). The cells use the first three, and
+driver_reset_double keeps 17 µm, whose 86.9 ps is within the 100 ps limit,
+because the clock generator's gaps are set on its present delays.
 
 
 7  Hand comparison
@@ -217,14 +222,14 @@ following table.
 Load          Line      Line C     Own C      I         C ΔV / I    Simulated  Ratio
                         (fF)       (fF)       (mA)      (ps)        (ps)
 ============  ========  =========  =========  ========  ==========  =========  =====
-integrate     on        27.9       5.1        0.296     66.9        70.4       1.05
-integrate     off       26.0       6.0        0.297     64.5        66.8       1.04
-share         on        331.3      44.3       3.470     64.9        69.3       1.07
-share         off       372.2      64.0       4.276     61.2        64.4       1.05
+integrate     on        27.9       3.1        0.296     62.9        65.7       1.04
+integrate     off       26.0       3.4        0.297     59.3        60.5       1.02
+share         on        331.2      82.3       3.470     71.5        79.4       1.11
+share         off       372.2      129.9      4.276     70.4        78.4       1.11
 reset         on        141.5      21.2       1.299     75.1        78.8       1.05
 reset         off       158.4      29.0       1.561     72.0        74.5       1.03
-reset_double  on        282.9      34.8       2.456     77.6        81.6       1.05
-reset_double  off       316.7      50.2       3.128     70.4        73.1       1.04
+reset_double  on        282.9      50.6       2.456     81.5        86.9       1.07
+reset_double  off       316.7      77.9       3.128     75.7        80.8       1.07
 ============  ========  =========  =========  ========  ==========  =========  =====
 
 For the reset on line, (141.5 + 21.2) fF × 0.6 V / 1.299 mA = 75.1 ps against

@@ -145,9 +145,13 @@ def test_sized_drivers():
     params = driver_edge.sized("driver_test", 17.0)
     first, output = params.stages
     assert (output.pmos_width, output.pmos_fingers, output.nmos_width, output.nmos_fingers) == (17.0, 2, 8.5, 1)
-    assert (first.nmos_width, first.pmos_width) == (2.835, 5.67)
+    assert (first.nmos_width, first.pmos_width, first.nmos_fingers, first.pmos_fingers) == (1.5, 3.0, 1, 1)
     small = driver_edge.sized("driver_test", 1.5).stages[0]
-    assert (small.nmos_width, small.pmos_width) == (driver.MIN_FINGER_WIDTH, 2 * driver.MIN_FINGER_WIDTH)
+    assert small == first
+
+    # every driver of the clock generator's phases has the same first stage
+    firsts = {load.driver.stages[0] for load in driver_edge.LOADS}
+    assert firsts == {driver.InverterStage(1.5, 3.0, 1, 1)}
     single = driver_edge.sized("driver_test", 9.0, stages=1)
     assert single.stages == (driver.InverterStage(4.5, 9.0, 1, 1),) and single.inverting
     with pytest.raises(ParameterError, match="one or two"):

@@ -24,7 +24,12 @@ STDCELLS = Path("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 # ------------------------------------------------------------------------------
 
 NMOS_RATIO = 0.5       # NMOS over PMOS width, both stages
-TAPER = 3.0            # output stage over first stage
+
+# Every two-stage driver has this first stage, so that each kit gate of the
+# clock generator drives the same load and the clock gaps follow from the
+# netlist; it is the first stage of the reset driver at a taper of three.
+FIRST_PMOS = 3.0
+FIRST_NMOS = 1.5
 
 
 def _fingers(width):
@@ -39,8 +44,7 @@ def _stage(pmos_width, nmos_width):
 def sized(name, pmos_width, stages=2):
     """A driver with an output PMOS of PMOS_WIDTH um, each device in the fewest fingers allowed.
 
-    A first stage is a third of the output stage, and never below one minimum
-    finger, so that a kit inverter can drive it.
+    A two-stage driver has the common first stage of FIRST_PMOS and FIRST_NMOS.
     """
     if stages not in (1, 2):
         raise ParameterError(f"{name}: stages = {stages!r}; a driver has one or two")
@@ -48,8 +52,7 @@ def sized(name, pmos_width, stages=2):
     output = _stage(pdk.snap(pmos_width), nmos_width)
     if stages == 1:
         return driver.DriverParams(name, (output,)).check()
-    first_nmos = max(driver.MIN_FINGER_WIDTH, pdk.snap(nmos_width / TAPER))
-    return driver.DriverParams(name, (_stage(pdk.snap(2 * first_nmos), first_nmos), output)).check()
+    return driver.DriverParams(name, (_stage(FIRST_PMOS, FIRST_NMOS), output)).check()
 
 
 # output PMOS width of each driver, the smallest of the sweep that meets TARGET
@@ -95,7 +98,7 @@ STOP = 4.4e-9
 TIME_STEP = 1e-12
 FREQUENCY = 1e6         # own output capacitance
 
-# output PMOS widths tried, each at the taper and ratio of sized()
+# output PMOS widths tried, each with the first stage and ratio of sized()
 SWEEP_WIDTHS = (1.5, *(float(width) for width in range(2, 21)), 24.0, 30.0)
 
 NAMES = ("on_rise", "off_fall", "on_fall", "off_rise", "on_delay", "off_delay", "c_on", "c_off", "i_up", "i_down",
