@@ -105,6 +105,9 @@ CLK_HIGH_PS  := 1000 900 1100
 
 # Icarus 13 refuses the kit's ifnone specify paths, so specify blocks are left
 # out (the kit's delays are zero anyway) and its "sorry" lines are dropped.
+# vvp has no event limit of its own, so the testbench counts the changes of
+# every net of the netlist (watch.vh) in each time step, and past a count it
+# forces every net low, because $fatal ends a run only once its time step ends.
 phase-order:
 	@command -v iverilog > /dev/null || { echo "phase-order: iverilog is not on PATH"; exit 1; }
 	@command -v vvp > /dev/null || { echo "phase-order: vvp is not on PATH"; exit 1; }
@@ -112,7 +115,14 @@ phase-order:
 		test -f $(CELL_VERILOG)/$$model || { echo "phase-order: no kit model $(CELL_VERILOG)/$$model"; exit 1; }; \
 	done
 	@rm -rf $(RTL_BUILD) && mkdir -p $(RTL_BUILD)
-	@iverilog -g2012 -gno-specify -Wimplicit -s clock_generator_tb -o $(RTL_BUILD)/phase_order.vvp \
+	@grep -oE '\.[A-Za-z0-9_]+ *\( *[A-Za-z0-9_]+ *\)' rtl/clock_generator.v \
+		| sed -E 's/.*\( *([A-Za-z0-9_]+) *\)/\1/' | sort -u > $(RTL_BUILD)/nets.txt; \
+	test -s $(RTL_BUILD)/nets.txt || { echo "phase-order: no net to watch in rtl/clock_generator.v"; exit 1; }; \
+	{ sed 's/.*/    always @(dut.&) net_changed;/' $(RTL_BUILD)/nets.txt; \
+	  echo "    task freeze_nets;"; echo "        begin"; \
+	  sed "s/.*/            force dut.& = 1'b0;/" $(RTL_BUILD)/nets.txt; \
+	  echo "        end"; echo "    endtask"; } > $(RTL_BUILD)/watch.vh
+	@iverilog -g2012 -gno-specify -Wimplicit -I $(RTL_BUILD) -s clock_generator_tb -o $(RTL_BUILD)/phase_order.vvp \
 		$(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v rtl/clock_generator.v rtl/clock_generator_tb.v \
 		> $(RTL_BUILD)/compile_all.txt 2>&1; status=$$?; \
 	grep -v 'sorry: ifnone' $(RTL_BUILD)/compile_all.txt > $(RTL_BUILD)/compile.txt; \

@@ -11,6 +11,7 @@ module clock_generator_tb;
     localparam integer OFFSETS    = 8;
     localparam integer MAX_FAILS  = 20;
     localparam integer MAX_EVENTS = 400;
+    localparam integer MAX_NET_EVENTS = 1000;
 
     localparam integer INT1    = 0;
     localparam integer INT2    = 1;
@@ -287,8 +288,9 @@ module clock_generator_tb;
                 step_events = 0;
             end
             step_events = step_events + 1;
-            if (step_events > MAX_EVENTS) begin
+            if (step_events == MAX_EVENTS + 1) begin
                 fail("oscillation", $sformatf("more than %0d output changes in one time step", MAX_EVENTS));
+                freeze_nets;
                 $fatal(1, "phase order");
             end
 
@@ -313,6 +315,29 @@ module clock_generator_tb;
             end
         end
     endtask
+
+    // every net of the netlist, so that a loop that never settles in one
+    // time step ends the run instead of hanging it
+    time    net_step   = 0;
+    integer net_events = 0;
+
+    task net_changed;
+        begin
+            if ($time != net_step) begin
+                net_step   = $time;
+                net_events = 0;
+            end
+            net_events = net_events + 1;
+            if (net_events == MAX_NET_EVENTS + 1) begin
+                $display("PHASE ORDER FAIL: t=%0d ps, no progress: more than %0d net changes in one time step",
+                         $time, MAX_NET_EVENTS);
+                freeze_nets;
+                $fatal(1, "phase order");
+            end
+        end
+    endtask
+
+`include "watch.vh"
 
     `define WATCH(signal, index) \
         always @(posedge signal) change(index, 1'b1); \

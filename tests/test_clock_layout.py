@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 from dataclasses import replace
+from pathlib import Path
+from random import Random
 
 import klayout.db as kdb
 import pytest
@@ -34,6 +36,15 @@ ROW = clock_layout.ROW / 1000
     (replace(SMALL, ring_margin=0.495), ["ring_margin = 0.495 um", "below 0.5 um"]),
     (replace(SMALL, ring_margin=1.002), ["ring_margin = 1.002 um", "off the 0.005 um grid"]),
     (replace(SMALL, ring_width=0.775), ["ring_width = 0.775 um", "tap minimum 0.78 um"]),
+    (replace(SMALL, pinned=[(0, ("u_y_b",))]), ["pinned = [", "tuple of (row, names)"]),
+    (replace(SMALL, pinned=((0, "u_y_b"),)), ["pinned entry (0, 'u_y_b')", "not (row, tuple of names)"]),
+    (replace(SMALL, pinned=((2, ("u_y_b",)),)), ["pinned row 2", "not one of the 2 rows"]),
+    (replace(SMALL, pinned=((-1, ("u_y_b",)),)), ["pinned row -1", "not one of the 2 rows"]),
+    (replace(SMALL, pinned=((0, ("u_y_b",)), (0, ("u_n2",)))), ["pinned row 0 is given twice"]),
+    (replace(SMALL, pinned=((0, ()),)), ["pinned row 0 names no instance"]),
+    (replace(SMALL, pinned=((0, ("u_y_b",)), (1, ("u_y_b",)))), ["pinned instance 'u_y_b'", "given twice"]),
+    (replace(SMALL, pinned=((0, ("u_spare",)),)), ["clock_small: pinned instance u_spare is not in the netlist"]),
+    (replace(SMALL, pinned=((0, ("u_y_b",)), (1, ("u_n2",)))), ["rows that are not pinned"]),
 ])
 def test_parameter_refusals(params, words):
     with pytest.raises(ParameterError) as refused:
@@ -140,16 +151,27 @@ def _half_perimeter(placement, netlist, labels, outputs):
     return total
 
 
-def test_placement_repeats_and_shortens_the_nets():
+def test_placement_repeats_and_shortens_the_nets(tmp_path):
+    # the library's netlist unpinned, its cells in a fixed shuffled order
+    text = (Path(__file__).resolve().parents[1] / cells.CLOCK.netlist).read_text()
+    lines = text.splitlines()
+    cells_at = [index for index, line in enumerate(lines) if line.strip().startswith("sg13g2_")]
+    shuffled = [lines[index] for index in cells_at]
+    Random(5).shuffle(shuffled)
+    for index, line in zip(cells_at, shuffled):
+        lines[index] = line
+    (tmp_path / "shuffled.v").write_text("\n".join(lines) + "\n")
+    params = replace(cells.CLOCK, netlist=str(tmp_path / "shuffled.v"), rows=8, pinned=())
+
     kit = clock_layout.Kit(pdk.KIT)
-    netlist, nets = clock_layout.read_netlist(cells.CLOCK, kit)
-    placed = [clock_layout.place(cells.CLOCK, kit, netlist, nets) for _ in range(2)]
-    order = clock_layout.place(replace(cells.CLOCK, moves=0), kit, netlist, nets)
+    netlist, nets = clock_layout.read_netlist(params, kit)
+    placed = [clock_layout.place(params, kit, netlist, nets) for _ in range(2)]
+    order = clock_layout.place(replace(params, moves=0), kit, netlist, nets)
     names = [[[slot.instance.name for slot in run if slot.instance is not None] for run in placement.rows]
              for placement in placed]
     assert names[0] == names[1]
     assert sorted(sum(names[0], [])) == sorted(instance.name for instance in netlist.instances)
-    assert len(names[0]) == cells.CLOCK.rows
+    assert len(names[0]) == params.rows
 
     directions = clock_layout.read_directions(pdk.kit_root() / clock_layout.KIT_LEF)
     outputs = {net for instance in netlist.instances for pin, net in instance.pins.items()
@@ -298,9 +320,42 @@ def test_rows_of_equal_width(layouts):
     assert outline.bbox().height() * layout.dbu == pytest.approx(cells.CLOCK.rows * ROW)
 
 
+def _pinned_places(placement):
+    """(row, distance from the right edge in nm) of every pinned instance."""
+    return {slot.instance.name: (row, placement.width - slot.x) for row, slot in placement.slots() if slot.pinned}
+
+
+def test_pinned_rows_hold_their_cells_at_the_edge():
+    kit = clock_layout.Kit(pdk.KIT)
+    netlist, nets = clock_layout.read_netlist(cells.CLOCK, kit)
+    placement = clock_layout.place(cells.CLOCK, kit, netlist, nets)
+    for row, names in cells.CLOCK.pinned:
+        run = [slot for slot in placement.rows[row] if slot.instance is not None]
+        assert [slot.instance.name for slot in run] == list(names)
+        assert all(slot.pinned for slot in run)
+        assert run[-1].x + run[-1].cell.width == placement.width
+        assert all(left.x + left.cell.width == right.x for left, right in zip(run, run[1:]))
+
+
+def test_an_edit_of_a_gate_moves_no_pinned_cell(tmp_path):
+    # the latch of next_run in other kit cells of the same function
+    netlist = tmp_path / "clock_generator.v"
+    text = (Path(__file__).resolve().parents[1] / cells.CLOCK.netlist).read_text()
+    edited = text.replace("sg13g2_inv_1    u_rst_b", "sg13g2_inv_2    u_rst_b")
+    assert edited != text
+    netlist.write_text(edited)
+    kit = clock_layout.Kit(pdk.KIT)
+    places = []
+    for params in (cells.CLOCK, replace(cells.CLOCK, netlist=str(netlist))):
+        found, nets = clock_layout.read_netlist(params, kit)
+        places.append(_pinned_places(clock_layout.place(params, kit, found, nets)))
+    assert places[0] == places[1]
+    assert len(places[0]) == sum(len(names) for _, names in cells.CLOCK.pinned)
+
+
 def test_spread_limit():
-    # four rows of the library's netlist need fill sites for pin access
-    params = replace(cells.CLOCK, rows=4)
+    # three rows of the library's netlist need fill sites for pin access
+    params = replace(cells.CLOCK, rows=3, pinned=())
     primitive = clock_layout.generate(params)
     spreads = primitive.facts["spreads"]
     assert spreads > 0

@@ -81,7 +81,7 @@ def test_unset_kit_fails(tmp_path):
 
 @pytest.mark.parametrize("case, says", [
     ("unknown_cell", ["Unknown module type: sg13g2_inv_3", "phase-order: compile failed"]),
-    ("implicit_net", ["rtl/clock_generator.v:55: warning: implicit definition of wire 'slot_0'",
+    ("implicit_net", ["rtl/clock_generator.v:56: warning: implicit definition of wire 'od'",
                       "phase-order: compiler warnings in rtl/"]),
 ])
 def test_netlist_that_does_not_compile_cleanly_fails(tmp_path, case, says):
@@ -102,6 +102,15 @@ def test_missing_iverilog_fails(tmp_path):
     assert "phase-order: iverilog is not on PATH" in output
 
 
+def test_netlist_without_nets_fails(tmp_path):
+    folder = project(tmp_path)
+    (folder / "rtl" / "clock_generator.v").write_text("module clock_generator (clk);\n    input clk;\nendmodule\n")
+    status, output = phase_order(folder)
+    assert status != 0
+    assert "phase-order: no net to watch in rtl/clock_generator.v" in output
+    assert PASS not in output
+
+
 def test_missing_pass_line_fails(tmp_path):
     folder = project(tmp_path)
     bench = folder / "rtl" / "clock_generator_tb.v"
@@ -118,13 +127,13 @@ def test_missing_pass_line_fails(tmp_path):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("case, says", [
-    ("strobe_after_shares", "order at falling edge: share12 fell (change 4 of the step) while strobe was high"),
-    ("strobe_after_shares", "order at falling edge: strobe fell (change 6 of the step) after share1 changed (change 3)"),
+    ("strobe_after_shares", "order at falling edge: share12 fell (change 5 of the step) while strobe was high"),
+    ("strobe_after_shares", "order at falling edge: strobe fell (change 6 of the step) after share1 changed (change 4)"),
     ("reset_from_clk", "pair: share2 and reset12 high together"),
-    ("reset_from_clk", "order at falling edge: share12 fell (change 8 of the step) after reset12 rose (change 4)"),
-    ("intov_early", "order at rising edge: reset12 fell (change 8 of the step) after intov rose (change 1)"),
+    ("reset_from_clk", "order at falling edge: share12 fell (change 6 of the step) after reset12 rose (change 2)"),
+    ("intov_early", "order at rising edge: reset12 fell (change 8 of the step) after intov rose (change 2)"),
     ("async_reset", "change between clk edges: reset1 changed 125 ps after the edge"),
-    ("share_cut_by_reset", "strobe: strobe fell without a whole share under it"),
+    ("share_cut_by_reset", "change between clk edges: share2 changed 125 ps after the edge"),
     ("single_stage_release", "phase table: reset1 is 0, expected 1 (reset, slot 3, low half)"),
     ("strobe_on_partial", "phase table: strobe is 1, expected 0 (run, slot 1, high half)"),
 ])
@@ -134,6 +143,29 @@ def test_planted_netlist_fails(tmp_path, case, says):
     assert says in output, output
     assert all(line.startswith(FAIL) for line in output.splitlines() if "FAIL" in line)
     assert PASS not in output
+
+
+@pytest.mark.parametrize("case, says", [
+    ("int1_oscillates", "oscillation: more than 400 output changes in one time step"),
+    ("valid_oscillates", "no progress: more than 1000 net changes in one time step"),
+])
+def test_netlist_that_never_settles_ends_the_run(tmp_path, case, says):
+    # both netlists run for ever without the count; the run must end with the failure
+    status, output = phase_order(project(tmp_path, CASES / f"{case}.patch"))
+    assert status != 0
+    assert f"{FAIL} t=" in output and says in output, output
+    assert "phase-order: vvp exited with 1 at a high half of 1000 ps" in output
+    assert PASS not in output
+
+
+def test_watch_holds_every_net(tmp_path):
+    folder = project(tmp_path)
+    status, output = phase_order(folder)
+    assert status == 0, output
+    watched = (folder / "build" / "rtl" / "watch.vh").read_text()
+    nets = {net for instance in clock_generator.parse_netlist(NETLIST).instances for net in instance.pins.values()}
+    assert set(re.findall(r"always @\(dut\.(\w+)\) net_changed;", watched)) == nets
+    assert set(re.findall(r"force dut\.(\w+) = 1'b0;", watched)) == nets
 
 
 def test_fault_entries():

@@ -37,8 +37,26 @@ SOURCE_MIRROR = cascode_mirror.CascodeMirrorParams(
     name="cascode_mirror_source", kind="pmos", finger_width=2.0,
     mirror_length=1.0, cascode_length=0.5, reference_fingers=2, output_fingers=8)
 
-# the gate netlist of rtl/clock_generator.v in eight rows of kit cells, placed for short nets
-CLOCK = clock_layout.ClockLayoutParams(name="clock_generator", netlist="rtl/clock_generator.v", rows=8)
+# the gate netlist of rtl/clock_generator.v in thirteen rows of kit cells; the
+# output gates, the clocks that time them and the loads on the integration
+# phases take ten rows of their own, each ending at the outputs' edge, and the
+# latches of the slot state are placed for short nets in the three rows below
+CLOCK_PINNED = (
+    (0,  ("u_reset12_b", "u_reset12")),
+    (1,  ("u_held1", "u_reset1_b", "u_reset1")),
+    (2,  ("u_held2", "u_reset2_b", "u_reset2")),
+    (3,  ("u_clk_b", "u_clk_late", "u_clk_late_b", "u_clk_slow", "u_hold")),
+    (4,  ("u_odd", "u_intov_copy", "u_intov_b", "u_intov")),
+    (5,  ("u_valid_b", "u_valid", "u_int1_b", "u_int1")),
+    (6,  ("u_int2_next_off", "u_int2_b", "u_int2")),
+    (7,  ("u_make_early", "u_make_early_b", "u_make")),
+    (11, ("u_share12_b", "u_share12")),
+    (12, ("u_share1_b", "u_share1")),
+    (13, ("u_share2_b", "u_share2")),
+    (14, ("u_strobe_b", "u_strobe")),
+)
+CLOCK = clock_layout.ClockLayoutParams(name="clock_generator", netlist="rtl/clock_generator.v", rows=15,
+                                       pinned=CLOCK_PINNED)
 
 
 def gm_stage(record, device_folder="build/devices"):

@@ -77,6 +77,8 @@ class ClockLayoutParams:
     rows          count of cell rows, at least 1
     snake         odd rows start from right to left, so that the netlist's order turns at the row ends
     moves         annealing moves of the placement, 0 for the netlist's order
+    pinned        (row, instance names from left to right) of each row that holds these cells alone, placed as
+                  given at the outputs' edge and never moved
     spread_limit  times the router may push a cell one site to the right for pin access
     ring_margin   um, ring opening to the cells and wires inside
     ring_width    um, ptap ring width
@@ -88,6 +90,7 @@ class ClockLayoutParams:
     rows: int = 2
     snake: bool = False
     moves: int = MOVES
+    pinned: tuple = ()
     spread_limit: int = 200
     ring_margin: float = 1.0
     ring_width: float = 1.0
@@ -108,12 +111,33 @@ class ClockLayoutParams:
                 raise ParameterError(f"{self.name}: {label} = {value} um is off the {pdk.GRID} um grid")
         if not isinstance(self.snake, bool):
             raise ParameterError(f"{self.name}: snake = {self.snake!r} must be True or False")
+        self._check_pinned()
         if self.ring_margin < RING_MARGIN:
             raise ParameterError(f"{self.name}: ring_margin = {self.ring_margin} um is below {RING_MARGIN} um")
         if self.ring_width < pdk.TAP_MIN_WIDTH:
             raise ParameterError(f"{self.name}: ring_width = {self.ring_width} um is below the tap minimum "
                                  f"{pdk.TAP_MIN_WIDTH} um")
         return self
+
+    def _check_pinned(self):
+        if not isinstance(self.pinned, tuple):
+            raise ParameterError(f"{self.name}: pinned = {self.pinned!r} must be a tuple of (row, names)")
+        rows, names = set(), set()
+        for entry in self.pinned:
+            if not (isinstance(entry, tuple) and len(entry) == 2 and isinstance(entry[1], tuple)):
+                raise ParameterError(f"{self.name}: pinned entry {entry!r} is not (row, tuple of names)")
+            row, members = entry
+            if not isinstance(row, int) or isinstance(row, bool) or not 0 <= row < self.rows:
+                raise ParameterError(f"{self.name}: pinned row {row!r} is not one of the {self.rows} rows")
+            if row in rows:
+                raise ParameterError(f"{self.name}: pinned row {row} is given twice")
+            if not members:
+                raise ParameterError(f"{self.name}: pinned row {row} names no instance")
+            for name in members:
+                if not isinstance(name, str) or name in names:
+                    raise ParameterError(f"{self.name}: pinned instance {name!r} is not a name or is given twice")
+                names.add(name)
+            rows.add(row)
 
 
 def _um(value):
@@ -294,6 +318,7 @@ class Slot:
     cell: KitCell
     instance: object = None     # netlist instance, None for a fill
     x: int = 0
+    pinned: bool = False
 
 
 def balanced_rows(widths, count):
@@ -358,11 +383,20 @@ def wiring(kit, netlist, nets):
                   tuple(net.port for net in nets.values()))
 
 
-def row_positions(wiring, rows):
-    """Left edge and row of each instance, the rows of instance numbers abutted from x = 0."""
+def row_positions(wiring, rows, tails=None, limit=0):
+    """Left edge and row of each instance, the rows of instance numbers abutted from x = 0.
+
+    TAILS holds, for some rows, instance numbers abutted so that the last
+    ends at LIMIT.
+    """
     x, row_of = [0] * len(wiring.widths), [0] * len(wiring.widths)
     for row, run in enumerate(rows):
         left = 0
+        for instance in run:
+            x[instance], row_of[instance] = left, row
+            left += wiring.widths[instance]
+    for row, run in (tails or {}).items():
+        left = limit - sum(wiring.widths[instance] for instance in run)
         for instance in run:
             x[instance], row_of[instance] = left, row
             left += wiring.widths[instance]
@@ -418,13 +452,14 @@ def placement_cost(pins, port, x, row_of, left, right):
     return SCALE * (routed_length(pins, port, x, row_of, left, right) / SCALE) ** LONG_NETS
 
 
-def wirelength(wiring, rows, left, right, measure=half_perimeter):
-    """Total wirelength in nm of ROWS of instance numbers by MEASURE, ports at LEFT and RIGHT."""
-    x, row_of = row_positions(wiring, rows)
+def wirelength(wiring, rows, left, right, measure=half_perimeter, tails=None, limit=0):
+    """Total wirelength in nm of ROWS of instance numbers (and TAILS ending at LIMIT) by MEASURE, ports at
+    LEFT and RIGHT."""
+    x, row_of = row_positions(wiring, rows, tails, limit)
     return sum(measure(pins, port, x, row_of, left, right) for pins, port in zip(wiring.nets, wiring.ports))
 
 
-def anneal(wiring, rows, limit, left, right, moves=MOVES, seed=SEED, measure=placement_cost):
+def anneal(wiring, rows, limit, left, right, moves=MOVES, seed=SEED, measure=placement_cost, tails=None):
     """ROWS of instance numbers reordered by annealing their wirelength by MEASURE.
 
     A move swaps two instances, takes one to any place of any row, or takes
@@ -432,36 +467,42 @@ def anneal(wiring, rows, limit, left, right, moves=MOVES, seed=SEED, measure=pla
     past LIMIT nm nor empties, and each nm that a row of the start runs
     past LIMIT costs OVERFLOW, so that the row shrinks. The temperature
     falls geometrically from HEAT to COLD over a fixed count of MOVES drawn
-    from SEED, so the result depends on the netlist alone.
+    from SEED, so the result depends on the netlist alone. The instances of
+    TAILS never move; each tail ends at LIMIT and takes its row alone.
     """
+    tails = tails or {}
     rows = [list(run) for run in rows]
     count = len(wiring.widths)
+    movable = sorted(instance for run in rows for instance in run)
+    can_move = set(movable)
+    room = [0 if row in tails else limit for row in range(len(rows))]
     by_instance = [[] for _ in range(count)]
     for net, pins in enumerate(wiring.nets):
         for instance in sorted({instance for instance, _ in pins}):
             by_instance[instance].append(net)
-    neighbours = [sorted({other for net in by_instance[instance] for other, _ in wiring.nets[net]} - {instance})
+    neighbours = [sorted({other for net in by_instance[instance] for other, _ in wiring.nets[net]} & can_move
+                         - {instance})
                   for instance in range(count)]
-    x, row_of = row_positions(wiring, rows)
+    x, row_of = row_positions(wiring, rows, tails, limit)
     lengths = [measure(pins, port, x, row_of, left, right) for pins, port in zip(wiring.nets, wiring.ports)]
     filled = [sum(wiring.widths[instance] for instance in run) for run in rows]
 
     random = Random(seed)
     for step in range(moves):
         temperature = HEAT * (COLD / HEAT) ** (step / moves)
-        first = random.randrange(count)
+        first = movable[random.randrange(len(movable))]
         first_row = row_of[first]
         first_place = rows[first_row].index(first)
         kind = random.random()
         if kind < 1 / 3:
-            second = random.randrange(count)
+            second = movable[random.randrange(len(movable))]
             if second == first:
                 continue
             second_row = row_of[second]
             second_place = rows[second_row].index(second)
             change = wiring.widths[second] - wiring.widths[first]
-            if first_row != second_row and (change > 0 and filled[first_row] + change > limit
-                                            or change < 0 and filled[second_row] - change > limit):
+            if first_row != second_row and (change > 0 and filled[first_row] + change > room[first_row]
+                                            or change < 0 and filled[second_row] - change > room[second_row]):
                 continue
             rows[first_row][first_place], rows[second_row][second_place] = second, first
 
@@ -471,8 +512,11 @@ def anneal(wiring, rows, limit, left, right, moves=MOVES, seed=SEED, measure=pla
             near = neighbours[first][random.randrange(len(neighbours[first]))] \
                 if kind >= 2 / 3 and neighbours[first] else None
             second_row = random.randrange(len(rows)) if near is None else row_of[near]
+            if second_row in tails:
+                continue
             width = wiring.widths[first]
-            if second_row != first_row and (filled[second_row] + width > limit or len(rows[first_row]) == 1):
+            if second_row != first_row and (filled[second_row] + width > room[second_row]
+                                            or len(rows[first_row]) == 1 and first_row not in tails):
                 continue
             rows[first_row].pop(first_place)
             if near is None:
@@ -503,8 +547,10 @@ def anneal(wiring, rows, limit, left, right, moves=MOVES, seed=SEED, measure=pla
         fresh = [measure(wiring.nets[net], wiring.ports[net], x, row_of, left, right) for net in moved]
         delta = sum(fresh) - sum(lengths[net] for net in moved)
         if first_row != second_row:
-            delta += OVERFLOW * (max(0, filled[first_row] + change - limit) - max(0, filled[first_row] - limit)
-                                 + max(0, filled[second_row] - change - limit) - max(0, filled[second_row] - limit))
+            first_room, second_room = room[first_row], room[second_row]
+            delta += OVERFLOW * (max(0, filled[first_row] + change - first_room) - max(0, filled[first_row] - first_room)
+                                 + max(0, filled[second_row] - change - second_room)
+                                 - max(0, filled[second_row] - second_room))
         if delta <= 0 or random.random() < math.exp(-delta / temperature):
             for net, length in zip(moved, fresh):
                 lengths[net] = length
@@ -525,39 +571,82 @@ class Placement:
     (with SNAKE the odd rows run from right to left). STARTS runs of MOVES
     annealing moves each then shorten the nets, each row kept within
     ROW_SLACK of an even share, and the run of the least cost is kept.
-    LENGTH and START_LENGTH are the half-perimeter wirelength of the rows
-    kept and of the netlist's order.
+    PINNED gives, for some rows, the cells that the row holds alone, in the
+    order given and ending at the right edge; they never move, and the other
+    cells fill the other rows in the netlist's order before the annealing.
+    LENGTH and START_LENGTH are
+    the half-perimeter wirelength of the rows kept and of the netlist's order.
     """
 
-    def __init__(self, kit, netlist, nets, rows, snake=False, moves=MOVES, edges=(0, 0)):
+    def __init__(self, kit, netlist, nets, rows, snake=False, moves=MOVES, edges=(0, 0), pinned=()):
         self.kit = kit
         instances = list(netlist.instances)
         self.wiring = wiring(kit, netlist, nets)
         widths = self.wiring.widths
-        bounds = balanced_rows(widths, rows)
-        order = [list(range(start, end)) for start, end in bounds]
+        number = {instance.name: index for index, instance in enumerate(instances)}
+        tails = {}
+        for row, names in pinned:
+            missing = [name for name in names if name not in number]
+            if missing:
+                raise ParameterError(f"pinned instance {missing[0]} is not in the netlist")
+            tails[row] = [number[name] for name in names]
+        taken = {index for run in tails.values() for index in run}
+        free = [index for index in range(len(instances)) if index not in taken]
+
+        open_rows = rows - len(tails)
+        share = int(sum(widths[index] for index in free) / max(open_rows, 1) * ROW_SLACK)
+        self.limit = -(-max(max(widths), share, *(sum(widths[index] for index in run) for run in tails.values()))
+                       // SITE) * SITE
+        if tails:
+            order = self._filled(free, widths, tails, rows)
+        else:
+            order = [list(range(start, end)) for start, end in balanced_rows(widths, rows)]
+            self.limit = max(max(widths), int(sum(widths) / len(order) * ROW_SLACK))
         order = [run[::-1] if snake and index % 2 else run for index, run in enumerate(order)]
-        self.limit = max(max(widths), int(sum(widths) / len(bounds) * ROW_SLACK))
         self.left, self.right = edges[0], self.limit + edges[1]
-        self.start_length = wirelength(self.wiring, order, self.left, self.right)
+        self.start_length = wirelength(self.wiring, order, self.left, self.right, tails=tails, limit=self.limit)
         if moves:
             tried = []
             for seed in range(SEED, SEED + STARTS):
-                found = anneal(self.wiring, order, self.limit, self.left, self.right, moves, seed)
-                tried.append((wirelength(self.wiring, found, self.left, self.right, placement_cost), seed, found))
+                found = anneal(self.wiring, order, self.limit, self.left, self.right, moves, seed, tails=tails)
+                tried.append((wirelength(self.wiring, found, self.left, self.right, placement_cost, tails, self.limit),
+                               seed, found))
             order = min(tried)[2]
-        self.length = wirelength(self.wiring, order, self.left, self.right)
-        self.rows = [[Slot(kit.cell(instances[number].cell), instances[number]) for number in run] for run in order]
+        self.length = wirelength(self.wiring, order, self.left, self.right, tails=tails, limit=self.limit)
+        self.rows = [[Slot(kit.cell(instances[index].cell), instances[index]) for index in run]
+                     + [Slot(kit.cell(instances[index].cell), instances[index], pinned=True)
+                        for index in tails.get(row, ())]
+                     for row, run in enumerate(order)]
+        self.pinned = bool(tails)
         self.inserted = 0
         self.arrange()
+
+    def _filled(self, free, widths, tails, rows):
+        """FREE in the netlist's order, cut at balanced width into the rows that are not pinned."""
+        open_rows = [row for row in range(rows) if row not in tails]
+        if not open_rows or len(free) < len(open_rows):
+            raise ParameterError(f"{len(free)} cells that are not pinned cannot fill the {len(open_rows)} rows that "
+                                 f"are not pinned")
+        order = [[] for _ in range(rows)]
+        for row, (start, end) in zip(open_rows, balanced_rows([widths[index] for index in free], len(open_rows))):
+            order[row] = free[start:end]
+        return order
 
     def arrange(self):
         for run in self.rows:
             while run and run[-1].instance is None:
                 run.pop()
+            first = next((place for place, slot in enumerate(run) if slot.pinned), None)
+            while first and run[first - 1].instance is None:
+                run.pop(first - 1)
+                first -= 1
         width = max(sum(slot.cell.width for slot in run) for run in self.rows)
+        if self.pinned:
+            width = max(width, self.limit)
         for run in self.rows:
-            run += fill_run(self.kit, width - sum(slot.cell.width for slot in run))
+            gap = width - sum(slot.cell.width for slot in run)
+            first = next((place for place, slot in enumerate(run) if slot.pinned), len(run))
+            run[first:first] = fill_run(self.kit, gap)
             x = 0
             for slot in run:
                 slot.x = x
@@ -1131,7 +1220,11 @@ def assign_tracks(trunks, top, risers=(), first=()):
 def place(params, kit, netlist, nets):
     """The placement of the netlist, its ports at the ring's outer sides."""
     reach = _nm(params.ring_margin) + _nm(params.ring_width)
-    return Placement(kit, netlist, nets, params.rows, params.snake, params.moves, (-STRAP_ZONE - reach, reach))
+    try:
+        return Placement(kit, netlist, nets, params.rows, params.snake, params.moves, (-STRAP_ZONE - reach, reach),
+                         params.pinned)
+    except ParameterError as error:
+        raise ParameterError(f"{params.name}: {error}") from None
 
 
 def widened(reach, rows):
@@ -1152,7 +1245,8 @@ def route(params, kit, netlist, nets):
     the reach of its pins by a row at a time; a net whose trunk finds no
     room between its pins sharing a column loses the bands of all its pins.
     Where a column finds no place, Placement.spread parts the cells in its
-    way. Returns the placement, the pins, the trunks, the risers and the
+    way, or the cell from the cells right of it where only its own pins
+    stand in the way. Returns the placement, the pins, the trunks, the risers and the
     track heights.
     """
     placement = place(params, kit, netlist, nets)
@@ -1197,9 +1291,6 @@ def route(params, kit, netlist, nets):
                                      f"sites; raise spread_limit") from None
             lost = error.column.pins[0].instance
             crowd = {pin.instance for pin in error.blockers} | {lost}
-            if crowd == {lost}:
-                raise ParameterError(f"{params.name}: pin {error.column.name} ({error.column.pins[0].cell}) finds "
-                                     f"no Metal2 column apart from the other pins of its cell") from None
             placement.spread(lost, crowd)
             continue
 
