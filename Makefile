@@ -14,7 +14,7 @@ export PIP_CACHE_DIR := $(CURDIR)/$(BUILD)/cache/pip
 export XDG_CACHE_HOME := $(CURDIR)/$(BUILD)/cache
 
 .PHONY: all install cells checks rings signoff figures sizing sizing-fixtures gm-stage gm-stage-extracted gm-spread phase-order clock-count \
-	clock-wiring clock-gaps clock-protocol cost cost-steps drivers test clean
+	clock-wiring clock-gaps clock-residue clock-crossings clock-protocol cost cost-steps drivers test clean
 
 all: signoff gm-stage gm-stage-extracted drivers
 
@@ -150,6 +150,25 @@ clock-wiring: $(STAMP)
 clock-gaps: $(STAMP)
 	$(PY) -m havsampler.measure.clock_runs --extracted $(EXTRACTED) --folder $(BUILD)/clock/runs \
 		--json $(BUILD)/clock/gaps.json
+
+# reset residue at ss, -40 C and 55 % duty, driven by the extracted clock
+# generator and drivers; fails over 0.02
+clock-residue: $(STAMP)
+	$(PY) -m havsampler.measure.clock_residue --extracted $(EXTRACTED) --folder $(BUILD)/clock/residue \
+		--json $(BUILD)/clock/residue.json
+
+# the clock bench at ss, -40 C and 45, 50 and 55 % duty, a crossing run once
+# outside CI; a missed row is printed as a crossing, and a run that prints no
+# figures fails
+clock-crossings:
+	@mkdir -p $(BUILD)/clock
+	@for high in 0.9n 1n 1.1n; do \
+		signoff sim signoff/sampler.toml clock --corner ss --at temp=-40 --at high=$$high \
+			> $(BUILD)/clock/crossing_$$high.txt 2>&1; \
+		cat $(BUILD)/clock/crossing_$$high.txt; \
+		grep -q "^clock ss high=$$high temp=-40.0: gap_min_ps=" $(BUILD)/clock/crossing_$$high.txt || \
+			{ echo "clock-crossings: no figures at ss, -40 C and a high half of $$high"; exit 1; }; \
+	done
 
 clock-protocol: $(STAMP)
 	$(PY) -m havsampler.measure.clock_protocol --extracted $(EXTRACTED) --workers $(WORKERS) \

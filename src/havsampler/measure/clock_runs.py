@@ -35,11 +35,12 @@ class Corner:
     vdd: float = 1.2
 
 
-# signoff's corners
+# signoff's corners, and the slow and cold crossing
 CORNERS = {
     "tt": Corner("tt", "mos_tt", 27.0),
     "ss": Corner("ss", "mos_ss", 125.0),
     "ff": Corner("ff", "mos_ff", -40.0),
+    "ss_cold": Corner("ss_cold", "mos_ss", -40.0),
 }
 
 
@@ -82,30 +83,31 @@ def extracted(folder=EXTRACTED, schematic=()):
 # Runs
 # ------------------------------------------------------------------------------
 
-def deck(cells, corner, settings=None):
-    """The bench with its cells and the corner's models; SETTINGS override the bench's .param defaults."""
-    if not BENCH.is_file():
-        raise RunError(f"bench {BENCH} is missing")
-    lines = BENCH.read_text().splitlines()
+def deck(cells, corner, settings=None, bench=BENCH):
+    """BENCH with its cells and the corner's models; SETTINGS override the bench's .param defaults."""
+    bench = Path(bench)
+    if not bench.is_file():
+        raise RunError(f"bench {bench} is missing")
+    lines = bench.read_text().splitlines()
     body = "\n".join(lines[1:])
     overrides = "\n".join(f".param {name}={value}" for name, value in (settings or {}).items())
     return (f"{lines[0]}\n.lib cornerMOSlv.lib {corner.library}\n.temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n"
             f".include cells.spice\n{body}\n{overrides}\n.end\n")
 
 
-def run(cells, corner, folder, settings=None, kit=pdk.KIT):
-    """Run the bench in FOLDER; returns (waveforms, seconds)."""
+def run(cells, corner, folder, settings=None, kit=pdk.KIT, bench=BENCH, waves=clock_gaps.WAVES, names=None):
+    """Run BENCH in FOLDER; returns (the columns NAMES of its file WAVES, seconds)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    waves = folder / clock_gaps.WAVES
-    if waves.exists():
-        waves.unlink()
+    path = folder / waves
+    if path.exists():
+        path.unlink()
     (folder / "cells.spice").write_text(cells)
-    output, code, seconds = spice.run(deck(cells, corner, settings), folder, kit, error=RunError)
+    output, code, seconds = spice.run(deck(cells, corner, settings, bench), folder, kit, error=RunError)
     if code != 0:
         raise RunError(f"ngspice failed in {folder} ({code}):\n{output[-2000:]}")
     try:
-        return clock_gaps.read_waves(waves, clock_gaps.names()), seconds
+        return clock_gaps.read_waves(path, clock_gaps.names() if names is None else names), seconds
     except clock_gaps.GapError as error:
         raise RunError(str(error)) from None
 
