@@ -17,12 +17,12 @@ def judged(spans, partial=True):
 
 
 def test_plan_follows_the_sampling_edge():
-    # a release 0.125 ns after the fall is still sampled at it, 0.375 ns after at the next
-    early, late = clock_protocol.plan(4), clock_protocol.plan(5)
-    assert early["release"] < clockwaves.FIRST + 2.5 * clockwaves.PERIOD + 0.25e-9 < late["release"]
+    # a release 0.125 ns before the fall is sampled at it, 0.125 ns after at the next
+    early, late = clock_protocol.plan(3), clock_protocol.plan(4)
+    assert early["release"] < clockwaves.FIRST + 2.5 * clockwaves.PERIOD < late["release"]
     assert late["slot0"] - early["slot0"] == pytest.approx(clockwaves.PERIOD)
     # the assertion falls at the same offset into slot 3 of the second frame
-    assert late["assert"] - late["slot0"] == pytest.approx(7 * clockwaves.PERIOD + clock_protocol.offset(5))
+    assert late["assert"] - late["slot0"] == pytest.approx(7 * clockwaves.PERIOD + clock_protocol.offset(4))
     assert [clock_protocol.offset(index) * 1e12 for index in (0, 7)] == pytest.approx([125, 1875])
 
 

@@ -19,10 +19,10 @@ OFFSETS = 8
 BASE = FIRST + 2 * PERIOD   # two falling edges in reset before any release
 LIMIT = 100e-12         # a window may differ from the settled one by one gap at most
 
-# rst_n is sampled at the rise of hold, about 0.2 ns after the fall of clk at
-# tt; the offsets lie 0.125 ns and 0.375 ns after the fall, so any value
-# between them gives the same plan, and a run whose slot 0 moves fails
-SAMPLE_DELAY = 0.25e-9
+# rst_n is sampled by a latch that closes as clk falls; the offsets lie 0.125
+# ns before and after the fall, so any delay of the latch below 0.125 ns gives
+# the same plan, and a run whose slot 0 moves fails
+SAMPLE_DELAY = 0.0
 FOLDER = Path("build/clock/protocol")
 
 
@@ -41,9 +41,8 @@ def offset(index):
 def plan(index):
     """Release and assertion times of run INDEX, with the rise that starts slot 0.
 
-    rst_n is sampled as hold rises after each falling edge, so slot 0 begins at
-    the second rise after a release that comes before that sampling, and
-    otherwise at the third. The assertion falls at the same offset into slot 3 of the second
+    rst_n is sampled as clk falls, so slot 0 begins at the second rise after a
+    release that comes before that fall, and otherwise at the third. The assertion falls at the same offset into slot 3 of the second
     frame, which holds share1 and its strobe in the high half and reset1 in the
     low half.
     """
