@@ -338,7 +338,7 @@ def test_pinned_rows_hold_their_cells_at_the_edge():
 
 
 def test_an_edit_of_a_gate_moves_no_pinned_cell(tmp_path):
-    # the latch of next_run in other kit cells of the same function
+    # one inverter of the rows that are not pinned, a size larger
     netlist = tmp_path / "clock_generator.v"
     text = (Path(__file__).resolve().parents[1] / cells.CLOCK.netlist).read_text()
     edited = text.replace("sg13g2_inv_1    u_rst_b", "sg13g2_inv_2    u_rst_b")

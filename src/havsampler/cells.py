@@ -37,10 +37,10 @@ SOURCE_MIRROR = cascode_mirror.CascodeMirrorParams(
     name="cascode_mirror_source", kind="pmos", finger_width=2.0,
     mirror_length=1.0, cascode_length=0.5, reference_fingers=2, output_fingers=8)
 
-# the gate netlist of rtl/clock_generator.v in thirteen rows of kit cells; the
-# output gates, the clocks that time them and the loads on the integration
-# phases take ten rows of their own, each ending at the outputs' edge, and the
-# latches of the slot state are placed for short nets in the three rows below
+# the gate netlist of rtl/clock_generator.v in fifteen rows of kit cells; the
+# output gates, the clock taps and the gates loading the integration phases
+# take twelve rows of their own, each ending at the outputs' edge, and the latches
+# of the slot state are placed for short nets in the three rows between
 CLOCK_PINNED = (
     (0,  ("u_reset12_b", "u_reset12")),
     (1,  ("u_held1", "u_reset1_b", "u_reset1")),
