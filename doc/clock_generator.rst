@@ -19,54 +19,80 @@ project's own drivers, which are not part of this netlist.
 1  Design
 ---------
 
-Two cross-coupled NOR gates (sg13g2_nor2_2), each followed by a buffer, make
-two non-overlapping clocks from clk. make is high in the high half of clk and
-hold in the low half. At a rising edge of clk hold falls first and make rises
-after a delay, and at a falling edge make falls first and hold rises after a
-delay. Every phase that ends at an edge is opened by the clock that falls,
-and every phase that begins is closed by the clock that rises, so these two
-delays set the break-before-make gaps at every edge. Each NOR waits for a
-lightly loaded copy of the other clock. The copy of make is one buffer, and
-the copy of hold is a buffer and two inverters, because the integration
-phases open more slowly than the resets at a rising edge.
+The phases change only at the edges of clk. At a rising edge the switches
+that end open first and those that begin close after them, and at a falling
+edge the shares and strobe open first and the resets close after them. The
+order at the switch gates comes from the delays of the kit gates and of the
+drivers, and each class of switch takes its timing from its own tap of the
+clock chain, listed in the following table.
 
-The slot counter is held twice. Latches open during hold carry the next slot
-(next0, next1) and the next run state (next_run), and latches open during
-make carry the current slot (slot0, slot1) and the run state (run). The next
-slot is loaded in the low half, before the rising edge at which it begins,
-so at that edge only make and hold move and no latch lies in the path of a
-phase. The next slot is the current slot plus one while run is high and slot
-0 otherwise.
+==============  ===============================  ==============================
+Tap             Drives                           Edges
+==============  ===============================  ==============================
+clk_late        opening of int1, int2, intov;    clk through two inverters
+                latches of the next slot
+make_early      closing and opening of the       rises one inverter after
+                shares                           clk_late, falls with clk_b
+make            closing of int1, int2, intov     rises one inverter after
+                                                 make_early, falls with clk_b
+hold            closing and opening of the       falls after clk_slow, rises
+                resets                           after clk_late has fallen
+==============  ===============================  ==============================
 
-rst_n is sampled by a flip-flop (next_run) on the rise of hold, after the
-falling edge of clk, and passed by the run latch on the rise of make. Both
-stages form the synchroniser. A release sampled at a falling edge starts
-slot 0 at the next rising edge. An assertion sampled at a falling edge
-leaves the low half of that slot as it is, and the reset state begins at the
-next rising edge. The share of the slot has ended when rst_n is sampled, so
-no share is cut short.
+make_early and make are NOR gates of clk_b, so both fall as clk falls, ahead
+of anything that changes in the low half, and rise late after a rising
+edge. hold is a NOR gate of clk_late and clk_slow, so it falls with the
+first of the two to rise and rises once both have fallen. clk_slow is a NOR
+gate with both inputs tied to clk_b, a copy of clk that rises through two
+PMOS in series and falls through two NMOS in parallel. In a run of the
+clock bench at ss with these nets saved, clk_slow rose 60 ps ahead of
+clk_late and fell 130 ps ahead of it, so hold falls with clk_slow at a
+rising edge, later than an inverter of clk_b would let it, and rises with
+clk_late at a falling edge. The shares begin ahead of the integration phases
+because the share driver closes its switch about 90 ps later than the
+integrate driver (doc/driver.rst, section 5).
 
-Each integration phase is a NAND (sg13g2_nand2_2) of its beginning and its
-end. The beginning is its value in the next slot gated by make, and the end
-its value in the current slot gated by hold or kept by the next value where
-the phase goes on across an edge (sg13g2_a21oi_2). The shares are make gated
-by a select of the next slot (sg13g2_nand2_2), and the resets are hold gated
-by the current slot (sg13g2_a21oi_2). The resets are also on whenever run is
-low, and a reset that is on when an assertion is taken stays on across the
-rising edge, so the reset state holds int1, reset1, reset2 and reset12
-closed.
+The integration phases are latches of two AOI gates each, and their two
+outputs are the phase and its complement. A phase is set while make is high
+and its next value is high, and cleared as clk_late rises while its next
+value is low, so the true and complement outputs move in turn: the
+complement falls first as a switch closes, and the phase falls first as it
+opens. Each phase output drives its driver, its partner gate and two logic
+inputs, so the three phases carry equal loads.
 
-strobe is clk in an odd slot, so it rises with clk ahead of the shares and
-falls with clk ahead of make. An SR latch (valid) is set in slot 3 and
-cleared while run is low. Until it is set, strobe needs slot 3, so the first
-share2 after a release carries no strobe.
+The next slot is held in two latches of two OAI gates each (next_even,
+next_int2), open while clk_late is low. They are loaded in the low half from
+the current slot, which the integration phases themselves hold, and they
+close as clk_late rises, before any phase has changed. next_even is the
+complement of intov for the next slot, and next_int2 is int2 for the next
+slot, the exclusive NOR of int2 and intov while running.
 
-The share and reset gates give the complement of their phase (share1_b,
-reset1_b and so on), and an sg13g2_inv_2 gives the phase itself. The
-integration gates give the phase, and an sg13g2_inv_2 gives its complement.
-Both outputs of every phase feed the project's drivers of doc/driver.rst.
-The sizes of the gates and the two copies of make and hold were chosen on
-the extracted layout with the testbench of section 9.
+rst_n is sampled by a latch of two AOI gates that is open while clk is high
+and closes as clk falls. A latch of two OAI gates that is open while
+clk_late is low passes the sample on (next_run), and a third latch, open
+while clk is high, keeps the run state of the current slot (run). A release
+sampled at a falling edge starts slot 0 at the next rising edge, and an
+assertion leaves the low half of that slot as it is, so no share is cut
+short. The next slot is slot 0 whenever next_run or run is low.
+
+The shares are NAND3 gates of make_early, share_select (next_run with the
+next slot odd) and the slot, each followed by an inverter. The resets are
+OAI gates of hold or next_run_b with the slot held by the current phases,
+each followed by an inverter, so a reset that is on when an assertion is
+taken stays on across the rising edge, and the others close as the
+integration phases open. In the reset state int1, reset1, reset2 and reset12
+are closed.
+
+strobe is clk gated by share_select and valid, so it rises with clk ahead of
+the shares and falls with clk ahead of make_early. valid is a latch of two
+NAND gates that int1 sets as it opens in slot 2 and next_run clears, so the
+first share2 after a release carries no strobe.
+
+Every kit gate that feeds a driver sees the same load, because every driver
+has the same first stage (doc/driver.rst, section 2). The netlist holds
+four cells of two fingers: clk_late, make_early, make and clk_slow, whose
+loads and edges set the gaps. Section 9 gives the attempts that led to these
+choices.
 
 
 2  Ports
@@ -149,17 +175,17 @@ The falling edges in slots 0 and 2 change nothing. strobe rises with clk at
 the start of slots 1 and 3. At that time no reset is closed and the readout
 node is joined to no capacitor until share12 closes, so its rise is held only
 against the resets. The gaps between the opening and the closing switches
-are set by the delay between make and hold and by the paths through the
-gates and drivers, which only a transistor-level run can show (section 9).
+are set by the taps of section 1 and by the paths through the gates and
+drivers, which only a transistor-level run can show (section 9).
 
 
 5  Reset and release
 --------------------
 
-An assertion of rst_n is taken at the rise of hold after the first falling
-edge of clk after it (about 0.2 ns after the edge at tt).
-The share of that slot has ended by then, so no share is cut short and
-strobe marks no partial sample. The outputs go to the reset state of
+An assertion of rst_n is taken at the first falling edge of clk after it,
+where the sampling latch closes. The share of that slot ends at the same
+edge and nothing acts on the sample before the next rising edge, so no share
+is cut short and strobe marks no partial sample. The outputs go to the reset state of
 section 3 at the next rising edge, so that slot runs to its end. At that
 edge every phase that ends opens before any phase of the reset state closes.
 
@@ -180,10 +206,29 @@ covers no falling edge is not seen.
 The netlist's cells are listed in the following table, with the transistors
 of each cell's schematic in the kit's stdcell SPICE library and their gate
 fingers. The extraction of a layout writes every finger as a device of its
-own, so the fingers are the device instances the block adds.
+own, so the fingers are the device instances the block adds, and the
+extracted clock generator holds 240.
 
 ===============  =========  ===========  =======
 Cell             Instances  Transistors  Fingers
+===============  =========  ===========  =======
+sg13g2_a21oi_1   12         72           72
+sg13g2_inv_1     15         30           30
+sg13g2_inv_2     1          2            4
+sg13g2_nand2_1   4          16           16
+sg13g2_nand3_1   4          24           24
+sg13g2_nor2_1    4          16           16
+sg13g2_nor2_2    3          12           24
+sg13g2_o21ai_1   9          54           54
+Total            52         226          240
+===============  =========  ===========  =======
+
+The netlist it replaces is given in the following table. It held the slot in
+four kit latches and sampled rst_n with a kit flip-flop, and its output gates
+were of two fingers.
+
+===============  =========  ===========  =======
+Earlier cell     Instances  Transistors  Fingers
 ===============  =========  ===========  =======
 sg13g2_a21oi_2   6          36           72
 sg13g2_and2_1    4          24           24
@@ -203,13 +248,21 @@ sg13g2_nor2b_1   7          42           42
 sg13g2_or2_1     1          6            6
 sg13g2_tiehi     1          4            4
 sg13g2_xnor2_1   1          10           10
-Total            73         406          508
+All              73         406          508
 ===============  =========  ===========  =======
 
-The figures come from ``make clock-count``, which runs
-``python -m havsampler.blocks.clock_generator`` on the netlist and the kit's
-library. tests/test_phase_order.py compares this table with the command's
-result and checks the count of five cells against a count by hand.
+The share of the clock generator in the instance budget is 220
+(architecture, section 9), and the netlist misses it by 20. Its 226
+transistors hold the logic in cells of one finger, and four cells of two
+fingers add 14 fingers: clk_late, make_early, make and clk_slow, whose loads
+and rises set the gaps. With make as a NOR gate of one finger, attempts 1
+to 4 of section 9 (220 to 224 fingers) left gap_max at ss between 165 and
+199 ps, or gave no figures at ss. Of the transistors, the NOR gate of
+clk_slow takes 2 more than an inverter, for its slower rise. The figures
+come from ``make clock-count``, which runs ``python -m
+havsampler.blocks.clock_generator`` on the netlist and the kit's library. tests/test_phase_order.py compares the first table with the
+command's result and checks the count of five cells against a count by
+hand.
 
 
 7  Phase-order test
@@ -233,6 +286,18 @@ starting with PHASE ORDER FAIL for every failure, with the time, the check
 and the signals, and ends with $fatal, which gives vvp an exit status of 1.
 It stops after 20 failures, and it refuses a high half outside 900 to
 1100 ps.
+
+Zero delays in the kit's models let a cross-coupled pair whose two inputs
+are released in the same time step change without end, and time then never
+advances. The run is therefore bounded by two counts. The testbench counts
+the changes of the 20 outputs in each time step and fails past 400
+(oscillation), and it counts the changes of every net of the netlist and
+fails past 1000 (no progress). The nets are read from the pin connections of
+rtl/clock_generator.v by the command, which writes build/rtl/watch.vh and
+fails when it finds none. The most changes of all nets in one time step of
+a clean run is 37. Because $fatal ends a run only at the end of its time
+step, a failing count first forces every net of the netlist low, which stops
+the loop, and vvp then exits with status 1.
 
 The testbench holds its own model of the schedule of section 3, stepped at
 each clk edge from rst_n as sampled at the falling edges. Its stimulus holds
@@ -292,26 +357,29 @@ records with a change counter. The test therefore covers order only. It does
 not cover the gaps between phases, the skew between a phase and its
 complement, the margin of strobe against the shares and resets, or the
 behaviour of rst_n changing at a clk edge. These are left to the
-transistor-level runs, first on the clock generator with its drivers and
-then at the switch gates of the extracted top, which are not built yet. A
-netlist whose cross-coupled pair sees both inputs released in the same time
-step can oscillate without end in a zero-delay simulation. Such a run never
-ends and never prints a pass line. A variant of the netlist with make and
-hold taken straight from clk and clk_b does not oscillate but fails the order
-check at the rising edges. A variant with strobe gated by make instead of
-clk, so that it falls with the shares instead of ahead of them, passes.
+transistor-level runs of sections 9 to 11.
 
 tests/test_phase_order.py runs the command on copies of the project. The
 clean netlist passes, and the command fails for a missing kit model file, an
-unset ``PDK_ROOT``, a missing iverilog, a missing pass line, a duty just
-outside 45 to 55 % and the netlist patches of tests/cases/phase_order, each of
-which breaks one rule (strobe after the shares, resets not waiting for the
-shares, intov not waiting for the phases that end, an unsynchronised
-rst_n, shares cut by rst_n, a one-stage release, strobe on the partial
-output, a misspelt net and a cell the kit lacks). The two phase faults of
-tests/faults, int1 exchanged with int2 and share1 exchanged with reset1, are
-listed as ``[[fault]]`` entries that signoff plants in a copy of the
-project, and both make the command print PHASE ORDER FAIL.
+unset ``PDK_ROOT``, a missing iverilog, a missing pass line, a netlist with
+no net to watch, a duty just outside 45 to 55 % and the netlist patches of
+tests/cases/phase_order. Each patch breaks one rule and is listed with the
+message it must give: strobe after the shares, resets taken straight from
+clk, intov closing before the phases that end have opened, an
+unsynchronised rst_n, shares cut by rst_n, a one-stage release, strobe on
+the partial output, a misspelt net and a cell the kit lacks. Two more
+patches make a latch oscillate in zero time, the latch of int1 (caught by
+the output count) and the latch of valid, whose loop no output sees while
+clk is low (caught by the count of all nets). With both counts raised out of
+reach, neither run had ended after 60 s. The two phase faults of tests/faults, int1 exchanged with int2 and
+share1 exchanged with reset1, are listed as ``[[fault]]`` entries that
+signoff plants in a copy of the project, and they make the command print
+the following lines.
+
+::
+
+    PHASE ORDER FAIL: t=5500 ps, phase table: int1 is 0, expected 1 (reset, slot 3, low half)
+    PHASE ORDER FAIL: t=5500 ps, phase table: share1 is 1, expected 0 (reset, slot 3, low half)
 
 On this netlist each of the three runs of ``make phase-order`` checks 1229
 half slots (966 in run) and 233 shares, of which 201 are marked by strobe,
@@ -319,36 +387,62 @@ and ends with PHASE ORDER PASS.
 
 
 8  Layout
----------
+--------
 
 The layout is drawn by ``havsampler.blocks.clock_layout`` from the netlist
 and from the kit's stdcell GDS and LEF, which are read from ``$PDK_ROOT`` at
-build time. The cells stand in eight rows, and every odd row is mirrored so
+build time. The cells stand in 15 rows, and every odd row is mirrored so
 that neighbouring rows share a rail. Fill cells of the kit align the row
 ends.
 
-The placement is a function of the netlist alone. The cells start in the
-netlist's order, cut into eight rows of balanced width. Simulated annealing
-then moves them, a swap of two cells, a cell taken to any place or a cell
-taken beside one it shares a net with. No row may grow past 3 % over an
-even share of the cell width, and a row of the start that is longer pays
-for its excess, so that it shrinks. The cost is the sum over the nets of
-the length that the router draws for each net, raised to the power 1.5 so
-that long nets are shortened first. Eight runs of 20000 moves each, with
-the fixed seeds 1 to 8 and a temperature falling from 20 to 0.05 um, take
-about 2 s, and the run of the least cost is kept. The half-perimeter
-wirelength, with the ports at the ring's outer sides, falls from 1342.0 um
-in the netlist's order to 896.2 um. The figures of the layout, written by ``make cells`` to
+Twelve rows are pinned. Each holds a fixed group of cells alone, in a fixed
+order, and ends at the right edge, where the outputs leave the block. The
+pinned rows are listed in the following table (src/havsampler/cells.py). An
+edit of a gate in the other rows moves no pinned cell, and the wiring of an
+output gate, a clock tap or a load of an integration phase changes only
+through the routing of the nets it shares with the other rows.
+
+===  ====================================================================
+Row  Cells from left to right
+===  ====================================================================
+0    u_reset12_b, u_reset12
+1    u_held1, u_reset1_b, u_reset1
+2    u_held2, u_reset2_b, u_reset2
+3    u_clk_b, u_clk_late, u_clk_late_b, u_clk_slow, u_hold
+4    u_odd, u_intov_copy, u_intov_b, u_intov
+5    u_valid_b, u_valid, u_int1_b, u_int1
+6    u_int2_next_off, u_int2_b, u_int2
+7    u_make_early, u_make_early_b, u_make
+11   u_share12_b, u_share12
+12   u_share1_b, u_share1
+13   u_share2_b, u_share2
+14   u_strobe_b, u_strobe
+===  ====================================================================
+
+The other 15 cells, the latches of rst_n, of the run state and of the next
+slot, start in the netlist's order, cut into rows 8 to 10 at balanced width.
+Simulated annealing then moves them, a swap of two cells, a cell taken to
+any place or a cell taken beside one it shares a net with, while the pinned
+cells stay where they are. No row may grow past the longest pinned row or
+3 % over an even share of the free cells' width, whichever is longer,
+rounded up to a whole site. The cost is the sum over the nets of the length
+that the router draws for each net, raised to the power 1.5 so that long
+nets are shortened first. Eight runs of 20000 moves each, with the fixed
+seeds 1 to 8 and a temperature falling from 20 to 0.05 um, are made, and
+the run of the least cost is kept. The half-perimeter wirelength, with the
+ports at the ring's outer sides, falls from 743.2 um in the netlist's order
+to 730.9 um. The figures of the layout, written by ``make cells`` to
 build/facts/clock_generator.json, are given in the following table.
 
 =====================  =====================================================
 Item                   Value
 =====================  =====================================================
-Rows                   8, each 24.00 um (50 sites) long
-Cells                  73 netlist cells and 4 fill cells
-Metal3 tracks          58
-Metal4 risers          38
-Area                   1144.3 um2, 32.94 by 34.74 um
+Rows                   15, each 12.48 um (26 sites) long
+Cells                  52 netlist cells and 34 fill cells
+Metal3 tracks          79
+Metal4 risers          29
+Spread fill sites      0
+Area                   1137.8 um2, 18.54 by 61.37 um
 Ring                   ptap, 1 um wide, on vss, around the whole block
 =====================  =====================================================
 
@@ -357,24 +451,24 @@ trunk of its net in its own row, with a Via2 between. The vertical stays
 inside its own row, clear of the row's edges, so that pins of different
 rows may share a column, and keeps the Metal2 pitch from every other
 vertical of its row. Where no pin of another row shares its column, the
-vertical may run on to a track beyond its row. A net with pins in several rows has one trunk in each of them, joined
-by a Metal4 riser with a Via3 on each trunk, at the column where the trunks
-need the least extension. The trunks take their tracks from the left edge
-first, and then in two passes, longest first, each moves to the free track
-where its verticals and its runs beside the trunks of the neighbouring
-tracks add up least. A long trunk so keeps a free track on either side
-where the row leaves room, and runs at more than the least Metal3 space.
-The two input pins of the or2 cell share a column, one going down and the
-other up. The A pin of the nand4 cell, too small for a via, takes a Metal1
-pad. The layers are given in the following table.
+vertical may run on to a track beyond its row. A net with pins in several
+rows has one trunk in each of them, joined by a Metal4 riser with a Via3 on
+each trunk, at the column where the trunks need the least extension. The
+trunks take their tracks from the left edge first, and then in two passes,
+longest first, each moves to the free track where its verticals and its
+runs beside the trunks of the neighbouring tracks add up least. A long trunk
+so keeps a free track on either side where the row leaves room, and runs at
+more than the least Metal3 space. Where a pin finds no column, a fill site
+is put into its row to part the cells, up to 200 sites. The layers are given
+in the following table.
 
 =========  ================================================================
 Layer      Use
 =========  ================================================================
 Metal1     cell pins and rails, vss rails out to the ring, vddd rail end
-Metal2     one vertical for each of the 185 pins, vddd strap at the left
-Metal3     horizontal trunks on 58 tracks, one for each net and row
-Metal4     38 vertical risers, each joining the trunks of one net
+Metal2     one vertical for each of the 165 pins, vddd strap at the left
+Metal3     horizontal trunks on 79 tracks, one for each net and row
+Metal4     29 vertical risers, each joining the trunks of one net
 =========  ================================================================
 
 The ports are given in the following table. Each leaves the block on its
@@ -394,11 +488,11 @@ runs the following command, from the project root.
 
 ::
 
-    signoff run signoff/sampler.toml --only drc,lvs,pex
+    signoff run signoff/sampler.toml
 
 Its result for the clock generator is given in the following table. The
 extracted netlist, build/signoff/sampler/netlists/clock_generator.spice,
-holds 508 devices for the 406 transistors, because the extraction writes
+holds 240 devices for the 226 transistors, because the extraction writes
 every finger as a device of its own.
 
 =====  ======  ===============================================================
@@ -406,8 +500,9 @@ Check  Result  Note
 =====  ======  ===============================================================
 drc    pass    no violation of the kit's KLayout deck, its extra rules
                included
-lvs    pass    406 devices and 24 ports match
-pex    pass    311.7 fF of wiring capacitance, no resistance extracted
+lvs    pass    226 devices and 24 ports match
+pex    pass    221.7 fF of wiring capacitance in 1232 C elements, no
+               resistance extracted
 =====  ======  ===============================================================
 
 ``make clock-wiring`` runs ``python -m havsampler.measure.net_capacitance``
@@ -415,46 +510,50 @@ on the extracted netlist. It sums for each net of the netlist the C
 elements that touch it, both terminals of a C element counting for their
 nets, and lists the nets from the largest. It fails on a missing file, a C
 line it cannot read and a net of the netlist that no C element touches. The
-fifteen largest nets are given in the following table. An earlier netlist of 63 cells
-placed in two rows in the netlist's order (121.74 by 17.99 um) gave 816 fF
-in all, with most signal nets between 40 and 52 fF, and its integration
-phases opened after the next ones had closed at tt.
+fifteen largest nets are given in the following table. clk_late is the
+largest because it runs through the three rows of the next-slot latches and
+the three pinned rows of the integration phases.
 
-==========  ============
-Net         Wiring (fF)
-==========  ============
-next_run    19.97
-hold        16.75
-make        15.44
-run         15.33
-slot0       12.47
-next0       12.08
-slot1       8.32
-next1       8.05
-odd3_b      7.31
-share1_b    7.15
-reset12_b   7.07
-int1_now    6.81
-int2        6.41
-held12      6.22
-tie         5.74
-All C       311.74
-==========  ============
+============  ============
+Net           Wiring (fF)
+============  ============
+clk_late      20.51
+next_run_b    17.06
+next_int2_b   15.84
+clk           12.40
+next_int2     12.09
+make_early    11.92
+next_even     11.88
+next_run      11.49
+valid         11.29
+odd           10.70
+clk_b         9.81
+int1          9.60
+run           9.37
+intov_copy    9.36
+int2          8.55
+All C         221.74
+============  ============
 
 tests/test_clock_layout.py builds the layout of the netlist, of a four-cell
-netlist in one row and in three rows, and checks that every pin lies on
-its net's wiring and on no other net, that every port is labelled at its
-edge, that the ring is whole and that the Metal2, Metal3 and Metal4 wires
-keep their width, space and least area. It checks that two placements of
-the netlist are the same, and that the half-perimeter wirelength of the
-placement, counted from the kit's pin labels, is less than three quarters
-of that of the netlist's order. It also checks that the annealing keeps
-every row within its limit, the routed length of a net on three rows, and
-the refusals of a cell or a pin that the kit lacks, a net of one pin that
-is no port, a port that reaches no pin, a garbled or missing netlist, a kit
-other than ihp-sg13g2 and the limits of the parameters.
-tests/test_net_capacitance.py checks the sums and the refusals of the
-measure.
+netlist in one row and in three rows, and checks that every pin lies on its
+net's wiring and on no other net, that every port is labelled at its edge,
+that the ring is whole and that the Metal2, Metal3 and Metal4 wires keep
+their width, space and least area. It checks that every pinned row holds
+its cells in their order against the right edge, that an edit of an
+inverter in a free row moves no pinned cell, and that two placements of the
+netlist in a shuffled order without pinned rows are the same, hold every
+cell and cut the half-perimeter wirelength, counted from the kit's pin
+labels, to less than three quarters of that of the shuffled order. It also
+checks that the annealing keeps every row within its
+limit, the routed length of a net on three rows, the limit of spread fill
+sites on the netlist in three rows, and the refusals of a pinned row or
+cell that is out of range, given twice or not in the netlist, free cells too
+few for the rows that are not pinned, a cell or a
+pin that the kit lacks, a net of one pin that is no port, a port that
+reaches no pin, a garbled or missing netlist, a kit other than ihp-sg13g2
+and the limits of the parameters. tests/test_net_capacitance.py checks the
+sums and the refusals of the measure.
 
 
 9  Gaps and strobe at transistor level
@@ -481,62 +580,136 @@ and strobe_margin_ps, and signoff holds them with the rows clock_gap_min
 (above 0 ps), clock_gap_max (at most 100 ps) and clock_strobe_margin (above
 0 ps) at tt, ss and ff on the extracted cells.
 
-The 10 ps print step was compared with a 2 ps one on the schematic cells at
-the three corners. The figures differed by at most 0.2 ps for the gaps and
-0.7 ps for the strobe margin, and the run took 25 s instead of 90 s at tt.
+The 10 ps print step was compared with a 2 ps one on the schematic cells of
+an earlier netlist at the three corners. The figures differed by at most
+0.2 ps for the gaps and 0.7 ps for the strobe margin, and the run took 25 s
+instead of 90 s at tt.
 
 The gaps on signoff's extraction of every cell of the testbench are given in
 the following table, in ps, as the least value of each pair over the two
-frames. They come from ``signoff run signoff/sampler.toml`` (bench clock) and
-are repeated by ``make clock-gaps``, which runs the same testbench on the same
-netlists.
+frames. They come from ``make clock-gaps``, which runs the testbench of the
+sign-off on the same netlists at the three corners.
 
 ====  ========  =========  ======  ======  ======
 Edge  Opens     Closes     tt      ss      ff
 ====  ========  =========  ======  ======  ======
-rise  int1      int2       59.8    73.1    41.4
-rise  int2      int1       47.1    56.9    31.5
-rise  intov     share1     84.5    99.3    64.2
-rise  intov     share12    73.0    84.3    54.9
-rise  intov     share2     74.7    86.7    56.2
-rise  reset1    int1       64.1    78.7    44.5
-rise  reset12   intov      19.1    21.9    9.2
-rise  reset2    int2       80.5    99.2    56.5
-fall  share1    reset1     23.6    22.1    14.4
-fall  share1    reset12    50.1    56.1    36.4
-fall  share12   reset1     38.7    41.5    25.9
-fall  share12   reset12    60.3    69.1    43.9
-fall  share12   reset2     39.1    42.0    26.2
-fall  share2    reset12    57.3    65.0    41.7
-fall  share2    reset2     36.1    38.0    23.9
+rise  int1      int2       36.2    49.0    21.6
+rise  int2      int1       38.3    51.8    23.3
+rise  intov     share1     49.9    61.3    38.5
+rise  intov     share2     39.3    47.6    29.6
+rise  intov     share12    44.3    54.1    33.7
+rise  reset1    int1       65.9    84.1    47.8
+rise  reset2    int2       62.0    79.5    44.8
+rise  reset12   intov      26.3    34.7    16.9
+fall  share1    reset1     42.9    55.1    30.9
+fall  share1    reset12    71.0    90.8    53.4
+fall  share2    reset2     45.2    58.2    32.8
+fall  share2    reset12    73.6    93.9    55.4
+fall  share12   reset1     42.3    54.3    30.4
+fall  share12   reset2     42.8    55.1    30.9
+fall  share12   reset12    70.4    90.0    52.9
 ====  ========  =========  ======  ======  ======
 
-The figures of the rows are given in the following table. No pair conducts
-together at any corner. The largest gap is at ss, 125 °C, where intov opens
-99.3 ps before share1 closes and reset2 99.2 ps before int2 closes, so
-clock_gap_max is met with 0.7 ps to spare.
+The figures of the rows from ``signoff run signoff/sampler.toml`` (bench
+clock) are given in the following table. No pair conducts together at any
+corner. The largest gap is at ss, 125 °C, where share2 opens 93.9 ps before
+reset12 closes, and the least is at ff, where reset12 opens 16.9 ps before
+intov closes.
 
 ===========================  ======  ======  ======  =========
 Figure                       tt      ss      ff      Limit
 ===========================  ======  ======  ======  =========
-clock.gap_min_ps             19.07   21.92   9.21    above 0
-clock.gap_max_ps             84.49   99.28   64.23   at most 100
-clock.strobe_margin_ps       264.61  335.45  212.10  above 0
+clock.gap_min_ps             26.26   34.66   16.92   above 0
+clock.gap_max_ps             73.60   93.94   55.43   at most 100
+clock.strobe_margin_ps       344.34  431.09  270.85  above 0
 ===========================  ======  ======  ======  =========
 
-The gaps move with the wiring of the layout. On the same netlist, a placement
-that left 40 to 52 fF on most nets gave overlaps of int1 and int2 and a
-largest gap of 255 ps at ss, and small changes of the gates move the
-placement and the gaps by 20 to 40 ps. The loads move them as well. The
-same run on the earlier switch cells (gates contacted at one end, reset pairs
-in three fingers) gave a largest gap of 109.35 ps at ss. Contacting the
-gates at both ends adds wiring to every gate line, so a switch leaves
-conduction later as it opens, and the gaps at a rising edge of clk shrink by
-about 10 ps at most. The gaps at the switch gates of the extracted top, with
-its phase lines, are not measured yet.
+The gaps of each class of pair follow from the taps of section 1. At a
+rising edge the opening switches are timed by clk_late and hold, and the
+closing ones by make_early and make, which rise one and two NOR gates later.
+At a falling edge the shares open with make_early, which falls one gate
+after clk, and the resets close with hold, which rises only once both
+clk_late and clk_slow have fallen. The spread within one class, about 40 ps
+from reset12 against intov to reset1 against int1 at tt, comes from the
+drivers and switches rather than from the netlist. reset12 drives S9 and
+S10 through the double reset driver, whose edge is the slowest of the four
+(doc/driver.rst, section 5), so it opens latest.
+
+The attempts that led to this netlist are given in the following table,
+each as gap_min / gap_max in ps on signoff's extraction of its own layout
+(``make cells``, ``signoff run signoff/sampler.toml`` and ``make
+clock-gaps``). The fingers are those of the clock generator alone.
+
+=======  ========================================  =======  =============  =============  =============
+Attempt  Change                                    Fingers  tt             ss             ff
+=======  ========================================  =======  =============  =============  =============
+1        latches of two gates for the slot and     220      58.0 / 141.1   65.4 / 176.6   39.8 / 103.6
+         the run state, one-finger cells, the
+         annealed placement of section 8
+2        as 1, output gates pinned at the          220      65.2 / 141.1   no figures     45.1 / 103.8
+         outputs' edge in ten rows
+3        next-slot latches from a NOR of their     224      24.9 / 134.0   18.0 / 165.4   10.2 / 102.8
+         own, make_early of two fingers
+4        15 rows, every tap from one inverter      222      82.4 / 155.2   100.6 / 199.4  64.1 / 112.5
+         chain of clk, the next slot latched on
+         clk, every NOR of one finger
+5        make_early and make of two fingers,       234      10.8 / 82.1    14.9 / 104.4   1.6 / 60.9
+         hold from inverters of clk_b
+6        integration latches set through the       234      38.2 / 94.1    51.6 / 121.4   22.3 / 69.6
+         NMOS far from the output
+7        hold a NOR of clk_late and clk_slow,      240      26.3 / 73.6    34.7 / 93.9    16.9 / 55.4
+         clk_slow a tied NOR of two fingers
+8        as 7, hold an inverter of clk_slow        238      -159.5 / 58.4  -200.4 / 76.4  -126.8 / 42.3
+=======  ========================================  =======  =============  =============  =============
+
+Attempt 7 is the netlist of this datasheet. In attempt 2 the next-slot
+latch at ss settled only after the rising edge, so the slot count failed,
+strobe glitched and the run gave no figures. Attempts 1 to 4 show that
+make, whose rise closes the integration phases, is too slow as a NOR gate
+of one finger for the widest pairs to stay within 100 ps at ss. Attempt 5,
+with make_early and make of two fingers, brought gap_max at ss to 104.4 ps,
+but its hold, taken from clk_b, left only 1.6 ps of gap_min at ff. In
+attempt 8, hold rose as soon as clk_slow fell, ahead of the shares opening,
+and every reset overlapped a share by 100 to 200 ps at a falling edge.
+
+The gaps are measured on the clock generator with its own drivers and
+switches alone. The gaps at the switch
+gates of the extracted top, with its phase lines, are not measured yet.
 
 
-10  Reset protocol at transistor level
+10  Gaps at ss and −40 °C
+------------------------
+
+The testbench was run once at ss and −40 °C at each of three duties by
+``make clock-crossings``, which calls ``signoff sim signoff/sampler.toml
+clock --corner ss --at temp=-40 --at high=...`` for high halves of 0.9, 1
+and 1.1 ns on signoff's extraction. These runs are not part of the sign-off.
+The figures are given in the following table.
+
+===========================  ======  ======  ======  =========
+Figure                       45 %    50 %    55 %    Limit
+===========================  ======  ======  ======  =========
+clock.gap_min_ps             58.34   58.30   58.06   above 0
+clock.gap_max_ps             107.82  107.94  108.19  at most 100
+clock.strobe_margin_ps       404.21  404.80  404.94  above 0
+===========================  ======  ======  ======  =========
+
+clock_gap_max is missed at every duty. The widest pair is reset1 opening
+against int1 closing (108.2 ps at 55 %), then reset2 against int2
+(103.3 ps), and every other pair lies within 100 ps (share2 against reset12
+99.0 ps). Against ss at 125 °C, the gaps of a reset opening against an
+integration phase closing grow by 24 to 29 ps, the other rising-edge gaps
+by 10 to 12 ps and the falling-edge gaps by 5 to 9 ps. The closing path of
+an integration phase runs through six gates after clk_late, three of them
+rising through two PMOS in series, and the opening path of a reset through
+three, so a slowing of every gate at −40 °C lengthens the closing path
+more. The duty moves the gaps by less than 0.5 ps and the strobe margin by
+less than 1 ps, because every gap is timed from one edge of clk. A later
+fall of hold narrows these pairs only together with reset12 against intov,
+the least gap at ff (16.9 ps), and attempt 8 shows that hold taken from
+clk_slow alone closes the resets too early.
+
+11  Reset protocol at transistor level
 --------------------------------------
 
 ``make clock-protocol`` runs the testbench of section 9 eight times at tt on
@@ -566,64 +739,129 @@ reset state                  at the end of the run any switch but S1, S7, S8
                              and S9 conducts, or one of them does not
 ===========================  ================================================
 
-rst_n is sampled at the rise of hold, about 0.2 ns after the fall of clk at
-tt, so a release up to 0.125 ns after a fall is still taken at it. The plan
-of each run takes that sampling point, and a run whose slot 0 begins
-elsewhere fails. The first window of Cs1 begins as S7 opens, because S1 is
-already closed in the reset state, so it may be longer than a settled one by
-about the gap from S7 to S1. The results are given in the following table.
+rst_n is sampled as clk falls, where the sampling latch of section 1
+closes, so a release in the high half of a slot is taken at its falling
+edge and one in the low half at the next. The plan of each run takes that
+sampling point, and a run whose slot 0 begins elsewhere fails. The first
+window of Cs1 begins as S7 opens, because S1 is already closed in the reset
+state, so it may be longer than a settled one by about the gap from S7 to
+S1. The results of ``make clock-protocol WORKERS=3`` are given in the
+following table.
 
 =======  =======  ======  ===============  ===============  ======  ======  ======
 Offset   Release  Slot 0  intov first /    Cs1 first /      Shares  Marked  Margin
 (ps)     (ns)     (ns)    settled (ps)     settled (ps)                     (ps)
 =======  =======  ======  ===============  ===============  ======  ======  ======
-125      4.625    7.101   1924 / 1928      4016 / 3943      8       3       265
-375      4.875    7.101   1924 / 1928      4016 / 3943      8       3       265
-625      5.125    7.101   1924 / 1928      4016 / 3943      8       3       265
-875      5.375    7.101   1924 / 1928      4016 / 3943      8       3       265
-1125     5.625    7.101   1924 / 1928      4016 / 3943      8       3       265
-1375     5.875    9.101   1924 / 1926      4016 / 3943      8       3       265
-1625     6.125    9.101   1924 / 1926      4016 / 3943      8       3       265
-1875     6.375    9.101   1924 / 1926      4016 / 3943      8       3       265
+125      4.625    7.231   1965 / 1962      4106 / 3961      8       3       344
+375      4.875    7.231   1965 / 1961      4106 / 3961      8       3       344
+625      5.125    7.231   1965 / 1961      4106 / 3961      8       3       344
+875      5.375    7.231   1965 / 1961      4106 / 3961      8       3       344
+1125     5.625    9.231   1965 / 1961      4106 / 3961      8       3       344
+1375     5.875    9.231   1965 / 1961      4106 / 3961      8       3       344
+1625     6.125    9.231   1965 / 1961      4106 / 3961      8       3       344
+1875     6.375    9.231   1965 / 1961      4106 / 3961      8       3       344
 =======  =======  ======  ===============  ===============  ======  ======  ======
 
-Every run passes. The first window of slot 0 lasts a whole slot within 4 ps
-of the settled one, no share is cut short by an assertion at any of the
-eight offsets, strobe marks only whole shares (the first being share1) and
-the outputs end in the reset state. The first output is not simulated,
-because the gm-stage and the capacitors are not in this testbench, so the
-rule that it lies within 3 % of its settled value is not checked yet.
+Every run passes. intov first closes 731 ps after the planned rising edge
+of clk (6.5 or 8.5 ns), and its first window lasts a whole slot within 4 ps
+of the settled one. The first window of Cs1 is 145 ps longer than a settled
+one, because it begins as S7 opens, and only a shorter window fails. No share is cut short
+by an assertion at any of the eight offsets, strobe marks only whole shares
+(the first being share1) and the outputs end in the reset state with S1, S7,
+S8 and S9 conducting. The first output is not simulated, because the
+gm-stage and the capacitors are not in this testbench, so the rule that it
+lies within 3 % of its settled value is not checked yet.
 tests/test_clock_protocol.py checks the command on drawn waveforms, with
 cases just inside and just past each 100 ps limit.
 
 
-11  Simulation cost
+12  Reset residue at ss and −40 °C
+----------------------------------
+
+A reset switch must leave at most 2 % of the charge difference of its
+capacitors (r ≤ 0.02) within the time its gates are driven by the clock
+generator, which at ss, −40 °C and 55 % duty is shortest. The testbench
+benches/clock_residue.cir holds the clock generator, its 18 drivers and the
+ten switch pairs of section 9, with two capacitors of 1.319 pF on S7 and
+two on S9, each the Cs of one group (four units at the wcs corner, which
+signoff pairs with ss). The capacitors are held at
+vcm ± 0.15 V until slot 2 of the second frame and then float through the
+reset of slot 3. It is run by ``make clock-residue``, which calls
+``python -m havsampler.measure.clock_residue`` on signoff's extraction of
+every cell. The residue is the difference of the two capacitors after the
+switch has opened over their difference before it closed. A switch is
+counted as driven while its NMOS gate is above 1.0 V and its PMOS gate below
+0.2 V. For comparison, the command replays the measured gate waves of each
+switch on ideal sources that drive one switch pair alone, and fails when the
+two residues differ by more than 20 %, as well as when a residue is over
+0.02, a switch does not conduct exactly once in the reset of slot 3, or the
+capacitors were never charged. The results are given in the following
+table.
+
+=====================================  ==========  ==========
+Figure                                 S7          S9
+=====================================  ==========  ==========
+Residue                                0.0110      0.0134
+Residue of the replay                  0.0110      0.0135
+Conducting (ps)                        913         916
+Driven (ps)                            560         560
+Difference left as drive ends          0.0187      0.0198
+Common-mode shift (mV)                 −13.1       −11.7
+=====================================  ==========  ==========
+
+Both residues pass. The difference falls by a factor of about 50 over the
+driven time and by a further 1.5 to 1.7 while the gates leave the rails and
+the switch opens. In the last 200 ps of the driven time, with both gates
+within 5 mV of the rails, it falls with a time constant of 109 to 121 ps,
+against 93 ps for the on-resistance of the reset switch at vcm from the
+sizing measure (70.5 Ω at ss, −40 °C) with the 1.319 pF. Earlier in the
+driven time it falls more slowly, with a time constant of up to 280 ps in
+its first 100 ps, while the gates still ramp towards the rails and the
+capacitors lie farther from vcm. The on-resistance alone would leave 0.0024
+over the 560 ps, which the command prints beside the residues. The
+difference left as drive ends and the time constants were read from the
+waveforms of the same run (build/clock/residue) outside the command.
+tests/test_clock_residue.py checks the measure on drawn waveforms, with
+residues just inside and just past 0.02 on either switch, a replay just
+inside and just past 20 %, and the refusals of missing or garbled waves.
+
+
+13  Simulation cost
 -------------------
 
 ``make cost`` (``python -m havsampler.measure.cost``) times one 100 ns
 transient of benches/standin.cir, a stand-in of the block with the clock
-generator, its 18 drivers, the ten switch pairs and the capacitor array
-from signoff's extraction and the gm-stage schematic of ``make gm-stage``,
-at tt on one thread, at a 10 ps and a 50 ps print step. It counts the
-device instances of the netlists it simulates and projects the run inventory
-of the architecture's budget (9.45 simulated µs in 54 runs) to CI minutes on
-2 cores at 1.85 times the throughput of one, plus 6 minutes of build and
-checks. The figures are given in the following table.
+generator, its 18 drivers, the ten switch pairs, the capacitor array and the
+gm-stage, all from signoff's extraction, at tt on one thread and a 50 ps
+print step. It counts the device instances of the netlists it simulates,
+checks the vdda current of the gm-stage over whole frames against the
+sizing record (a rate counts only within 5 %), and projects the run
+inventory of the architecture's budget (9.45 simulated µs in 54 runs) to CI
+minutes on 2 cores at 1.85 times the throughput of one, plus 6 minutes of
+build and checks. ``make cost-steps`` runs the same at a 10 ps and a 50 ps
+print step and compares the outputs at the falls of strobe. The figures of
+``make cost-steps`` are given in the following table.
 
 ==========================  ========  ========  ========
 Figure                      10 ps     50 ps     Budget
 ==========================  ========  ========  ========
-Device instances            873       873       500
-Seconds per simulated µs    1566      669       500
-CPU minutes of the runs     247       105
-CI minutes on 2 cores       139       63        45
+Device instances            708       708       500
+Seconds per simulated µs    1124      430       458
+CPU minutes of the runs     177       68
+CI minutes on 2 cores       102       43        45
+vdda current (µA)           311.0     310.9     304.5
 ==========================  ========  ========  ========
 
-The instances are 508 in the clock generator, 156 in the switch pairs, 92 in
-the drivers, 69 in the gm-stage and 48 in the capacitor array. The clock
-generator alone is over the whole budget, because its 73 kit cells hold 406
-transistors and 508 fingers. Both the instance budget and the rate budget
-are missed, and each stands in signoff/pending. The times come from a run
-with the machine otherwise idle. The same command run beside the signoff run
-and the protocol runs gave 1707 and 618 s/µs, so the times vary by about
-10 % from run to run.
+The rate budget of 500 s/µs leaves 458 s/µs once the 6 minutes of the rest
+of CI are taken out, and the 50 ps step meets it. ``make cost`` alone gave
+448 s/µs and 44 CI minutes in an earlier run, so the times vary by about
+4 % from run to run. The 22 outputs at the falls of strobe of the two steps
+agree within 28.9 µV, for a largest output of 32.37 mV. The vdda current
+lies 2.1 % above the record, within the 5 %.
+
+The instances are 240 in the clock generator, 140 in the switch pairs, 92
+in the drivers, 188 in the gm-stage and 48 in the capacitor array, and the
+instance budget of 500 is missed by 208. Against the shares of the budget
+the clock generator is 20 over, the switch pairs 40, the drivers 32 and the
+gm-stage 116. The netlist this one replaces held 508 of the instances
+alone.
