@@ -59,12 +59,12 @@ The nine findings of the plan review are listed in the following table.
      - A timed run of a stand-in of the block, repeated on the first
        extracted block.
      - Covered by ``make cost`` (in CI), which times 100 ns of a stand-in
-       (extracted clock generator, 18 drivers, ten switch pairs and
-       capacitor array, gm-stage schematic) on one thread at tt. It runs at
-       about 1570 s/µs at a 10 ps print step and 670 s/µs at 50 ps
-       (doc/clock_generator.rst, section 11), over the 500 s/µs budget, and
-       the miss is listed as ``miss:budget:simulation_rate``. The first
-       extracted block does not exist yet.
+       (extracted clock generator, 18 drivers, ten switch pairs, capacitor
+       array and gm-stage) on one thread at tt. It runs at 1124 s/µs at a
+       10 ps print step and 430 s/µs at 50 ps (``make cost-steps``,
+       doc/clock_generator.rst, section 13), within the 458 s/µs that the
+       500 s/µs budget leaves after 6 minutes of the rest of CI, for 43 CI
+       minutes on 2 cores. The first extracted block does not exist yet.
    * - R3
      - A reset of half a slot leaves a residue that no budget holds.
      - A 515 Ω transmission gate on 1.2 pF keeps r = 0.27 after 0.8 ns of
@@ -146,8 +146,10 @@ The nine findings of the plan review are listed in the following table.
        doc/clock_generator.rst). The clock bench of signoff (bench clock)
        measures every gap at the switch gates of the extracted clock
        generator, drivers and switch pairs at tt, ss and ff: the least gap
-       is 9.2 ps (ff) and the largest 99.3 ps (ss), within the 100 ps of
-       clock_gap_max by 0.7 ps. The dead-path figure does not exist yet.
+       is 16.9 ps (ff) and the largest 93.9 ps (ss), within the 100 ps of
+       clock_gap_max (doc/clock_generator.rst, section 9). At ss, −40 °C the
+       largest gap is 108.2 ps (``make clock-crossings``, section 10). The
+       dead-path figure does not exist yet.
    * - R7
      - In the reset state the gm-stage integrates and rails.
      - With rst_n low the counter rests in slot 0 and int1 and intov stay
@@ -236,7 +238,7 @@ in the following table.
        strobe falls before the shares open, in the gate order of a zero-delay
        run. The clock bench of signoff holds the strobe margin at the switch
        gates of the extracted clock generator and drivers above 0 ps
-       (clock_strobe_margin, 212.1 ps at ff, 264.6 ps at tt, 335.5 ps at ss).
+       (clock_strobe_margin, 270.9 ps at ff, 344.3 ps at tt, 431.1 ps at ss).
        The row on the extracted top is not built yet.
    * - R11
      - The dead-path test flags a correct path.
@@ -271,7 +273,12 @@ in the following table.
        (``make figures`` in CI) gives r = 0.0045 for switch_pair_reset
        (60/60 µm, two 30 µm fingers) on 1319 fF after 0.7 ns at
        ss, −40 °C, and 0.0051 on signoff's extraction
-       (doc/switch_sizing.rst, section 4). The crossing run is not built yet.
+       (doc/switch_sizing.rst, section 4). Driven by the extracted clock
+       generator and drivers at ss, −40 °C and 55 % duty, S7 and S9 leave
+       r = 0.0110 and 0.0134 (``make clock-residue``, doc/clock_generator.rst,
+       section 12). The crossing runs of the clock bench at ss, −40 °C and
+       45, 50 and 55 % duty give a largest gap of 107.8 to 108.2 ps, over the
+       100 ps of clock_gap_max (``make clock-crossings``, section 10).
    * - R14
      - An asynchronous rst_n cuts a share short and strobe marks it valid.
      - rst_n falling 0.3 ns into share1 at tt drops the shares and strobe
@@ -281,15 +288,15 @@ in the following table.
        non-overlap stage, so no share is cut short. Assertions and releases
        at eight offsets are tested in Icarus and at transistor level.
      - The phase-order test and the transistor-level reset run.
-     - Covered. The clock generator samples rst_n at the rise of hold after
-       a falling edge of clk and releases it through two stages. The
+     - Covered. The clock generator samples rst_n in a latch that closes as
+       clk falls and releases it through two stages. The
        phase-order test (``make phase-order``, in CI, at 45, 50 and 55 %
        duty) asserts rst_n at eight offsets in each slot of the frame and
        releases it at eight offsets over one period. ``make clock-protocol``
        (in CI) releases and asserts rst_n at eight offsets on the extracted
        clock generator, drivers and switch pairs at tt, and finds no share cut
        short and no strobe on a cut-short share (doc/clock_generator.rst,
-       section 10).
+       section 11).
    * - R15
      - The measured simulation cost breaks the CI budget.
      - A stand-in of the block ran at 530 s per simulated µs, and at
@@ -313,15 +320,13 @@ in the following table.
        (``make clock-count``), so these parts alone reach 532 instances,
        over the 500 of the budget before the gm-stage and the capacitor
        array are counted. The miss is listed as
-       ``miss:budget:device_instances``. The clock generator now holds 406
-       transistors in 73 kit cells and extracts as 508 devices, and a
-       stand-in of the block held 873 with the earlier switch pairs of 156
-       devices (``make cost``). Its rate is
-       listed as ``miss:budget:simulation_rate``. The extracted gm-stage
-       holds 188 devices (``signoff run signoff/sampler.toml``), one per
-       finger of the sizing record and six pair dummies, against the 69
-       instances of its schematic in the stand-in. The extracted top does
-       not exist yet.
+       ``miss:budget:device_instances``. The clock generator now holds 226
+       transistors in 52 kit cells and extracts as 240 devices, 20 over its
+       share of 220, and a stand-in of the block with the extracted
+       gm-stage holds 708 (``make cost``). The extracted gm-stage holds 188
+       devices (``signoff run signoff/sampler.toml``), one per finger of the
+       sizing record and six pair dummies, against its share of 72. The
+       extracted top does not exist yet.
 
 
 3  Cases of the second review
@@ -412,8 +417,9 @@ table.
        release, the Icarus phase-order test releases rst_n at eight offsets
        over one clk period (``make phase-order``), and ``make clock-protocol``
        does the same on the extracted clock generator with its drivers and
-       switch pairs at tt. The first intov window lasts 1919 ps against 1923
-       ps settled at every offset (doc/clock_generator.rst, section 10). The
+       switch pairs at tt. The first intov window lasts 1965 ps against 1961
+       to 1962 ps settled at every offset (doc/clock_generator.rst,
+       section 11). The
        first output against its settled value needs the gm-stage and the
        array, which the run does not hold yet.
 

@@ -39,9 +39,9 @@ The library's parts and their state are given in the following table. signoff/pe
 | Gm-stage layout from the sizing record and the primitives | src/havsampler/blocks/gm_stage_layout.py | built, signed off in DRC, LVS and extraction (doc/gm_stage.rst) |
 | Gm-stage benches on the extracted cell, beside the schematic | src/havsampler/measure/gm_stage_compare.py | built (`make gm-stage-extracted`) |
 | Gm spread over corners against ibias and a constant-gm reference | src/havsampler/measure/gm_spread.py | a study (`make gm-spread`, doc/gm_spread.rst); Gm at ss, 125 °C stays a listed miss |
-| Clock generator gate netlist and its phase-order test | rtl/ | built (`make phase-order`, doc/clock_generator.rst) |
-| Clock generator layout from rows of kit cells | src/havsampler/blocks/clock_layout.py | built, signed off in DRC, LVS and extraction (doc/clock_generator.rst) |
-| Clock gaps, strobe margin and reset protocol at transistor level | src/havsampler/measure/clock_gaps.py, clock_protocol.py | built (bench clock in signoff, `make clock-protocol`); clock_gap_max met by 0.7 ps at ss |
+| Clock generator gate netlist and its phase-order test | rtl/ | built, 52 kit cells, 226 transistors, 240 fingers (`make phase-order`, `make clock-count`, doc/clock_generator.rst) |
+| Clock generator layout from rows of kit cells | src/havsampler/blocks/clock_layout.py | built, output gates and clock taps in pinned rows, signed off in DRC, LVS and extraction, 240 extracted devices (doc/clock_generator.rst) |
+| Clock gaps, strobe margin, reset protocol and reset residue at transistor level | src/havsampler/measure/clock_gaps.py, clock_protocol.py, clock_residue.py | built (bench clock in signoff, `make clock-protocol`, `make clock-residue`, `make clock-crossings`); clock_gap_max met with 93.94 ps at ss, missed at ss, −40 °C with 108.19 ps |
 | Simulation rate of a stand-in of the block | src/havsampler/measure/cost.py | built (`make cost`); instance and rate budgets missed |
 | Switch network, top | src/havsampler/blocks/ | not built yet |
 
@@ -59,10 +59,10 @@ The signed-off cells are listed in the following table.
 | switch_pair_reset | reset switch pair, 60/60 µm, L = 0.25 µm, 2 fingers, gates contacted at both ends, 8 extracted devices |
 | switch_pair_share | share switch pair, 160/160 µm, L = 0.25 µm, 8 fingers, gates contacted at both ends, 32 extracted devices |
 | switch_pair_integrate | integration switch pair, 10/10 µm, L = 0.25 µm, 1 finger, gates contacted at both ends, 4 extracted devices |
-| driver_integrate | integration switch driver, two stages, PMOS/NMOS 0.67/0.335 µm and 2/1 µm, L = 0.13 µm, 4 devices |
-| driver_share | share switch driver, PMOS/NMOS 8/4 µm and 24/12 µm (3 and 2 fingers), 7 devices |
+| driver_integrate | integration switch driver, two stages, PMOS/NMOS 3/1.5 µm and 2/1 µm, L = 0.13 µm, 4 devices |
+| driver_share | share switch driver, PMOS/NMOS 3/1.5 µm and 24/12 µm (3 and 2 fingers), 7 devices |
 | driver_reset | reset switch driver, PMOS/NMOS 3/1.5 µm and 9/4.5 µm, 4 devices |
-| driver_reset_double | driver of two reset switch pairs, PMOS/NMOS 5.67/2.835 µm and 17/8.5 µm (2 PMOS fingers), 5 devices |
+| driver_reset_double | driver of two reset switch pairs, PMOS/NMOS 3/1.5 µm and 17/8.5 µm (2 PMOS fingers), 5 devices |
 | gm_stage | the gm-stage of the sizing record, 167.36 × 33.99 µm, 188 extracted device instances, ports on Metal5 at the upper edge |
 
 ## 3 Set-up
@@ -80,4 +80,4 @@ Both install the Python packages (gdstk, numpy, klayout, pytest) into a virtual 
 
 `signoff` is the project's sign-off tool, and only a last line of SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending. signoff runs the kit's KLayout DRC deck, LVS with Magic extraction and Netgen, with the kit's KLayout LVS deck as a second extraction for devices other than MOS transistors, and Magic parasitic extraction. The project writes no runner or parser for any of these.
 
-The project's own checks run beside it. The ring check finds a removed or open guard ring and a missing dummy unit in every built cell that carries a ring. The common-centroid check reads a built array with KLayout's Python module, traces each MIM top plate to its labelled group and requires every group's centroid to lie on the array centre within one grid step (5 nm) on each axis. `make figures` simulates each group's capacitance on signoff's extracted netlist with ngspice, the on-resistance, reset residue and share time constant of the switch pairs (doc/switch_sizing.rst), and the switch gate edges of the drivers on signoff's extraction (doc/driver.rst). `make phase-order` simulates the clock generator's gate netlist in Icarus Verilog with the kit's cell models and checks the order of its phases, its reset state and releases and assertions of rst_n (doc/clock_generator.rst). `make clock-protocol` repeats the releases and assertions at transistor level on signoff's extraction, and `make cost` times a stand-in of the block.
+The project's own checks run beside it. The ring check finds a removed or open guard ring and a missing dummy unit in every built cell that carries a ring. The common-centroid check reads a built array with KLayout's Python module, traces each MIM top plate to its labelled group and requires every group's centroid to lie on the array centre within one grid step (5 nm) on each axis. `make figures` simulates each group's capacitance on signoff's extracted netlist with ngspice, the on-resistance, reset residue and share time constant of the switch pairs (doc/switch_sizing.rst), and the switch gate edges of the drivers on signoff's extraction (doc/driver.rst). `make phase-order` simulates the clock generator's gate netlist in Icarus Verilog with the kit's cell models and checks the order of its phases, its reset state and releases and assertions of rst_n (doc/clock_generator.rst). It ends a run that never settles in one time step with a failure. `make clock-protocol` repeats the releases and assertions at transistor level on signoff's extraction, `make clock-residue` measures the reset residue of S7 and S9 under the extracted clock generator and drivers at ss, −40 °C and 55 % duty, `make clock-crossings` runs the clock bench at ss, −40 °C and 45, 50 and 55 % duty, and `make cost` times a stand-in of the block.
