@@ -2,6 +2,9 @@
 # test_devices.py    PCell requests and their refusals
 # ------------------------------------------------------------------------------
 
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from havsampler import devices, pdk
@@ -79,3 +82,21 @@ def test_devices_are_built(tmp_path):
     assert (x1 - x0, y1 - y0) == (pytest.approx(14.09), pytest.approx(14.09))
     gate = [shape for shape in devices.load(paths[3]).polygons if (shape.layer, shape.datatype) == pdk.layer("GatPoly")]
     assert len(gate) == 2
+
+
+def test_each_run_has_its_own_temporary_folder(tmp_path, monkeypatch):
+    # the kit's PCell library writes fixed file names in the temporary folder
+    seen = []
+
+    def fake_run(command, env, **options):
+        seen.append(env["TMPDIR"])
+        assert Path(env["TMPDIR"]).is_dir()
+        return subprocess.CompletedProcess(command, 1, "", "refused")
+
+    monkeypatch.setattr(devices.shutil, "which", lambda name: "/usr/bin/klayout")
+    monkeypatch.setattr(devices.subprocess, "run", fake_run)
+    for folder in ("one", "two"):
+        with pytest.raises(devices.DeviceError, match="klayout failed"):
+            devices.build([request()], tmp_path / folder)
+    assert len(set(seen)) == 2
+    assert all(Path(path).parent.parent == tmp_path and not Path(path).exists() for path in seen)

@@ -109,9 +109,17 @@ def build(requests, folder, kit=pdk.KIT):
         request_file.write_text(json.dumps({"devices": [
             {"device": request.device, "params": dict(request.params), "cell": request.cell_name, "gds": str(path)}
             for request, path, _, _ in todo]}, indent=1))
-        env = dict(os.environ, KLAYOUT_PATH=str(klayout_path))
-        run = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"request={request_file}"],
-                             env=env, capture_output=True, text=True, timeout=600)
+        # The kit's PCell library writes its preprocessed modules under a fixed
+        # name in the temporary folder, so two runs at once can delete each
+        # other's. Each run gets a folder of its own.
+        scratch = folder / f"tmp_{digest}_{os.getpid()}"
+        scratch.mkdir(exist_ok=True)
+        env = dict(os.environ, KLAYOUT_PATH=str(klayout_path), TMPDIR=str(scratch))
+        try:
+            run = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"request={request_file}"],
+                                 env=env, capture_output=True, text=True, timeout=600)
+        finally:
+            shutil.rmtree(scratch, ignore_errors=True)
         if run.returncode != 0:
             raise DeviceError(f"klayout failed ({run.returncode}):\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
         for request, path, stamp, wanted in todo:
