@@ -853,9 +853,11 @@ vdda current (µA)           311.0     310.9     304.5
 ==========================  ========  ========  ========
 
 The rate budget of 500 s/µs leaves 458 s/µs once the 6 minutes of the rest
-of CI are taken out, and the 50 ps step meets it. ``make cost`` alone gave
-448 s/µs and 44 CI minutes in an earlier run, so the times vary by about
-4 % from run to run. The 22 outputs at the falls of strobe of the two steps
+of CI are taken out. The 50 ps step meets it in this run and in an earlier
+run of ``make cost`` alone (448 s/µs, 44 CI minutes), but not in a run of
+.ci/run on a clean clone on 3 of the 8 cores of a shared machine (506 s/µs,
+49 CI minutes), so the rate budget is met only with the machine otherwise
+quiet. The 22 outputs at the falls of strobe of the two steps
 agree within 28.9 µV, for a largest output of 32.37 mV. The vdda current
 lies 2.1 % above the record, within the 5 %.
 

@@ -64,7 +64,10 @@ The nine findings of the plan review are listed in the following table.
        10 ps print step and 430 s/µs at 50 ps (``make cost-steps``,
        doc/clock_generator.rst, section 13), within the 458 s/µs that the
        500 s/µs budget leaves after 6 minutes of the rest of CI, for 43 CI
-       minutes on 2 cores. The first extracted block does not exist yet.
+       minutes on 2 cores. In a run of .ci/run on a clean clone it ran at
+       506 s/µs, so the miss stays listed as
+       ``miss:budget:simulation_rate``. The first extracted block does not
+       exist yet.
    * - R3
      - A reset of half a slot leaves a residue that no budget holds.
      - A 515 Ω transmission gate on 1.2 pF keeps r = 0.27 after 0.8 ns of
