@@ -2,6 +2,7 @@
 # test_devices.py    PCell requests and their refusals
 # ------------------------------------------------------------------------------
 
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -98,3 +99,21 @@ def test_each_klayout_run_has_its_own_temporary_folder(tmp_path, monkeypatch):
         devices.build([devices.DeviceRequest("cmim", {"w": width, "l": "2u"})], tmp_path)
     assert len(seen) == 2 and seen[0] != seen[1]
     assert not any(Path(scratch).exists() for scratch in seen)
+
+
+def test_each_run_has_its_own_temporary_folder(tmp_path, monkeypatch):
+    # the kit's PCell library writes fixed file names in the temporary folder
+    seen = []
+
+    def fake_run(command, env, **options):
+        seen.append(env["TMPDIR"])
+        assert Path(env["TMPDIR"]).is_dir()
+        return subprocess.CompletedProcess(command, 1, "", "refused")
+
+    monkeypatch.setattr(devices.shutil, "which", lambda name: "/usr/bin/klayout")
+    monkeypatch.setattr(devices.subprocess, "run", fake_run)
+    for folder in ("one", "two"):
+        with pytest.raises(devices.DeviceError, match="klayout failed"):
+            devices.build([request()], tmp_path / folder)
+    assert len(set(seen)) == 2
+    assert all(Path(path).parent.parent == tmp_path and not Path(path).exists() for path in seen)
