@@ -198,7 +198,7 @@ clock-protocol: $(STAMP)
 
 # one thread, 100 ns of the stand-in at the 50 ps print step of the benches;
 # cost-steps adds the 10 ps run that the 50 ps one is compared with (not in CI)
-COST_OVERHEAD ?= 20
+COST_OVERHEAD ?= 16
 cost: $(STAMP) $(RECORD)
 	$(PY) -m havsampler.measure.cost --extracted $(EXTRACTED) --record $(RECORD) --overhead $(COST_OVERHEAD) \
 		--folder $(BUILD)/cost --json $(BUILD)/cost/cost.json

@@ -393,11 +393,11 @@ following table.
        stand-in takes the extracted gm-stage.
      - ``make cost`` (in CI), which counts the instances of each part
        against its share of the budget.
-     - Partly covered, budget missed. ``make cost`` counts 962 instances
-       (doc/simulation_cost.rst, section 2): clock generator 508 against
+     - Partly covered, budget missed. ``make cost`` counts 694 instances
+       (doc/simulation_cost.rst, section 2): clock generator 240 against
        220, switch pairs 140 against 100, drivers 92 against 60, gm-stage
        174 against 72 and array 48 against 48. It counted 992 before the
-       switch and gm-stage changes. Listed as
+       switch, gm-stage and clock generator changes. Listed as
        ``miss:budget:device_instances``.
    * - R17
      - Time-step error reads as a path difference.
@@ -410,7 +410,7 @@ following table.
      - ``make cost-steps`` for the stand-in, and the alias bench for the
        per-path floor.
      - Partly covered. ``make cost-steps`` gives the 22 outputs of the 50 ps
-       stand-in within 22.3 µV of the 10 ps run on up to 32.3 mV
+       stand-in within 29.6 µV of the 10 ps run on up to 33.2 mV
        (doc/simulation_cost.rst, section 3). The per-path floor needs the
        alias bench, which is not built yet.
    * - R18
@@ -424,7 +424,7 @@ following table.
      - Covered. pytest runs on the cores that ``nproc`` reports through
        pytest-xdist, with one shared cell build, and takes 3.0 minutes with
        the install. The 10 ps stand-in run left CI. A clean-clone run under
-       ``taskset -c 0,1`` took 19.7 minutes with no binding bench
+       ``taskset -c 0,1`` took 15.9 minutes with no binding bench
        (doc/simulation_cost.rst, section 4).
    * - R19
      - The integration switches would add Cp if they were of share size.
@@ -452,10 +452,11 @@ following table.
        long benches.
      - ``make cost``, which prints the rate that the CI budget leaves, and
        the replay with its comparison, once the binding benches exist.
-     - Not met. The rest of CI takes 19.7 minutes on 2 cores, which leaves
-       297 s/µs. The stand-in runs at 940 to 1034 s/µs at 50 ps
-       (``make cost``), so the inventory projects to 80 to 88 minutes on
-       2 cores (doc/simulation_cost.rst). The replay is not built yet.
+     - Not met. The rest of CI takes 15.9 minutes on 2 cores, which leaves
+       342 s/µs. The stand-in runs at 423 to 447 s/µs at 50 ps
+       (``make cost``), so the inventory projects to 36 to 38 minutes on
+       2 cores and the whole run to about 52 (doc/simulation_cost.rst). The
+       replay is not built yet.
    * - R21
      - The stand-in's operating point was not checked.
      - At time zero the stand-in drew 212 µA from vdda against the 305 µA
@@ -477,7 +478,11 @@ following table.
      - A share of the budget for each part. The clock generator reaches its
        220 only with fewer and smaller cells.
      - ``make cost`` per part, and the clock generator repair.
-     - Not met yet. The clock generator holds 508 instances.
+     - Partly met. The clock generator holds 52 kit cells, 226 transistors
+       and 240 fingers, and extracts as 240 devices against its 220
+       (``make clock-count``, ``signoff run signoff/sampler.toml``). The four
+       two-finger cells of its clock taps hold the 20 over, because one-finger
+       taps gave gaps of 165 to 199 ps at ss (doc/clock_generator.rst).
    * - R23
      - The reset's driven time at ss is shorter than its sizing window.
      - With 109 ps gaps at 55 % duty, the ramps of the reset gates through
@@ -488,9 +493,11 @@ following table.
        drivers at ss, −40 °C and 55 % duty, over the time the reset gates
        are driven.
      - The reset run of the clock generator repair.
-     - Not built yet. The reset pair in two 30 µm fingers leaves
-       r = 0.0051 in 0.7 ns at ss, −40 °C on signoff's extraction with an
-       ideal gate step (doc/switch_sizing.rst).
+     - Covered. ``make clock-residue`` drives S7 and S9 from the extracted
+       clock generator and drivers at ss, −40 °C and 55 % duty and leaves
+       r = 0.0110 and 0.0134 on 1.319 pF, against 0.0110 and 0.0135 from a
+       replay of the measured gate waves on one switch pair
+       (doc/clock_generator.rst).
 
 
 4  Cases of the second review

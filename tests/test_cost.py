@@ -53,11 +53,11 @@ def test_count_refuses_broken_libraries(text, name, message):
 
 
 def test_projection_matches_the_budget_table():
-    # 9.45 simulated us at 500 s/us: 78.75 CPU minutes, 42.6 minutes on 2 cores and 20 more
+    # 9.45 simulated us at 500 s/us: 78.75 CPU minutes, 42.6 minutes on 2 cores and 16 more
     result = cost.projection(500.0)
     assert result["simulated_us"] == pytest.approx(9.45)
     assert result["cpu_minutes"] == pytest.approx(78.75)
-    assert result["ci_minutes"] == pytest.approx(62.57, abs=0.01)
+    assert result["ci_minutes"] == pytest.approx(58.57, abs=0.01)
     assert cost.projection(500.0, overhead=6.0)["ci_minutes"] == pytest.approx(48.57, abs=0.01)
 
 

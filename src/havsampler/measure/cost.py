@@ -32,7 +32,7 @@ VDD = 1.2
 INSTANCE_BUDGET = 500
 RATE_BUDGET = 500.0         # s per simulated us, extracted top at tt
 CI_BUDGET = 45.0            # minutes on 2 cores
-OVERHEAD = 20.0             # minutes of CI on 2 cores besides the binding benches (doc/simulation_cost.rst)
+OVERHEAD = 16.0             # minutes of CI on 2 cores besides the binding benches (doc/simulation_cost.rst)
 THROUGHPUT = 1.85           # two runs at once against one
 
 # each part's share of the instance budget, and the cells it is made of
