@@ -117,7 +117,9 @@ reset1, reset1_b    output     S7, Cs1 to vcm
 reset2, reset2_b    output     S8, Cs2 to vcm
 reset12, reset12_b  output     S9 and S10, Cov and readout to vcm
 strobe, strobe_b    output     high during each share that holds a whole
-                               output, to the receiver
+                               output, to the receiver; at ss and 45 % duty
+                               it falls before the share switches are fully
+                               on
 ==================  =========  ==============================================
 
 clk must run for rst_n to act.
@@ -387,7 +389,7 @@ and ends with PHASE ORDER PASS.
 
 
 8  Layout
---------
+---------
 
 The layout is drawn by ``havsampler.blocks.clock_layout`` from the netlist
 and from the kit's stdcell GDS and LEF, which are read from ``$PDK_ROOT`` at
@@ -575,10 +577,12 @@ and must hold every gap of two whole frames, so a phase that never switches
 fails the run. Any time two such switches conduct together counts as a
 negative gap. The strobe margin runs from the fall of strobe through half
 the supply to the first share switch leaving its on level (NMOS gate below
-0.9 V or PMOS gate above 0.3 V). The command prints gap_min_ps, gap_max_ps
-and strobe_margin_ps, and signoff holds them with the rows clock_gap_min
-(above 0 ps), clock_gap_max (at most 100 ps) and clock_strobe_margin (above
-0 ps) at tt, ss and ff on the extracted cells.
+0.9 V or PMOS gate above 0.3 V). No row times strobe against the closing of
+the shares, which close late after the rising edge of clk, and at ss the
+share has not settled when strobe falls. The command prints gap_min_ps,
+gap_max_ps and strobe_margin_ps, and signoff holds them with the rows
+clock_gap_min (above 0 ps), clock_gap_max (at most 100 ps) and
+clock_strobe_margin (above 0 ps) at tt, ss and ff on the extracted cells.
 
 The 10 ps print step was compared with a 2 ps one on the schematic cells of
 an earlier netlist at the three corners. The figures differed by at most
@@ -678,7 +682,7 @@ gates of the extracted top, with its phase lines, are not measured yet.
 
 
 10  Gaps at ss and −40 °C
-------------------------
+-------------------------
 
 The testbench was run once at ss and −40 °C at each of three duties by
 ``make clock-crossings``, which calls ``signoff sim signoff/sampler.toml
@@ -707,7 +711,8 @@ more. The duty moves the gaps by less than 0.5 ps and the strobe margin by
 less than 1 ps, because every gap is timed from one edge of clk. A later
 fall of hold narrows these pairs only together with reset12 against intov,
 the least gap at ff (16.9 ps), and attempt 8 shows that hold taken from
-clk_slow alone closes the resets too early.
+clk_slow alone closes the resets too early. At ff, 125 °C, reset12 still
+conducts when intov starts to, so clock_gap_min fails there.
 
 11  Reset protocol at transistor level
 --------------------------------------
@@ -782,11 +787,11 @@ A reset switch must leave at most 2 % of the charge difference of its
 capacitors (r ≤ 0.02) within the time its gates are driven by the clock
 generator, which at ss, −40 °C and 55 % duty is shortest. The testbench
 benches/clock_residue.cir holds the clock generator, its 18 drivers and the
-ten switch pairs of section 9, with two capacitors of 1.319 pF on S7 and
-two on S9, each the Cs of one group (four units at the wcs corner, which
-signoff pairs with ss). The capacitors are held at
-vcm ± 0.15 V until slot 2 of the second frame and then float through the
-reset of slot 3. It is run by ``make clock-residue``, which calls
+ten switch pairs of section 9, with two capacitors of 1.319 pF on S7 and two
+on S9, each the array group alone, without the switch terminals on it (four
+units at the wcs corner, which signoff pairs with ss). The capacitors are
+held at vcm ± 0.15 V until slot 2 of the second frame and then float through
+the reset of slot 3. It is run by ``make clock-residue``, which calls
 ``python -m havsampler.measure.clock_residue`` on signoff's extraction of
 every cell. The residue is the difference of the two capacitors after the
 switch has opened over their difference before it closed. A switch is
@@ -795,8 +800,7 @@ counted as driven while its NMOS gate is above 1.0 V and its PMOS gate below
 switch on ideal sources that drive one switch pair alone, and fails when the
 two residues differ by more than 20 %, as well as when a residue is over
 0.02, a switch does not conduct exactly once in the reset of slot 3, or the
-capacitors were never charged. The results are given in the following
-table.
+capacitors were never charged. The results are given in the following table.
 
 =====================================  ==========  ==========
 Figure                                 S7          S9
@@ -809,11 +813,12 @@ Difference left as drive ends          0.0187      0.0198
 Common-mode shift (mV)                 −13.1       −11.7
 =====================================  ==========  ==========
 
-Both residues pass. The difference falls by a factor of about 50 over the
-driven time and by a further 1.5 to 1.7 while the gates leave the rails and
-the switch opens. In the last 200 ps of the driven time, with both gates
-within 5 mV of the rails, it falls with a time constant of 109 to 121 ps,
-against 93 ps for the on-resistance of the reset switch at vcm from the
+Both residues pass on 1.319 pF. On the drawn capacitor with its switches the
+residue of S7 exceeds 0.02. The difference falls by a factor of about 50
+over the driven time and by a further 1.5 to 1.7 while the gates leave the
+rails and the switch opens. In the last 200 ps of the driven time, with both
+gates within 5 mV of the rails, it falls with a time constant of 109 to 121
+ps, against 93 ps for the on-resistance of the reset switch at vcm from the
 sizing measure (70.5 Ω at ss, −40 °C) with the 1.319 pF. Earlier in the
 driven time it falls more slowly, with a time constant of up to 280 ps in
 its first 100 ps, while the gates still ramp towards the rails and the

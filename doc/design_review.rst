@@ -367,8 +367,8 @@ in the following table.
 Two further readings took the measured parts against the budgets of the
 architecture (section 9). The first worked from a clean-clone CI run, the
 stand-in of ``make cost`` and variants of it side by side. The second read
-the revised plan with those figures. Their eight findings are listed in the
-following table.
+the revised plan with those figures. Their eight findings, and R24 from a
+later run of the built cells, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -498,6 +498,14 @@ following table.
        r = 0.0110 and 0.0134 on 1.319 pF, against 0.0110 and 0.0135 from a
        replay of the measured gate waves on one switch pair
        (doc/clock_generator.rst).
+   * - R24
+     - Strobe falls with clk; the shares close late.
+     - At ss the output has not settled when strobe falls; at 45 % duty the
+       shares are not yet on.
+     - high
+     - None chosen.
+     - The extracted alias bench.
+     - Open; ``sampler:spec:alias_rejection``.
 
 
 4  Cases of the second review

@@ -87,10 +87,11 @@ is 0.13 µm long.
 3  Loads
 --------
 
-The four kinds of load are listed in the following table. The switch sizes
-are read from the switch sizing (havsampler.measure.switch_ron,
-doc/switch_sizing.rst), and the line capacitance is the charge drawn by the gate line
-between 0.3 V and 0.9 V, divided by 0.6 V, at ss, −40 °C.
+The four kinds of load are listed in the following table. The switch pairs
+are their schematic subcircuits, without the wiring of their layout. The
+switch sizes are read from the switch sizing (havsampler.measure.switch_ron,
+doc/switch_sizing.rst), and the line capacitance is the charge drawn by the
+gate line between 0.3 V and 0.9 V, divided by 0.6 V, at ss, −40 °C.
 
 ============  ========================  ===================================  ============  ============
 Load          Phases                    Switch pairs on each line            On line (fF)  Off line (fF)
@@ -144,8 +145,9 @@ to on), and 2 ns later both return (on to off). A switch conducts while its
 NMOS gate is above 0.3 V or its PMOS gate below 0.9 V, and it is fully on
 above 0.9 V (NMOS) or below 0.3 V (PMOS). Every edge is therefore timed
 between 0.3 V and 0.9 V. The off-to-on edge must be at most 100 ps for every
-switch at ss, −40 °C, and the drivers are sized for 80 ps to leave room for
-the wiring of the gate lines in the top, which is not drawn yet.
+switch at ss, −40 °C, and the drivers are sized for 80 ps on the schematic
+switch pairs to leave room for the wiring of their layout and of the gate
+lines in the top, which is not drawn yet.
 
 The edges at ss, −40 °C are given in the following table, in ps, on the
 driver's subcircuit and on signoff's extraction of the cell (C only). The
@@ -154,7 +156,8 @@ switch starting to conduct, and it is given for information.
 
 ============  ==========  =======  ========  =======  ========  =======  ========
 Load          Netlist     Off to on          On to off          Delay
-                          on line  off line  on line  off line  on line  off line
+------------  ----------  -----------------  -----------------  -----------------
+\             \           on line  off line  on line  off line  on line  off line
 ============  ==========  =======  ========  =======  ========  =======  ========
 integrate     subcircuit  65.7     60.5      64.3     61.5      122.1    110.8
 integrate     extracted   68.7     63.6      67.5     64.5      128.0    116.6

@@ -133,13 +133,17 @@ resistance at vcm is highest at ss, 125 °C.
 
 The residue is r = (v(t_end) − vcm) / (v(0) − vcm) on the capacitor of one
 group, 4 units at the wcs capacitor corner (1319.3 fF), which signoff pairs
-with ss. The reset phase lasts 0.7 ns, the low half of clk at 55 % duty
-(0.9 ns) less two break-before-make gaps of at most 100 ps. The testbench
-uses the switch pair's own subcircuit, starts the P side at 0.75 V and the N
-side at 0.45 V with the switch open, drives the phases with 50 ps edges from
-t = 0 and reads both capacitors at 0.7 ns. The residue must not exceed 0.02
-at ss, −40 °C, a time constant of at most 0.179 ns. To leave margin, the
-sizing target is 0.01.
+with ss. This is the array group alone. The drawn capacitor with its
+switches is 1724.3 fF at ss, −40 °C (doc/gm_stage.rst, section 9), and on it
+the residue under the clock generator at 55 % duty exceeds 0.02. The reset
+phase is taken as 0.7 ns, the low half of clk at 55 % duty (0.9 ns) less two
+break-before-make gaps of at most 100 ps. The clock generator drives it for
+560 ps at ss, −40 °C and 55 % duty (doc/clock_generator.rst, section 12).
+The testbench uses the switch pair's own subcircuit, starts the P side at
+0.75 V and the N side at 0.45 V with the switch open, drives the phases with
+50 ps edges from t = 0 and reads both capacitors at 0.7 ns. The residue must
+not exceed 0.02 at ss, −40 °C, a time constant of at most 0.179 ns. To leave
+margin, the sizing target is 0.01.
 
 The residue of the widths swept at ss, −40 °C (length 0.25 µm, the fewest
 fingers of at most 40 µm, NMOS and PMOS alike) is given in the following
@@ -182,9 +186,11 @@ During a share, Cs1 and Cov (or Cs2 and Cov) are joined through S4 and S6
 readout node at once, while their difference decays with (R_S4 + R_S6)·Cs/2.
 Until it has decayed, a mismatch between the two switches or an early
 opening of one of them moves the filter weights. The share switch is sized
-so that this time constant is at most a fifth of the shortest share, the high
-half of clk at 45 % duty (0.9 ns) less one gap, which gives 160 ps at
-ss, −40 °C with Cs at the wcs corner.
+so that this time constant is at most a fifth of a share taken as the high
+half of clk at 45 % duty (0.9 ns) less one gap, which gives 160 ps at ss,
+−40 °C with Cs at the wcs corner. The shares close late after the rising
+edge while strobe falls with clk, so far less of a share lies before strobe
+falls, and at ss the share does not settle in it.
 
 The resistance of a transmission gate changes across the signal range, and a
 capacitor of a share may lie anywhere within vcm ± 0.15 V. The resistance of
