@@ -39,10 +39,12 @@ $(STAMP): pyproject.toml
 cells: $(STAMP) $(RECORD)
 	$(PY) -m havsampler.cells --out $(BUILD)
 
-# every cell of the library carries a guard ring
+# every cell of the library carries a guard ring; signoff's DRC run reports
+# no wide-metal space (M1.e, M1.f, Mn.e, Mn.f), so an own check stands in
 checks: cells
 	$(PY) -m havsampler.checks.centroid $(foreach cell,$(ARRAYS),$(BUILD)/gds/$(cell).gds)
 	$(MAKE) --no-print-directory rings
+	$(PY) -m havsampler.checks.wide_space --build $(BUILD)
 
 rings: $(STAMP)
 	$(PY) -m havsampler.checks.rings --build $(BUILD)

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
+import itertools
 import re
 
 import klayout.db as kdb
@@ -233,11 +234,11 @@ def test_straps_keep_grid_and_space_for_every_finger_width():
     from havsampler import pdk
     from havsampler.primitives import differential_pair, strap_tracks
 
-    space = pdk.METAL_RULES["Metal2"][1]
-    for steps in range(300, 1001):
+    for steps, run in itertools.product(range(300, 1001), (0.5, 50.0)):
         finger = steps * pdk.GRID
         width, centres = strap_tracks(finger, differential_pair.TRACKS, differential_pair.TRACK_MIN,
-                                      differential_pair.TRACK_MAX)
+                                      differential_pair.TRACK_MAX, run)
+        space = pdk.metal_space("Metal2", width, run)
         assert all(b - a - width >= space - 1e-9 for a, b in zip(centres, centres[1:])), finger
         assert all(pdk.on_grid(centre - width / 2) and pdk.on_grid(centre + width / 2) for centre in centres), finger
         assert centres[0] - width / 2 >= -1e-9 and centres[-1] + width / 2 <= finger + 1e-9, finger

@@ -58,10 +58,11 @@ def test_limits_themselves_pass(fields):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("width", [1.0, 1.1, 1.78, 3.815, 5.38, 10.0])
-def test_straps_keep_the_metal2_space(width):
-    size, (low, high) = strap_tracks(width, 2, transistor.PAD, transistor.TRACK_MAX)
+@pytest.mark.parametrize("run", [0.79, 20.0])
+def test_straps_keep_the_metal2_space(width, run):
+    size, (low, high) = strap_tracks(width, 2, transistor.PAD, transistor.TRACK_MAX, run)
     assert size >= 0.29 - 1e-9
-    assert high - low - size >= pdk.METAL_RULES["Metal2"][1] - 1e-9
+    assert high - low - size >= pdk.metal_space("Metal2", size, run) - 1e-9
     assert low - size / 2 >= 0 and high + size / 2 <= width + 1e-9
 
 
@@ -71,7 +72,9 @@ def test_terminals_are_apart_and_wide_enough(tiles):
         assert sorted(boxes) == ["d", "g", "s"]
         ordered = sorted(boxes.values(), key=lambda box: box[1])
         for lower, upper in zip(ordered, ordered[1:]):
-            assert upper[1] - lower[3] >= pdk.METAL_RULES["Metal2"][1] - 1e-9
+            width = max(lower[3] - lower[1], upper[3] - upper[1])
+            run = min(lower[2], upper[2]) - max(lower[0], upper[0])
+            assert upper[1] - lower[3] >= pdk.metal_space("Metal2", width, run) - 1e-9
         left, right = primitive.facts["span"]
         assert right - left >= (transistor.LANES - 1) * transistor.LANE + transistor.PAD - 1e-9
 

@@ -75,6 +75,31 @@ METAL_RULES = {
     "TopMetal2": (2.00, 2.00),
 }
 
+# Wider lines need more space over a long parallel run (M1.e, M1.f, Mn.e, Mn.f
+# for Metal2 to Metal5): wider than, run longer than, space. A line counts as
+# wide when it is wider than the first figure across, so 0.39 um of Metal2 is not.
+WIDE_METAL_RULES = {
+    "Metal1": ((0.30, 1.0, 0.22), (10.0, 10.0, 0.60)),
+    "Metal2": ((0.39, 1.0, 0.24), (10.0, 10.0, 0.60)),
+    "Metal3": ((0.39, 1.0, 0.24), (10.0, 10.0, 0.60)),
+    "Metal4": ((0.39, 1.0, 0.24), (10.0, 10.0, 0.60)),
+    "Metal5": ((0.39, 1.0, 0.24), (10.0, 10.0, 0.60)),
+}
+
+
+def metal_space(metal, width, run):
+    """Least space beside a line WIDTH um wide (the wider of the two) over a parallel RUN um long."""
+    if metal not in METAL_RULES:
+        raise KeyError(f"no space rule for {metal!r}")
+    if width < 0 or run < 0:
+        raise ValueError(f"{metal}: width {width} um and run {run} um must not be negative")
+    space = METAL_RULES[metal][1]
+    for wider, longer, wide_space in WIDE_METAL_RULES.get(metal, ()):
+        if width > wider + 1e-9 and run > longer + 1e-9:
+            space = max(space, wide_space)
+    return space
+
+
 # cut: size, space, enclosure by the metal below, enclosure by the metal above
 CUT_RULES = {
     "Via1":    (0.19, 0.29, 0.05, 0.05),

@@ -50,14 +50,19 @@ def subckt(name, ports, lines, title):
             f".subckt {name} {' '.join(ports)}\n{body}\n.ends {name}\n")
 
 
-def strap_tracks(width, count, smallest, largest):
-    """Width and centres, low to high, of COUNT Metal2 straps over a finger WIDTH um wide."""
+def strap_tracks(width, count, smallest, largest, run):
+    """Width and centres, low to high, of COUNT Metal2 straps over a finger WIDTH um wide and RUN um long."""
     # One pitch on the grid and an even-step width keep every strap edge on the
-    # grid and every gap at the Metal2 space, whatever the finger width.
-    space = pdk.METAL_RULES["Metal2"][1]
+    # grid. The strap is the widest that leaves the space its own width and run
+    # need, so a strap over 0.39 um on a long row keeps 0.24 um from the next.
     step = 2 * pdk.GRID
     pitch = pdk.GRID * math.floor(width / count / pdk.GRID + 1e-9)
-    size = min(largest, max(smallest, step * math.floor((pitch - space) / step + 1e-9)))
+    size = min(largest, step * math.floor((pitch - pdk.METAL_RULES["Metal2"][1]) / step + 1e-9))
+    while size >= smallest - 1e-9 and size + pdk.metal_space("Metal2", size, run) > pitch + 1e-9:
+        size = pdk.snap(size - step)
+    if size < smallest - 1e-9:
+        raise ParameterError(f"{count} Metal2 straps of at least {smallest} um do not fit at the spacing rules "
+                             f"over a finger {width} um wide")
     first = pdk.snap((width - (count - 1) * pitch) / 2)
     return pdk.snap(size), [pdk.snap(first + index * pitch) for index in range(count)]
 

@@ -184,10 +184,10 @@ def generate(params, device_folder="build/devices"):
         routing.box(cell, "Metal1", *straps[side])
 
     # drain and source straps on Metal2, one Via1 column per diffusion
-    track_width, track_ys = strap_tracks(w, TRACKS, TRACK_MIN, TRACK_MAX)
-    order = {SIDES["A"][1]: 2, TAIL: 1, SIDES["B"][1]: 0}
     left = _centre(columns[0]) - VIA_PAD / 2
     right = _centre(columns[-1]) + VIA_PAD / 2
+    track_width, track_ys = strap_tracks(w, TRACKS, TRACK_MIN, TRACK_MAX, right - left)
+    order = {SIDES["A"][1]: 2, TAIL: 1, SIDES["B"][1]: 0}
     tracks = {}
     for net, index in order.items():
         y = track_ys[index]

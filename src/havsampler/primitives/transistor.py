@@ -84,13 +84,13 @@ def generate(params, device_folder="build/devices"):
     gate = gate_strap(cell, device, lambda *box: box)
 
     # source strips to the lower strap, drain strips to the upper one
-    size, centres = strap_tracks(params.finger_width, 2, PAD, TRACK_MAX)
     strips = [(strip[0] + strip[2]) / 2 for strip in device["strips"]]
     left, right = pdk.snap(strips[0] - PAD / 2), pdk.snap(strips[-1] + PAD / 2)
     least = (LANES - 1) * LANE + PAD
     if right - left < least:
         grow = pdk.snap((least - (right - left)) / 2 + pdk.GRID / 2)
         left, right = pdk.snap(left - grow), pdk.snap(right + grow)
+    size, centres = strap_tracks(params.finger_width, 2, PAD, TRACK_MAX, right - left)
     terminals = {}
     for net, centre in (("s", centres[0]), ("d", centres[1])):
         terminals[net] = (left, pdk.snap(centre - size / 2), right, pdk.snap(centre + size / 2))

@@ -27,7 +27,7 @@ ONE_END_FINGER_WIDTH = 20.0
 STRAP_REACH = STRAP_SPACE + STRAP_HEIGHT   # gate strap past the end of Activ
 RISER_WIDTH = 0.29         # Metal3 from the near gate line to the far one, one Via2 wide
 
-BUS_SPACE = 0.21           # Metal2 between the two buses on a finger
+BUS_SPACE = 0.21           # Metal2 between the two buses on a finger, more where they are wide and long
 PAD_WIDTH = 0.29           # Metal1 landing on a 0.16 um strip
 VERTICAL_WIDTH = 0.60      # Metal2 riser from the NMOS bus to the PMOS bus
 VERTICAL_GAP = 0.50        # riser to the nearest device edge
@@ -155,7 +155,8 @@ def _draw_device(half, device, x0, y0, flip, ends):
 
     # source-drain landings, a strips away from the gate and b strips beside it
     middle = finger / 2
-    spans = {"a": (middle + BUS_SPACE / 2, finger), "b": (0.0, middle - BUS_SPACE / 2)}
+    space = bus_space(finger, device["strips"])
+    spans = {"a": (middle + space / 2, finger), "b": (0.0, middle - space / 2)}
     reach = {"a": [], "b": []}
     for index, strip in enumerate(device["strips"]):
         net = "a" if index % 2 == 0 else "b"
@@ -169,6 +170,17 @@ def _draw_device(half, device, x0, y0, flip, ends):
     for net, pads in reach.items():
         buses[net] = (min(pad[0] for pad in pads), pads[0][1], max(pad[2] for pad in pads), pads[0][3])
     return buses["a"], buses["b"], line
+
+
+def bus_space(finger, strips):
+    """Metal2 space between the a and b buses of one device, for their height and parallel run."""
+    # The a bus runs out to the left riser and the b bus to the right one, so
+    # they face each other from the first b strip to the last a strip.
+    centres = [(strip[0] + strip[2]) / 2 for strip in strips]
+    a_right = max(centres[0::2]) + PAD_WIDTH / 2
+    b_left = min(centres[1::2]) - PAD_WIDTH / 2
+    height = finger / 2 - BUS_SPACE / 2
+    return pdk.metal_space("Metal2", height, max(0.0, a_right - b_left))
 
 
 def _gate_risers(half, near, far):
