@@ -133,10 +133,10 @@ MB10    bias         NMOS  5.34    1     3   1.78    15    x10     vbn     vss  
 The pair cell takes its fingers in groups of four and needs fingers of at
 least 1.5 µm, so the sizing code splits the 5 µA of each CMFB device into four
 fingers of 1.25 µA, and it refuses a pair device that breaks either rule. Pair
-fingers are rounded to 0.01 µm. The pair cell places its three Metal2 straps
-on the grid one by one, and a finger of an odd number of 5 nm steps (1.815 µm,
-for example) leaves 0.205 µm between two straps, which fails the Metal2 space
-rule (M2.b). Both pair cells at these sizes pass DRC, LVS and parasitic
+fingers are rounded to 0.01 µm. The pair cell sets its three Metal2 straps
+at one pitch on the 5 nm grid, each as wide as the space rules allow for its
+width and run, so a strap wider than 0.39 µm keeps 0.24 µm from the next
+(Mn.e). Both pair cells at these sizes pass DRC, LVS and parasitic
 extraction in signoff.
 
 The extraction writes one device per finger, so the sizing code draws each
@@ -621,7 +621,7 @@ its ring on tail. The NMOS devices and the two CMFB pair cells
 Every device other than the pairs is one instance of the transistor
 primitive: the record's fingers in one diffusion, the gates joined by a poly
 bar and a Metal1 strap below it, and the sources and drains on two Metal2
-straps over the diffusion. The tail M0 is drawn as two halves of 13 fingers,
+straps over the diffusion, set apart as in the pair cells. The tail M0 is drawn as two halves of 13 fingers,
 one in each half of the row. The halves of the block are mirror images about
 the input pair's axis. Side a stands on the left, and each CMFB pair stands in
 the half whose output it does not sense, so the wiring of voutp stays in the

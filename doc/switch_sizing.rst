@@ -26,7 +26,10 @@ N side is the mirror image of the P side about the cell's vertical centre
 line, so both sides see the same wiring, and the NMOS gates of both sides are
 joined on one Metal2 line, as are the PMOS gates. Source and drain strips are
 collected on Metal2 buses over the fingers, and Metal2 risers join the NMOS
-and PMOS buses of each terminal.
+and PMOS buses of each terminal. The two buses of a device face each other
+across the middle of the fingers. They stand 0.21 µm apart, or 0.24 µm where
+they face over more than 1 µm (Mn.e, as in the share pair), or 0.6 µm where
+both are also wider than 10 µm over more than 10 µm (Mn.f).
 
 The gates of each device are contacted at both ends of the fingers. A poly
 bar, a contact row, a Metal1 strap and a Metal2 gate line sit at each end,

@@ -11,7 +11,7 @@ import klayout.db as kdb
 
 from .. import cells as library
 from .. import pdk
-from . import centroid
+from . import centroid, run_cells
 from .centroid import CheckError
 
 
@@ -219,21 +219,11 @@ def main(argv=None):
     parser.add_argument("--build", default="build", help="build folder with gds/ and facts/")
     args = parser.parse_args(argv)
 
-    failed = False
-    for name in args.cells or list(library.CELLS):
-        gds = Path(args.build) / "gds" / f"{name}.gds"
-        try:
-            problems = check(gds, read_facts(Path(args.build) / "facts" / f"{name}.json"))
-        except CheckError as error:
-            print(f"{name}: ERROR {error}")
-            failed = True
-            continue
-        for problem in problems:
-            print(f"{name}: {problem}")
-        print(f"{name}: {'FAIL' if problems else 'pass'}")
-        failed |= bool(problems)
-    print("RINGS FAIL" if failed else "RINGS PASS")
-    return 1 if failed else 0
+    def check_cell(name):
+        build = Path(args.build)
+        return check(build / "gds" / f"{name}.gds", read_facts(build / "facts" / f"{name}.json"))
+
+    return 1 if run_cells(args.cells or list(library.CELLS), check_cell, "RINGS") else 0
 
 
 if __name__ == "__main__":

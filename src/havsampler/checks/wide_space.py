@@ -10,8 +10,7 @@ import klayout.db as kdb
 
 from .. import cells as library
 from .. import pdk
-from . import centroid
-from .centroid import CheckError
+from . import centroid, run_cells
 
 RULE_LETTERS = "ef"
 
@@ -63,21 +62,12 @@ def main(argv=None):
     parser.add_argument("--build", default="build", help="build folder with gds/")
     args = parser.parse_args(argv)
 
-    failed = False
-    for name in args.cells or list(library.CELLS):
-        try:
-            found = violations(Path(args.build) / "gds" / f"{name}.gds")
-        except CheckError as error:
-            print(f"{name}: ERROR {error}")
-            failed = True
-            continue
-        for rule, x, y, distance, space in found:
-            print(f"{name}: {rule} {distance:g} um at ({x:g}, {y:g}) against {space:g} um")
-        print(f"{name}: {'FAIL' if found else 'pass'}")
-        failed |= bool(found)
-    print("WIDE SPACE FAIL" if failed else "WIDE SPACE PASS")
-    return 1 if failed else 0
+    def check_cell(name):
+        found = violations(Path(args.build) / "gds" / f"{name}.gds")
+        return [f"{rule} {distance:g} um at ({x:g}, {y:g}) against {space:g} um"
+                for rule, x, y, distance, space in found]
 
+    return 1 if run_cells(args.cells or list(library.CELLS), check_cell, "WIDE SPACE") else 0
 
 if __name__ == "__main__":
     sys.exit(main())
