@@ -13,7 +13,7 @@ RECORD  := $(BUILD)/sizing/record.json
 export PIP_CACHE_DIR := $(CURDIR)/$(BUILD)/cache/pip
 export XDG_CACHE_HOME := $(CURDIR)/$(BUILD)/cache
 
-.PHONY: all install cells checks rings signoff figures sizing sizing-fixtures sizing-case gm-stage gm-stage-extracted gm-spread \
+.PHONY: all install cells checks rings wide-space signoff figures sizing sizing-fixtures sizing-case gm-stage gm-stage-extracted gm-spread \
 	phase-order clock-count clock-wiring clock-gaps clock-residue clock-crossings clock-protocol cost cost-steps drivers method test \
 	clean
 
@@ -44,10 +44,13 @@ cells: $(STAMP) $(RECORD)
 checks: cells
 	$(PY) -m havsampler.checks.centroid $(foreach cell,$(ARRAYS),$(BUILD)/gds/$(cell).gds)
 	$(MAKE) --no-print-directory rings
-	$(PY) -m havsampler.checks.wide_space --build $(BUILD)
+	$(MAKE) --no-print-directory wide-space
 
 rings: $(STAMP)
 	$(PY) -m havsampler.checks.rings --build $(BUILD)
+
+wide-space: $(STAMP)
+	$(PY) -m havsampler.checks.wide_space --build $(BUILD)
 
 signoff: checks
 	signoff run signoff/sampler.toml

@@ -445,7 +445,7 @@ Corner  Overshoot  Overshoot  Settling   Settling   Final
 ======  =========  =========  =========  =========  ==========
 tt_27   1.44       2.24       18.8       20.3       10.081
 ss_125  0.28       0.29       19.2       18.7       10.165
-ff_m40  5.18       6.67       15.6       16.4       10.111
+ff_m40  5.18       6.66       15.6       16.4       10.111
 ss_m40  1.07       1.72       15.7       17.8       9.994
 ======  =========  =========  =========  =========  ==========
 
@@ -507,10 +507,10 @@ Corner  Array    Switches   C       Cro     Gm      Integration  Cp     Cp/Cs  C
         group    of the                     output  switches            (%)    share   gain
                  capacitor                                                     switch
 ======  =======  =========  ======  ======  ======  ===========  =====  =====  ======  ======
-tt_27   1260.2   342.6      1602.8  838.8   145.7   63.3         209.0  16.58  947.0   0.5476
-ss_125  1379.3   348.8      1728.1  858.9   153.4   65.1         218.5  15.84  918.5   0.5743
-ff_m40  1141.1   338.2      1479.3  824.1   143.5   61.9         205.4  18.00  1004.8  0.5146
-ss_m40  1379.3   345.0      1724.3  846.9   143.3   64.1         207.4  15.03  828.8   0.5861
+tt_27   1260.2   342.3      1602.5  837.8   145.7   63.3         208.9  16.58  947.0   0.5477
+ss_125  1379.3   348.5      1727.8  857.9   153.4   65.1         218.5  15.84  918.5   0.5743
+ff_m40  1141.1   337.9      1479.0  823.1   143.5   61.9         205.4  18.00  1004.8  0.5147
+ss_m40  1379.3   344.7      1724.0  845.9   143.3   64.1         207.4  15.03  828.8   0.5861
 ======  =======  =========  ======  ======  ======  ===========  =====  =====  ======  ======
 
 The share gain comes from a transient share on the extracted switches
@@ -532,9 +532,9 @@ beyond their limits. The results are given in the following table.
 ===============  ==========  =============================================  ===========  =======  =====
 Figure           Value       Second method                                  Its value    Gap      Limit
 ===============  ==========  =============================================  ===========  =======  =====
-Readout node     838.8 fF    hand sum of junctions, overlaps and wiring     747.8 fF     −10.9 %  25 %
+Readout node     837.8 fF    hand sum of junctions, overlaps and wiring     746.8 fF     −10.9 %  25 %
 Gm-stage output  145.7 fF    current on a rising and a falling 20 mV ramp   142.4 fF     −2.3 %   10 %
-Share gain       0.5476      charge balance of the AC capacitances          0.5651       +3.2 %   5 %
+Share gain       0.5477      charge balance of the AC capacitances          0.5650       +3.2 %   5 %
 ===============  ==========  =============================================  ===========  =======  =====
 
 The hand sum takes each drain and source on the node with the area and
@@ -543,7 +543,7 @@ of the kit's PSP parameters at 0.6 V of reverse bias (0.825 and 0.857 of
 their zero-bias values in the NMOS, 0.812 and 0.926 in the PMOS), the gate
 overlap of each such device as its width times the overlap length over the
 overlap oxide, and every extracted capacitor on the node. The share switch
-gives 65.3 fF of junction, 96.4 fF of overlap and 53.2 fF of wiring at its
+gives 65.3 fF of junction, 96.4 fF of overlap and 52.8 fF of wiring at its
 larger terminal, and the reset switch 36.9, 36.1 and 30.4 fF. The sum leaves
 out the gate fringe and the junction along the gate edge, so it reads 11 %
 low. The ramp holds both outputs on a triangle of 20 mV in 20 ns each way and
@@ -561,10 +561,10 @@ Corner  F     Share   Integration  Reset  Readout  Total  Signal  SNR     Receiv
               gain    (µV)         (µV)   (µV)     (µV)   (mV)    (dB)    (µV)      receiver
                                                                                     (dB)
 ======  ====  ======  ===========  =====  =======  =====  ======  ======  ========  =======
-tt_27   4.06  0.5476  59.7         27.8   18.0     68.3   33.01   50.68   128.7     44.09
-ss_125  3.71  0.5743  58.7         32.4   20.3     70.1   27.11   48.74   148.3     41.36
-ff_m40  4.30  0.5146  59.0         24.0   16.1     65.7   38.60   52.37   113.5     46.37
-ss_m40  4.45  0.5861  57.6         25.3   15.8     64.8   36.32   51.96   113.5     45.87
+tt_27   4.06  0.5477  59.7         27.8   18.0     68.3   33.02   50.68   128.7     44.09
+ss_125  3.71  0.5743  58.7         32.4   20.3     70.1   27.12   48.74   148.3     41.36
+ff_m40  4.30  0.5147  59.0         24.0   16.1     65.7   38.61   52.37   113.5     46.37
+ss_m40  4.45  0.5861  57.6         25.3   15.8     64.9   36.33   51.96   113.5     45.87
 ======  ====  ======  ===========  =====  =======  =====  ======  ======  ========  =======
 
 The sampler's SNR is 48.74 dB at worst (ss_125) and 50.68 dB at tt_27.
@@ -598,7 +598,7 @@ units, so neither Cs nor the switches can meet the limit with this stage.
 
 The DC bench of section 4 takes the same budget with its own Gm and noise
 factor, and the SNR columns of sections 5 and 11 come from it. On the
-extracted cell the noise factor at 200 MHz reads 6.4 to 7.0 % lower (3.82
+extracted cell the noise factor at 200 MHz reads 6.6 to 7.2 % lower (3.81
 against 4.10 at tt_27) and the SNR 0.2 dB higher. The wiring capacitance
 changes the stage's transfer at that frequency, and the cause was not studied
 further.
@@ -618,14 +618,14 @@ source. The input pair cell (differential_pair_input) stands on the axis in
 its ring on tail. The NMOS devices and the two CMFB pair cells
 (differential_pair_cmfb) stand in the lower row.
 
-Every device other than the pairs is one instance of the transistor
-primitive: the record's fingers in one diffusion, the gates joined by a poly
-bar and a Metal1 strap below it, and the sources and drains on two Metal2
-straps over the diffusion, set apart as in the pair cells. The tail M0 is drawn as two halves of 13 fingers,
-one in each half of the row. The halves of the block are mirror images about
-the input pair's axis. Side a stands on the left, and each CMFB pair stands in
-the half whose output it does not sense, so the wiring of voutp stays in the
-right half and that of voutn in the left.
+Every device other than the pairs is one instance of the transistor primitive:
+the record's fingers in one diffusion, the gates joined by a poly bar and a
+Metal1 strap below it, and the sources and drains on two Metal2 straps over
+the diffusion, set apart as in the pair cells. The tail M0 is drawn as two
+halves of 13 fingers, one in each half of the row. The halves of the block are
+mirror images about the input pair's axis. Side a stands on the left, and each
+CMFB pair stands in the half whose output it does not sense, so the wiring of
+voutp stays in the right half and that of voutn in the left.
 
 Each terminal reaches the channel by its own vertical line, on Metal3 from
 the upper row and on Metal5 from the lower row, and every net has a Metal4
@@ -694,7 +694,7 @@ Corner  Gm      Gm      Gap    I       I       Gap    HD3     HD3     Gap
 tt_27   0.6039  0.6039  0.00   305.5   305.5   0.00   0.548   0.561   +2.3
 ss_125  0.5099  0.5099  0.00   305.1   305.1   0.00   0.414   0.427   +3.1
 ff_m40  0.6934  0.6934  0.00   306.3   306.3   0.00   0.678   0.696   +2.6
-ss_m40  0.6679  0.6679  0.00   304.9   304.9   0.00   0.625   0.635   +1.6
+ss_m40  0.6679  0.6679  0.00   304.9   304.9   0.00   0.625   0.636   +1.6
 ======  ======  ======  =====  ======  ======  =====  ======  ======  =====
 
 Every figure agrees within its limit at every corner. The DC figures (Gm,
@@ -710,12 +710,12 @@ table. It is part of Cp of the filter (section 9).
 =======  ===========
 Net      Wiring (fF)
 =======  ===========
-voutp    40.00
+voutp    39.99
 voutn    39.32
-fa       27.93
-fb       27.93
-vinp     8.86
-vinn     5.43
+fa       26.73
+fb       26.73
+vinp     8.85
+vinn     5.42
 =======  ===========
 
 The two outputs differ by 1.7 %. vinp carries more than vinn because the

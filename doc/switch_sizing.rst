@@ -137,7 +137,7 @@ resistance at vcm is highest at ss, 125 °C.
 The residue is r = (v(t_end) − vcm) / (v(0) − vcm) on the capacitor of one
 group, 4 units at the wcs capacitor corner (1319.3 fF), which signoff pairs
 with ss. This is the array group alone. The drawn capacitor with its
-switches is 1724.3 fF at ss, −40 °C (doc/gm_stage.rst, section 9), and on it
+switches is 1724.0 fF at ss, −40 °C (doc/gm_stage.rst, section 9), and on it
 the residue under the clock generator at 55 % duty exceeds 0.02. The reset
 phase is taken as 0.7 ns, the low half of clk at 55 % duty (0.9 ns) less two
 break-before-make gaps of at most 100 ps. The clock generator drives it for
@@ -313,7 +313,7 @@ carries one switch of each kind, so each of Cs1, Cs2 and Cov gains about
 three share switches and one reset switch. ``make sizing`` measures both
 nodes on signoff's extraction of the cells, wiring included, and the noise
 budget reads them (gm-stage datasheet, section 9). With the larger terminal
-of each switch on the readout node it holds 838.8 fF at tt, and the two share
+of each switch on the readout node it holds 837.8 fF at tt, and the two share
 switches that are closed during a share add their channels, about 0.95 pF
 each, so the share gain is 0.548 at tt.
 
