@@ -39,8 +39,9 @@ $(STAMP): pyproject.toml
 cells: $(STAMP) $(RECORD)
 	$(PY) -m havsampler.cells --out $(BUILD)
 
-# every cell of the library carries a guard ring; signoff's DRC run reports
-# no wide-metal space (M1.e, M1.f, Mn.e, Mn.f), so an own check stands in
+# every cell of the library carries a guard ring; signoff's DRC run passes
+# a too narrow space beside wide Metal2 (Mn.e), so an own check of the
+# wide-metal rules stands in
 checks: cells
 	$(PY) -m havsampler.checks.centroid $(foreach cell,$(ARRAYS),$(BUILD)/gds/$(cell).gds)
 	$(MAKE) --no-print-directory rings

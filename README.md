@@ -84,6 +84,6 @@ Both install the Python packages (gdstk, numpy, klayout, pytest, pytest-xdist) i
 
 `signoff` is the project's sign-off tool, and only a last line of SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending. signoff runs the kit's KLayout DRC deck, LVS with Magic extraction and Netgen, with the kit's KLayout LVS deck as a second extraction for devices other than MOS transistors, and Magic parasitic extraction. The project writes no runner or parser for any of these.
 
-The project's own checks run beside it. The ring check finds a removed or open guard ring and a missing dummy unit in every built cell that carries a ring. The wide-metal space check lists, in every built cell, each space beside a wide line that is below the kit's rules M1.e, M1.f, Mn.e and Mn.f (pdk.WIDE_METAL_RULES). It stands in for signoff's DRC run, which did not report Mn.e in differential_pair_input, switch_pair_share and gm_stage at commit 5ee3eea, where 20 Metal2 spaces of 0.21 to 0.215 µm stood beside lines wider than 0.39 µm. The common-centroid check reads a built array with KLayout's Python module, traces each MIM top plate to its labelled group and requires every group's centroid to lie on the array centre within one grid step (5 nm) on each axis. `make figures` simulates each group's capacitance on signoff's extracted netlist with ngspice, the on-resistance, reset residue and share time constant of the switch pairs (doc/switch_sizing.rst), and the switch gate edges of the drivers on signoff's extraction (doc/driver.rst). `make phase-order` simulates the clock generator's gate netlist in Icarus Verilog with the kit's cell models and checks the order of its phases, its reset state and releases and assertions of rst_n (doc/clock_generator.rst). It ends a run that never settles in one time step with a failure. `make clock-protocol` repeats the releases and assertions at transistor level on signoff's extraction, `make clock-residue` measures the reset residue of S7 and S9 under the extracted clock generator and drivers at ss, −40 °C and 55 % duty, `make clock-crossings` runs the clock bench at ss, −40 °C and 45, 50 and 55 % duty, and `make cost` times a stand-in of the block built from the extracted cells and checks its supply current against the sizing record (doc/simulation_cost.rst).
+The project's own checks run beside it. The ring check finds a removed or open guard ring and a missing dummy unit in every built cell that carries a ring. The wide-metal space check lists, in every built cell, each space beside a wide line that is below the kit's rules M1.e, M1.f, Mn.e and Mn.f (pdk.WIDE_METAL_RULES). It stands in for signoff's DRC run, which executes the kit deck's Mn.e but passes a layout with 0.21 µm of Metal2 beside a line wider than 0.39 µm over several micrometres, as the planted fault bus_space_narrow draws. The common-centroid check reads a built array with KLayout's Python module, traces each MIM top plate to its labelled group and requires every group's centroid to lie on the array centre within one grid step (5 nm) on each axis. `make figures` simulates each group's capacitance on signoff's extracted netlist with ngspice, the on-resistance, reset residue and share time constant of the switch pairs (doc/switch_sizing.rst), and the switch gate edges of the drivers on signoff's extraction (doc/driver.rst). `make phase-order` simulates the clock generator's gate netlist in Icarus Verilog with the kit's cell models and checks the order of its phases, its reset state and releases and assertions of rst_n (doc/clock_generator.rst). It ends a run that never settles in one time step with a failure. `make clock-protocol` repeats the releases and assertions at transistor level on signoff's extraction, `make clock-residue` measures the reset residue of S7 and S9 under the extracted clock generator and drivers at ss, −40 °C and 55 % duty, `make clock-crossings` runs the clock bench at ss, −40 °C and 45, 50 and 55 % duty, and `make cost` times a stand-in of the block built from the extracted cells and checks its supply current against the sizing record (doc/simulation_cost.rst).
 
 The reference model and the tone-sweep method are proved on a deck of ideal elements before the binding benches use them. `make method` runs the alias and null methods on the ideal-element deck of tests/cases/ideal_sampler, with planted residues, and gives the numerical floor and cost of each ngspice option set (doc/measurement.rst). tests/test_ideal_deck.py repeats the comparisons in `make test`.
