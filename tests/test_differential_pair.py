@@ -10,7 +10,7 @@ import klayout.db as kdb
 import pytest
 
 from havsampler import pdk
-from havsampler.checks import rings
+from havsampler.checks import rings, wide_space
 from havsampler.primitives import ParameterError, differential_pair
 
 INPUT = differential_pair.DifferentialPairParams(
@@ -230,11 +230,17 @@ def test_ring_check_passes(drawn, params, kind):
     assert rings.check(drawing.path, primitive.facts) == []
 
 
+@pytest.mark.parametrize("params", [INPUT, CMFB], ids=["pmos", "nmos"])
+def test_no_narrow_space_beside_wide_metal(drawn, params):
+    _, drawing = drawn[params.name]
+    assert wide_space.violations(drawing.path) == []
+
+
 def test_straps_keep_grid_and_space_for_every_finger_width():
     from havsampler import pdk
     from havsampler.primitives import differential_pair, strap_tracks
 
-    for steps, run in itertools.product(range(300, 1001), (0.5, 50.0)):
+    for steps, run in itertools.product(range(300, 1001), (0.5, 1.0, 1.005, 50.0)):
         finger = steps * pdk.GRID
         width, centres = strap_tracks(finger, differential_pair.TRACKS, differential_pair.TRACK_MIN,
                                       differential_pair.TRACK_MAX, run)

@@ -7,6 +7,7 @@ import dataclasses
 import pytest
 
 from havsampler import pdk
+from havsampler.checks import wide_space
 from havsampler.primitives import ParameterError, strap_tracks, transistor
 
 BASE = transistor.TransistorParams(name="tile", kind="nmos", finger_width=1.78, length=1.0, fingers=3)
@@ -77,6 +78,13 @@ def test_terminals_are_apart_and_wide_enough(tiles):
             assert upper[1] - lower[3] >= pdk.metal_space("Metal2", width, run) - 1e-9
         left, right = primitive.facts["span"]
         assert right - left >= (transistor.LANES - 1) * transistor.LANE + transistor.PAD - 1e-9
+
+
+def test_no_narrow_space_beside_wide_metal(tiles, tmp_path):
+    for name, primitive in tiles.items():
+        path = tmp_path / f"{name}.gds"
+        primitive.write_gds(path)
+        assert wide_space.violations(path) == [], name
 
 
 def test_gate_line_is_below_the_diffusion(tiles):

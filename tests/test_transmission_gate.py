@@ -7,7 +7,7 @@ from dataclasses import replace
 import klayout.db as kdb
 import pytest
 
-from havsampler.checks import rings
+from havsampler.checks import rings, wide_space
 from havsampler.measure import switch_ron
 from havsampler.primitives import ParameterError, transmission_gate
 
@@ -206,6 +206,12 @@ def test_rings_are_whole(layouts, name):
 
 def _case(name):
     return (CASES / name).read_text()
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_no_narrow_space_beside_wide_metal(layouts, name):
+    _, _, path = layouts[name]
+    assert wide_space.violations(path) == []
 
 
 def test_parse_reads_values():

@@ -11,7 +11,7 @@ from havsampler import pdk
 from havsampler.checks import wide_space
 from havsampler.checks.centroid import CheckError
 from havsampler.measure import switch_ron
-from havsampler.primitives import ParameterError, differential_pair, strap_tracks, transistor, transmission_gate
+from havsampler.primitives import ParameterError, strap_tracks, transmission_gate
 
 import casebuild
 
@@ -63,16 +63,6 @@ def test_metal_space_refuses_bad_input():
 # ------------------------------------------------------------------------------
 # Straps and buses
 # ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("run", [0.5, 1.0, 1.005, 50.0])
-def test_straps_keep_the_space_their_width_needs(run):
-    for steps in range(300, 1001):
-        finger = steps * pdk.GRID
-        width, centres = strap_tracks(finger, differential_pair.TRACKS, differential_pair.TRACK_MIN,
-                                      differential_pair.TRACK_MAX, run)
-        space = pdk.metal_space("Metal2", width, run)
-        assert all(b - a - width >= space - 1e-9 for a, b in zip(centres, centres[1:])), finger
-
 
 def test_strap_width_by_hand():
     # 2.75 um over three straps is a 0.915 um pitch: 0.70 um at 0.21 um on a
@@ -140,21 +130,3 @@ def test_command_line(tmp_path, capsys):
     assert "close: M2.e 0.235 um at (1, 0.5175) against 0.24 um" in out and out.splitlines()[-1] == "WIDE SPACE FAIL"
     assert wide_space.main(["--build", str(tmp_path), "absent"]) == 1
     assert "absent: ERROR" in capsys.readouterr().out
-
-
-# ------------------------------------------------------------------------------
-# Drawn primitives
-# ------------------------------------------------------------------------------
-
-def test_drawn_primitives_keep_the_wide_space(tmp_path):
-    built = [
-        differential_pair.generate(differential_pair.DifferentialPairParams(
-            "differential_pair_input", kind="pmos", width=2.75, length=0.25, fingers=4),
-            device_folder=tmp_path / "devices"),
-        transmission_gate.generate(switch_ron.SHARE, device_folder=tmp_path / "devices"),
-        transistor.generate(transistor.TransistorParams("tile", "nmos", 1.78, 1.0, 3), device_folder=tmp_path / "devices"),
-    ]
-    for primitive in built:
-        path = tmp_path / f"{primitive.name}.gds"
-        primitive.write_gds(path)
-        assert wide_space.violations(path) == [], primitive.name

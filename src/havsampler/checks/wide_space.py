@@ -69,5 +69,6 @@ def main(argv=None):
 
     return 1 if run_cells(args.cells or list(library.CELLS), check_cell, "WIDE SPACE") else 0
 
+
 if __name__ == "__main__":
     sys.exit(main())
